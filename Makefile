@@ -1,0 +1,22 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
+
+# xschem exits 1 with no netlist where HOME has no .xschem, so it gets a folder of its own
+XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
+
+.PHONY: all netlists generated test pattern clean
+all: netlists generated
+
+netlists: $(NETLISTS)
+
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/cells $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(BUILD)/cells -N $*.spice $<
+	@test -s $@
+
+clean:
+	rm -rf $(BUILD)
