@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {input load} 60 -140 0 0 0.3 0.3 {}
+T {pfet 0.18 long, off in standby} 60 -80 0 0 0.25 0.25 {}
+T {pfet twice the nfet, about a tenth of its current at ss} 60 -60 0 0 0.25 0.25 {}
+T {nfet near minimum} 60 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
