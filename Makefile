@@ -18,5 +18,20 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	  -o $(BUILD)/cells -N $*.spice $<
 	@test -s $@
 
+# GENERATED NETLISTS AND STIMULUS
+# Each generated file is committed beside its generator; these rules type them out again.
+generated:
+	python3 spice/array.py
+	python3 spice/rowdec.py
+	python3 spice/vesta_retain.py
+	python3 scripts/stimulus.py
+
+test:
+	python3 -m pytest -q tests
+
+# TYPICAL CHECKERBOARD
+pattern: all
+	signoff sim signoff/vesta_retain.toml pattern --corner tt --at vdd=1.2 --samples 0
+
 clean:
 	rm -rf $(BUILD)

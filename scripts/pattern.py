@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Bit errors, access time and the bitline split at SAE from a whole-macro run."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sequence import COLUMNS, HALF, SEQUENCES
+
+SAMPLE_BEFORE_EDGE = 0.5e-9
+SETTLED = 0.1  # largest distance from the expected rail, share of the supply
+EDGE_TOLERANCE = 2e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path.name} line {number} has {len(fields)} fields, not {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numbers")
+    if len(rows) < 2:
+        raise MeasureError(f"{path.name} holds no waveform")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path.name} time runs backwards")
+    return {name: data[:, header.index(name)] for name in header}
+
+
+def crossings(time, signal, level, rising):
+    """Interpolated times at which signal passes level in one direction; level may be an array."""
+    above = signal > level
+    if rising:
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    level = np.broadcast_to(level, signal.shape)
+    result = []
+    for i in steps:
+        span = signal[i + 1] - signal[i]
+        share = (level[i] - signal[i]) / span if span else 0.0
+        result.append(time[i] + share * (time[i + 1] - time[i]))
+    return np.array(result)
+
+
+def clock_edges(table, sequence):
+    """Rising CLK edges at the pins, matched one to one with the sequence's edges."""
+    time = table["time"]
+    edges = crossings(time, table["v(clk)"], HALF * table["v(vdd)"], rising=True)
+    planned = np.array([sequence.edge(i) for i in range(len(sequence.cycles))])
+    if len(edges) != len(planned):
+        raise MeasureError(f"{len(edges)} rising clock edges, the sequence has {len(planned)}")
+    worst = np.max(np.abs(edges - planned))
+    if worst > EDGE_TOLERANCE:
+        raise MeasureError(f"a clock edge is {worst * 1e9:.1f} ns from its place in the sequence")
+    return edges
+
+
+def read_checks(table, sequence, edges):
+    """Bit errors and the worst clock-to-output time over every read."""
+    time = table["time"]
+    errors = 0
+    worst_access = None
+    for index, row, word in sequence.expected_reads():
+        start = edges[index]
+        end = edges[index + 1] if index + 1 < len(edges) else start + sequence.period
+        sample = end - SAMPLE_BEFORE_EDGE
+        if sample > time[-1]:
+            raise MeasureError(f"the run stops before the read of row {row} at {start * 1e9:.0f} ns settles")
+        supply = np.interp(sample, time, table["v(vdd)"])
+        window = (time > start) & (time <= sample)
+        for bit in range(COLUMNS):
+            output = table[f"v(q{bit})"]
+            expected = (word >> bit) & 1
+            value = np.interp(sample, time, output)
+            if abs(value - expected * supply) > SETTLED * supply:
+                errors += 1
+                continue
+            passes = np.concatenate([crossings(time[window], output[window], HALF * supply, rising)
+                                     for rising in (True, False)])
+            if len(passes):
+                access = passes.max() - start
+                worst_access = access if worst_access is None else max(worst_access, access)
+    return errors, worst_access
+
+
+def smallest_split(folder, sequence, edges):
+    """Least bitline split at SAE, signed so that a split towards the wrong value is negative."""
+    names = ["time", "v(xmacro.sae)"] + [f"v(xmacro.bl{c})" for c in range(COLUMNS)] + \
+            [f"v(xmacro.blb{c})" for c in range(COLUMNS)]
+    table = read_table(folder / "split.txt", names)
+    time = table["time"]
+    supply = np.interp(time, *_supply(folder))
+    rises = crossings(time, table["v(xmacro.sae)"], HALF * supply, rising=True)
+    least = None
+    for index, row, word in sequence.expected_reads():
+        start = edges[index]
+        end = edges[index + 1] if index + 1 < len(edges) else start + sequence.period
+        inside = rises[(rises > start) & (rises < end)]
+        if len(inside) != 1:
+            raise MeasureError(f"the read of row {row} at {start * 1e9:.0f} ns has {len(inside)} SAE pulses")
+        for bit in range(COLUMNS):
+            high = np.interp(inside[0], time, table[f"v(xmacro.bl{bit})"])
+            low = np.interp(inside[0], time, table[f"v(xmacro.blb{bit})"])
+            split = high - low if (word >> bit) & 1 else low - high
+            least = split if least is None else min(least, split)
+    return least
+
+
+def _supply(folder):
+    table = read_table(folder / "pattern.txt", ["time", "v(vdd)"])
+    return table["time"], table["v(vdd)"]
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--split", action="store_true", help="also the bitline split at SAE")
+    options = parser.parse_args(arguments)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    names = ["time", "v(vdd)", "v(clk)", "v(variant)"] + [f"v(q{c})" for c in range(COLUMNS)]
+    try:
+        table = read_table(folder / "pattern.txt", names)
+        variant = int(round(float(np.median(table["v(variant)"]))))
+        if variant not in SEQUENCES:
+            raise MeasureError(f"unknown sequence {variant}")
+        sequence = SEQUENCES[variant]
+        edges = clock_edges(table, sequence)
+        errors, access = read_checks(table, sequence, edges)
+        split = smallest_split(folder, sequence, edges) if options.split else None
+    except MeasureError as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        return 1
+    print(f"bit_errors = {errors}")
+    if errors == 0 and access is not None:
+        print(f"t_access_ns = {access * 1e9:.3f}")
+    if split is not None:
+        print(f"split_mv = {split * 1e3:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

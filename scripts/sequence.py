@@ -1,0 +1,112 @@
+"""Access sequences of the whole-macro benches, shared by the stimulus writer and the scripts."""
+
+ROWS = COLUMNS = 16
+HALF = 0.5  # share of the supply at which edges are taken
+STRESS_WAIT = 256 * 20e-9  # the self-test's wait at its fastest clock
+
+
+def checker_word(row):
+    """Checkerboard word of a row, bit c is column c, as spice/array.py preloads it."""
+    return sum(((row + column) % 2) << column for column in range(COLUMNS))
+
+
+def inverse_word(row):
+    return checker_word(row) ^ 0xFFFF
+
+
+class Sequence:
+    def __init__(self, name, variant, period, first_edge, cycles, preload="checker", stress=None):
+        self.name = name
+        self.variant = variant  # written by the stimulus as v(variant), so a script knows what ran
+        self.period = period
+        self.first_edge = first_edge
+        self.cycles = cycles  # ("idle",), ("write", row, word, disturb_row) or ("read", row, disturb_row)
+        self.preload = preload
+        self.stress = stress  # times at which STRESS rises and falls
+
+    def edge(self, index):
+        return self.first_edge + index * self.period
+
+    @property
+    def stop(self):
+        return self.edge(len(self.cycles))
+
+    def replay(self):
+        """Reads as (cycle index, row, expected word), and the words stored at the end."""
+        if self.preload == "checker":
+            memory = [checker_word(row) for row in range(ROWS)]
+        elif self.preload == "inverse":
+            memory = [inverse_word(row) for row in range(ROWS)]
+        else:
+            raise ValueError(f"unknown preload {self.preload}")
+        reads = []
+        for index, cycle in enumerate(self.cycles):
+            if cycle[0] == "write":
+                memory[cycle[1]] = cycle[2]
+            elif cycle[0] == "read":
+                reads.append((index, cycle[1], memory[cycle[1]]))
+        return reads, memory
+
+    def expected_reads(self):
+        return self.replay()[0]
+
+
+def writes_then_reads(rows, word, readback):
+    # The address moves mid high phase to the row written just before, which the reads then check.
+    cycles = []
+    previous = rows[-1]
+    for row in rows:
+        cycles.append(("write", row, word(row), previous))
+        previous = row
+    for row in readback:
+        cycles.append(("read", row, (row + 1) % ROWS))
+    return cycles
+
+
+def full():
+    rows = list(range(ROWS))
+    cycles = [("idle",), ("idle",)]
+    cycles += writes_then_reads(rows, inverse_word, rows)
+    cycles += writes_then_reads(rows, checker_word, rows)
+    return Sequence("full", 1, 50e-9, 50e-9, cycles)
+
+
+def short():
+    # Rows 0, 5, 10 and 15 toggle every address bit; their next rows are read to show no spill.
+    # The reads are ordered so that nearly every one toggles every output.
+    rows = [0, 5, 10, 15]
+    cycles = [("idle",), ("idle",)]
+    cycles += [("write", row, inverse_word(row), (row + 1) % ROWS) for row in rows]
+    cycles += [("read", row, (row + 1) % ROWS) for row in [0, 5, 1, 6, 10, 15, 11]]
+    cycles += [("write", row, checker_word(row), (row + 1) % ROWS) for row in rows]
+    cycles += [("read", row, (row + 1) % ROWS) for row in [1, 0, 5, 6, 11, 10, 15]]
+    return Sequence("short", 2, 50e-9, 50e-9, cycles)
+
+
+def retention():
+    # The bench steps VDD down and back before the first edge.
+    cycles = [("idle",)] + [("read", row, (row + 1) % ROWS) for row in range(ROWS)]
+    return Sequence("retention", 3, 50e-9, 1.8e-6, cycles)
+
+
+def stress():
+    # STRESS rises with the clock stopped, the self-test's wait passes, and STRESS falls in the idle cycles.
+    cycles = [("write", 3, 0x5A5A, 4), ("write", 12, 0xA5A5, 13), ("read", 3, 4), ("read", 12, 13),
+              ("idle",), ("idle",), ("idle",), ("idle",),
+              ("read", 7, 8), ("read", 8, 9)]
+    return Sequence("stress", 4, 50e-9, 6.0e-6, cycles, stress=(100e-9, 6.225e-6))
+
+
+def power():
+    cycles = [("idle",)]
+    for row in range(4):
+        cycles += [("write", row, inverse_word(row), row), ("read", row, row)]
+    return Sequence("power", 5, 100e-9, 100e-9, cycles)
+
+
+def standby():
+    cycles = [("write", 2, inverse_word(2), 2), ("read", 2, 2), ("idle",)]
+    return Sequence("standby", 6, 50e-9, 50e-9, cycles)
+
+
+SEQUENCES = {sequence.variant: sequence for sequence in (full(), short(), retention(), stress(), power(), standby())}

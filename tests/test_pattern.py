@@ -1,0 +1,152 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import pattern  # noqa: E402
+from sequence import COLUMNS, SEQUENCES  # noqa: E402
+
+SUPPLY = 1.2
+SHORT = SEQUENCES[2]
+
+
+def ramp(time, start, before, after, width=0.2e-9):
+    share = np.clip((time - start) / width, 0, 1)
+    return before + (after - before) * share
+
+
+def write_run(folder, access=None, wrong=None, unsettled=None, drop_edge=False, splits=None):
+    """A pattern.txt and split.txt for the short sequence with Q moving `access` after each read edge."""
+    access = access or {}
+    time = np.unique(np.concatenate([np.linspace(0, SHORT.stop, 4001),
+                                     np.linspace(0, SHORT.stop, 157)]))
+    clock = np.zeros_like(time)
+    for index in range(len(SHORT.cycles)):
+        if drop_edge and index == 5:
+            continue
+        edge = SHORT.edge(index)
+        clock = np.maximum(clock, ramp(time, edge - 0.25e-9, 0, SUPPLY, 0.5e-9)
+                           * (time < edge + SHORT.period / 2))
+    outputs = np.zeros((COLUMNS, len(time)))
+    previous = 0
+    sense = np.zeros_like(time)
+    bitline = np.full((COLUMNS, len(time)), SUPPLY)
+    complement = np.full((COLUMNS, len(time)), SUPPLY)
+    for number, (index, row, word) in enumerate(SHORT.expected_reads()):
+        edge = SHORT.edge(index)
+        delay = access.get(number, 10e-9)
+        if wrong == number:
+            word ^= 1
+        for bit in range(COLUMNS):
+            after = ((word >> bit) & 1) * SUPPLY
+            if unsettled == number and bit == 3:
+                after = 0.5 * SUPPLY
+            before = ((previous >> bit) & 1) * SUPPLY
+            outputs[bit] = np.where(time >= edge, ramp(time, edge + delay - 0.1e-9, before, after), outputs[bit])
+            split = (splits or {}).get((number, bit), 0.2)
+            falling = complement if (word >> bit) & 1 else bitline
+            falling[bit] = np.where((time > edge + 5e-9) & (time < edge + 15e-9), SUPPLY - split, falling[bit])
+        sense = np.maximum(sense, ramp(time, edge + 8e-9, 0, SUPPLY) * (time < edge + 12e-9))
+        previous = word
+    names = ["time", "v(vdd)", "v(clk)", "v(variant)"] + [f"v(q{c})" for c in range(COLUMNS)]
+    columns = [time, np.full_like(time, SUPPLY), clock, np.full_like(time, SHORT.variant)] + list(outputs)
+    np.savetxt(folder / "pattern.txt", np.array(columns).T, header=" ".join(names), comments="")
+    names = ["time", "v(xmacro.sae)"] + [f"v(xmacro.bl{c})" for c in range(COLUMNS)] + \
+            [f"v(xmacro.blb{c})" for c in range(COLUMNS)]
+    columns = [time, sense] + list(bitline) + list(complement)
+    np.savetxt(folder / "split.txt", np.array(columns).T, header=" ".join(names), comments="")
+
+
+def figures(folder, monkeypatch, capsys, *arguments):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = pattern.main(list(arguments))
+    printed = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in printed.splitlines())
+    return status, {name: float(value) for name, value in values.items()}
+
+
+def test_clean_run(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    status, values = figures(tmp_path, monkeypatch, capsys, "--split")
+    assert status == 0
+    assert values["bit_errors"] == 0
+    assert values["t_access_ns"] == pytest.approx(10.0, abs=0.1)
+    assert values["split_mv"] == pytest.approx(200, abs=1)
+
+
+@pytest.mark.parametrize("order", [(1, 3), (3, 1)])
+def test_slowest_read_wins(tmp_path, monkeypatch, capsys, order):
+    write_run(tmp_path, access={order[0]: 8e-9, order[1]: 14e-9})
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert values["t_access_ns"] == pytest.approx(14.0, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [(2, 9), (9, 2)])
+def test_smallest_split_wins(tmp_path, monkeypatch, capsys, order):
+    write_run(tmp_path, splits={(order[0], 4): 0.15, (order[1], 7): 0.06})
+    status, values = figures(tmp_path, monkeypatch, capsys, "--split")
+    assert values["split_mv"] == pytest.approx(60, abs=1)
+
+
+def test_wrong_way_split_is_negative(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, splits={(3, 2): -0.05})
+    status, values = figures(tmp_path, monkeypatch, capsys, "--split")
+    assert values["split_mv"] == pytest.approx(-50, abs=1)
+
+
+def test_wrong_bit_counts_and_hides_access(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, wrong=4)
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert values["bit_errors"] == 1
+    assert "t_access_ns" not in values
+
+
+def test_unsettled_bit_counts(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, unsettled=6)
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert values["bit_errors"] == 1
+
+
+def test_read_settling_after_next_edge_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, access={3: 52e-9})
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert values["bit_errors"] > 0
+    assert "t_access_ns" not in values
+
+
+def test_missing_clock_edge_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, drop_edge=True)
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert status != 0 and not values
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert status != 0 and not values
+
+
+def test_missing_split_file_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    (tmp_path / "split.txt").unlink()
+    status, values = figures(tmp_path, monkeypatch, capsys, "--split")
+    assert status != 0 and not values
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    text = (tmp_path / "pattern.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "pattern.txt").write_text("\n".join(text))
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert status != 0 and not values
+
+
+def test_truncated_run_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    text = (tmp_path / "pattern.txt").read_text().splitlines()
+    (tmp_path / "pattern.txt").write_text("\n".join(text[:2000]))
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert status != 0 and not values
