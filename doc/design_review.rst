@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and a second set of cases came later from a reading of the plan alone. Every case that held is kept below with its fix and the test or run that covers it. Severity follows the finding: serious cases break function or sign-off, minor ones cost margin or clarity.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The write drivers followed D for the whole high phase, so a host that moves D just after the edge wrote the next word's data.
+     - serious
+     - A data flop in each write driver takes D at the rising edge.
+     - pattern bench, which moves A and D in the middle of the high phase and just after the falling edge, at every corner at 1.0 V and 1.8 V
+   * - The end of a write was timed by the falling edge, so the next address could pulse a second row while the drivers still held the bitlines, and the precharge could open under a raised wordline.
+     - serious
+     - The cycle is self-timed. The cycle flop is cleared from the replica wordline, the wordlines fall with it, and PCHB stays high until the replica is low again.
+     - pattern bench, which moves A within each cycle and reads back both the row written and the row the address moved to
+   * - The CPU budget of CI did not close.
+     - serious
+     - Only the pattern bench writes through the pins, the other whole-macro benches preload the array, transients use KLU, bypass and trtol=1 with a 1 ns step, and CI runs at most five whole-macro runs at once.
+     - the timed first pattern run and the CI wall time, in the README
+   * - The loop bench could not tell the sign of the loop, so swapped OTA inputs passed both stress_loop rows.
+     - serious
+     - The loop script unwraps the phase from the lowest frequency, requires negative feedback and a gain above one there, and prints the operating-point drop only when the same run shows the sign right.
+     - tests/test_loop.py with a swapped-sign loop and a phase past -180 deg; the planted OTA fault is not built yet
+   * - The self-test bench could never fail around a fault-free model.
+     - serious
+     - The bench is to wrap the model in its own faulty memory and compare with ``!==``.
+     - not built yet, listed in signoff/pending
+   * - With WE and WLEN together the bitline that should stay high floated and was drained through the read stack.
+     - minor
+     - The write driver holds the other bitline at VDD, and WLEN waits four gate delays after the cycle starts while WE does not.
+     - pattern bench at ff 1.8 V and fs 1.0 V
+   * - A read longer than the high phase showed as stale data.
+     - minor
+     - No step of the cycle waits for the falling edge, and the access script counts a read that is wrong or unsettled before the next rising edge as an error.
+     - tests/test_pattern.py, pattern bench
+   * - The plan overstated read isolation, since Q follows NL through NL2.
+     - minor
+     - The read ratio is NL1 against AXL, as in a 6T cell.
+     - margins bench (SVNM and SINM)
+   * - The access budget did not add up with 0.18 um pull-ups at ss.
+     - minor
+     - The target is 20 ns inside the 30 ns limit.
+     - access_time row at ss 1.0 V 0 C
+   * - The read current was stated at the wrong corner.
+     - minor
+     - The budget is stated at fs 1.0 V 70 C.
+     - bitline_split row at every corner
+   * - The planted wordline fault was aimed at a row that could not see it.
+     - minor
+     - SAE and the end of the cycle come from the replica wordline.
+     - access_time row; the fault itself is not built yet
+   * - Retention at 0.8 V could not be set through the header.
+     - minor
+     - The retention bench steps VDD to 0.8 V in standby and back.
+     - retention bench
+   * - The self-test wait was not tied to the header's pull-down of VDDA.
+     - minor
+     - The VDDA divider draws at least 30 nA for each pF on VDDA, and the stress bench takes the drop after the 256-clock wait.
+     - stress bench (drop_mv, least and greatest over the window)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The sense amplifier's offset was only a budget, and with the replica tracking the wordline rather than the cell current the split at SAE could fall below the real offset at a skewed corner.
+     - serious
+     - A mismatch bench finds each sample's offset by bisection, and the bitline split at SAE in every pattern read is held above the offset limit.
+     - sa_offset row (30 samples, every corner) and bitline_split row (every corner at 1.0 V and 1.8 V)
+   * - With one word a row, neighbouring bits always hold the same value under all-zero and all-one backgrounds, so a short between them escapes the self-test.
+     - serious
+     - The March C- is to run with the backgrounds 5555, 3333, 0F0F and 00FF and their inverses, and the self-test bench is to carry a coupling fault between two bits of one word.
+     - not built yet, listed in signoff/pending
+   * - With STRESS low and VREF still applied, the OTA's input pair and diode load could conduct from VDD into the clamped pass gate.
+     - serious
+     - STRESS low also pulls the OTA mirror gate to VDD.
+     - standby bench, which holds VREF at 0 V and then at VDD - 150 mV and judges both windows
+   * - Sixteen rows at every corner would take CI past its cap.
+     - serious
+     - At every corner but the typical supply the pattern bench writes and reads rows 0, 5, 10 and 15, which toggle every address bit, and their next rows. All sixteen rows run at tt 1.2 V.
+     - pattern bench, stimulus from scripts/sequence.py
