@@ -10,8 +10,9 @@ VESTA-RETAIN power with alternating writes and reads at 10 MHz
 .include $ROOT/spice/preload_checker.inc
 
 * IDLE START
-* The operating point would otherwise pick any state for the cycle flop, and a cycle could run at time zero.
-.nodeset v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 v(xmacro.xctrl.xactive.m2)={vdd} v(xmacro.xctrl.xactive.s1)={vdd}
+* The run starts from these values with uic. The rail starts charged, so the preloaded cells keep
+* their state, and the cycle flop starts idle, so no cycle runs before the first edge.
+.ic v(xmacro.vdda)={vdd} v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 v(xmacro.xctrl.xactive.m2)={vdd} v(xmacro.xctrl.xactive.s1)={vdd}
 
 * MACRO
 vvdd vdd 0 {vdd}
@@ -39,7 +40,7 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) i(vvdd)
-tran 0.1n $&tstop 0 1n
+tran 0.1n $&tstop 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(vdd) i(vvdd)

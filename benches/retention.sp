@@ -10,8 +10,9 @@ VESTA-RETAIN retention with VDD stepped to 0.8 V in standby
 .include $ROOT/spice/preload_checker.inc
 
 * IDLE START
-* The operating point would otherwise pick any state for the cycle flop, and a cycle could run at time zero.
-.nodeset v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 v(xmacro.xctrl.xactive.m2)={vdd} v(xmacro.xctrl.xactive.s1)={vdd}
+* The run starts from these values with uic. The rail starts charged, so the preloaded cells keep
+* their state, and the cycle flop starts idle, so no cycle runs before the first edge.
+.ic v(xmacro.vdda)={vdd} v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 v(xmacro.xctrl.xactive.m2)={vdd} v(xmacro.xctrl.xactive.s1)={vdd}
 
 * MACRO
 * VDDA follows VDD through the pass device, which is fully on in normal mode.
@@ -40,7 +41,7 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 0.1n $&tstop 0 1n
+tran 0.1n $&tstop 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

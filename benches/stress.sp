@@ -10,8 +10,9 @@ VESTA-RETAIN stress entry, hold, accesses and exit
 .include $ROOT/spice/preload_checker.inc
 
 * IDLE START
-* The operating point would otherwise pick any state for the cycle flop, and a cycle could run at time zero.
-.nodeset v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 v(xmacro.xctrl.xactive.m2)={vdd} v(xmacro.xctrl.xactive.s1)={vdd}
+* The run starts from these values with uic. The rail starts charged, so the preloaded cells keep
+* their state, and the cycle flop starts idle, so no cycle runs before the first edge.
+.ic v(xmacro.vdda)={vdd} v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 v(xmacro.xctrl.xactive.m2)={vdd} v(xmacro.xctrl.xactive.s1)={vdd}
 
 * MACRO
 vvdd vdd 0 {vdd}
@@ -55,7 +56,7 @@ save v(xmacro.xarray.xr12c0.q) v(xmacro.xarray.xr12c0.qb) v(xmacro.xarray.xr12c1
 save v(xmacro.xarray.xr13c0.q) v(xmacro.xarray.xr13c0.qb) v(xmacro.xarray.xr13c1.q) v(xmacro.xarray.xr13c1.qb) v(xmacro.xarray.xr13c2.q) v(xmacro.xarray.xr13c2.qb) v(xmacro.xarray.xr13c3.q) v(xmacro.xarray.xr13c3.qb) v(xmacro.xarray.xr13c4.q) v(xmacro.xarray.xr13c4.qb) v(xmacro.xarray.xr13c5.q) v(xmacro.xarray.xr13c5.qb) v(xmacro.xarray.xr13c6.q) v(xmacro.xarray.xr13c6.qb) v(xmacro.xarray.xr13c7.q) v(xmacro.xarray.xr13c7.qb) v(xmacro.xarray.xr13c8.q) v(xmacro.xarray.xr13c8.qb) v(xmacro.xarray.xr13c9.q) v(xmacro.xarray.xr13c9.qb) v(xmacro.xarray.xr13c10.q) v(xmacro.xarray.xr13c10.qb) v(xmacro.xarray.xr13c11.q) v(xmacro.xarray.xr13c11.qb) v(xmacro.xarray.xr13c12.q) v(xmacro.xarray.xr13c12.qb) v(xmacro.xarray.xr13c13.q) v(xmacro.xarray.xr13c13.qb) v(xmacro.xarray.xr13c14.q) v(xmacro.xarray.xr13c14.qb) v(xmacro.xarray.xr13c15.q) v(xmacro.xarray.xr13c15.qb)
 save v(xmacro.xarray.xr14c0.q) v(xmacro.xarray.xr14c0.qb) v(xmacro.xarray.xr14c1.q) v(xmacro.xarray.xr14c1.qb) v(xmacro.xarray.xr14c2.q) v(xmacro.xarray.xr14c2.qb) v(xmacro.xarray.xr14c3.q) v(xmacro.xarray.xr14c3.qb) v(xmacro.xarray.xr14c4.q) v(xmacro.xarray.xr14c4.qb) v(xmacro.xarray.xr14c5.q) v(xmacro.xarray.xr14c5.qb) v(xmacro.xarray.xr14c6.q) v(xmacro.xarray.xr14c6.qb) v(xmacro.xarray.xr14c7.q) v(xmacro.xarray.xr14c7.qb) v(xmacro.xarray.xr14c8.q) v(xmacro.xarray.xr14c8.qb) v(xmacro.xarray.xr14c9.q) v(xmacro.xarray.xr14c9.qb) v(xmacro.xarray.xr14c10.q) v(xmacro.xarray.xr14c10.qb) v(xmacro.xarray.xr14c11.q) v(xmacro.xarray.xr14c11.qb) v(xmacro.xarray.xr14c12.q) v(xmacro.xarray.xr14c12.qb) v(xmacro.xarray.xr14c13.q) v(xmacro.xarray.xr14c13.qb) v(xmacro.xarray.xr14c14.q) v(xmacro.xarray.xr14c14.qb) v(xmacro.xarray.xr14c15.q) v(xmacro.xarray.xr14c15.qb)
 save v(xmacro.xarray.xr15c0.q) v(xmacro.xarray.xr15c0.qb) v(xmacro.xarray.xr15c1.q) v(xmacro.xarray.xr15c1.qb) v(xmacro.xarray.xr15c2.q) v(xmacro.xarray.xr15c2.qb) v(xmacro.xarray.xr15c3.q) v(xmacro.xarray.xr15c3.qb) v(xmacro.xarray.xr15c4.q) v(xmacro.xarray.xr15c4.qb) v(xmacro.xarray.xr15c5.q) v(xmacro.xarray.xr15c5.qb) v(xmacro.xarray.xr15c6.q) v(xmacro.xarray.xr15c6.qb) v(xmacro.xarray.xr15c7.q) v(xmacro.xarray.xr15c7.qb) v(xmacro.xarray.xr15c8.q) v(xmacro.xarray.xr15c8.qb) v(xmacro.xarray.xr15c9.q) v(xmacro.xarray.xr15c9.qb) v(xmacro.xarray.xr15c10.q) v(xmacro.xarray.xr15c10.qb) v(xmacro.xarray.xr15c11.q) v(xmacro.xarray.xr15c11.qb) v(xmacro.xarray.xr15c12.q) v(xmacro.xarray.xr15c12.qb) v(xmacro.xarray.xr15c13.q) v(xmacro.xarray.xr15c13.qb) v(xmacro.xarray.xr15c14.q) v(xmacro.xarray.xr15c14.qb) v(xmacro.xarray.xr15c15.q) v(xmacro.xarray.xr15c15.qb)
-tran 0.1n $&tstop 0 1n
+tran 0.1n $&tstop 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

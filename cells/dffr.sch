@@ -8,7 +8,6 @@ T {CLOCK INVERTERS} 0 -300 0 0 0.3 0.3 {}
 T {MASTER, open while CLK is low} 400 -300 0 0 0.3 0.3 {}
 T {SLAVE, open while CLK is high} 1200 -300 0 0 0.3 0.3 {}
 T {all pfets 0.18 long, since half of them are off in standby} 0 -340 0 0 0.25 0.25 {}
-T {minimum devices, the flop drives one gate} 0 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l2 lab=VDD}
@@ -110,12 +109,12 @@ C {devices/lab_pin.sym} 620 390 0 0 {name=l113 lab=M2S}
 C {devices/lab_pin.sym} 620 420 0 0 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 580 420 0 0 {name=l116 lab=RB}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MP8 L=0.18 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MP8 L=0.18 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l117 lab=QP}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l119 lab=Q}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l120 lab=S1}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=MP8R L=0.18 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=MP8R L=0.18 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 270 0 0 {name=l121 lab=VDD}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l122 lab=VDD}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l123 lab=QP}
@@ -141,6 +140,7 @@ C {devices/lab_pin.sym} 20 420 0 0 {name=l138 lab=VSS}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l140 lab=R}
 T {stacked pairs twice as wide} 600 200 0 0 0.25 0.25 {}
+T {output stack 4 wide, ACT feeds five gates and sets the access time} 1400 200 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -200 -180 0 0 {name=p2 lab=CLK}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=R}

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {pull-up raises 16 cells and 12 fF of wire in 3 ns at ss 1.0 V} 60 -80 0 0 0.25 0.25 {}
+T {pull-up raises 16 cells and 12 fF of wire in 1.5 ns at ss 1.0 V} 60 -80 0 0 0.25 0.25 {}
 T {0.18 long, since it is off in standby} 60 -60 0 0 0.25 0.25 {}
 T {pull-down holds the row low} 60 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.18 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP L=0.18 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=MN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l2 lab=VDD}

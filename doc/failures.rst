@@ -23,3 +23,6 @@ Output latch loading gave the sense amplifier a memory
 
 First sense amplifier missed its offset budget
   The first sizing gave a 3-sigma offset of 63 mV, dominated by the cross-coupled nfets at 1/0.15. Those are now 2/0.3 and the input pair is 4/0.5, which gives about 30 mV.
+
+Write margin missed at fs
+  With minimum-width write access devices the write margin at fs 1.0 V was 28.7 mV at 0 C and 33.1 mV at 70 C, mean minus three sigma over 30 samples, against the specification's 100 mV. The slow write access could not pull the stored one down against the fast pfet. AWL and AWR are now 0.84 um wide, which gives 173 mV at the same corner and halves the sigma. WWL is low in a read, so the read margins did not move. A longer pull-up gained less and cost SVNM.

@@ -79,10 +79,10 @@ def main():
     parser.add_argument("--out", default=str(Path(__file__).parent))
     out = Path(parser.parse_args().out)
     (out / "array.spice").write_text(netlist())
-    # A transient's .ic costs minutes of gmin stepping on the whole macro, and op ignores it, so
-    # the preloads are nodesets too.
+    # The whole-macro benches start with uic from these values. An operating point took minutes of
+    # gmin stepping there and then lost nodesets to it, leaving cells in the wrong state.
     for pattern in ("checker", "inverse"):
-        (out / f"preload_{pattern}.inc").write_text(preload(pattern, "xmacro.xarray", "nodeset"))
+        (out / f"preload_{pattern}.inc").write_text(preload(pattern, "xmacro.xarray", "ic"))
     (out / "array_nodeset.inc").write_text(preload("checker", "xarray", "nodeset"))
 
 

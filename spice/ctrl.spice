@@ -36,26 +36,27 @@ xwlgate ACT ACTD4 WLENB VDD VSS nand2
 xwldriver WLENB WLEN VDD VSS wldrv
 
 * WRITE ENABLES
+* WWLEN is decoded beside WLEN rather than from it, so both wordlines of a write rise together.
 xwegate ACT WRITE WEB VDD VSS nand2
 xwedriver WEB WE VDD VSS wldrv
-xwwlgate WLEN WRITE WWLENB VDD VSS nand2
+xwwlgate ACT ACTD4 WRITE WWLENB VDD VSS nand3
 xwwldriver WWLENB WWLEN VDD VSS wldrv
 
 * SENSE ENABLE
 * Timed from the replica wordline, so a slow row driver also delays SAE.
 xsaedelay1 RWL RWLD1 VDD VSS inv
 xsaedelay2 RWLD1 RWLD2 VDD VSS inv
-xsaedelay3 RWLD2 RWLD3 VDD VSS inv
-xsaedelay4 RWLD3 RWLD4 VDD VSS inv
-xsaegate RWLD4 READ SAEB VDD VSS nand2
+xsaegate RWLD2 READ SAEB VDD VSS nand2
 xsaedriver SAEB SAE VDD VSS wldrv
 
 * CYCLE END
 * CLEAR resets ACT, which drops WLEN and the replica, which in turn releases CLEAR.
-xenddelay1 RWLD4 RWLE1 VDD VSS inv
+xenddelay1 RWLD2 RWLE1 VDD VSS inv
 xenddelay2 RWLE1 RWLE2 VDD VSS inv
 xenddelay3 RWLE2 RWLE3 VDD VSS inv
 xenddelay4 RWLE3 RWLE4 VDD VSS inv
 xenddelay5 RWLE4 RWLE5 VDD VSS inv
-xenddelay6 RWLE5 CLEAR VDD VSS inv
+xenddelay6 RWLE5 RWLE6 VDD VSS inv
+xenddelay7 RWLE6 RWLE7 VDD VSS inv
+xenddelay8 RWLE7 CLEAR VDD VSS inv
 .ends ctrl

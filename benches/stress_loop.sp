@@ -1,0 +1,78 @@
+VESTA-RETAIN header loop gain and stress drop with the array as load
+.option num_threads=1
+.include $ROOT/spice/array.spice
+.include $ROOT/spice/array_nodeset.inc
+
+* SUPPLIES AND MODE
+vdd vdd 0 {vdd}
+vstress stress 0 {vdd}
+vref vref 0 {vdd-0.15}
+
+* HEADER AND ARRAY
+* Wordlines and the replica line low, PCHB low so the bitlines sit precharged at VDD
+xheader vdd vdda stress vref 0 header
+xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 vdda vdd 0 array
+
+* HEADER STARTING POINT
+* Newton must start near the regulated point, otherwise it falls back on gmin
+* stepping, which loses the cell nodesets and settles every cell at its midpoint.
+.nodeset v(vdda)={vdd-0.15} v(xheader.gate)={vdd-0.7}
+.nodeset v(xheader.sense)={0.6*(vdd-0.15)} v(xheader.reftap)={0.6*(vdd-0.15)}
+.nodeset v(xheader.diode)={vdd-0.95} v(xheader.mirror)={vdd-0.95}
+.nodeset v(xheader.tail)=0.35 v(xheader.bias)=0.64
+
+* LOOP INJECTION
+* The loop closes inside the header, so we break it at the VDDA divider's
+* upper resistor (VDDA to SENSE) by Middlebrook's double injection. The series
+* voltage injection is applied in its Norton form, a current across that
+* resistor, and the resistor's value is taken from the operating point.
+iseries vdda xheader.sense dc 0 ac 0
+ishunt 0 vdda dc 0 ac 0
+
+.save v(vdd) v(vdda) v(xheader.sense)
+.save v(xarray.xr0c0.q) v(xarray.xr0c0.qb) v(xarray.xr7c8.q) v(xarray.xr7c8.qb)
+.save v(xarray.xr15c15.q) v(xarray.xr15c15.qb) v(xarray.xleft0.q) v(xarray.xleft0.qb)
+.save v(xarray.xreplica0.q) v(xarray.xreplica0.qb) v(xarray.xbottom15.q) v(xarray.xbottom15.qb)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* OPERATING POINT
+op
+let drop_mv = (v(vdd) - v(vdda)) * 1000
+let split_r0c0 = abs(v(xarray.xr0c0.q) - v(xarray.xr0c0.qb))
+let split_r7c8 = abs(v(xarray.xr7c8.q) - v(xarray.xr7c8.qb))
+let split_r15c15 = abs(v(xarray.xr15c15.q) - v(xarray.xr15c15.qb))
+let split_left0 = abs(v(xarray.xleft0.q) - v(xarray.xleft0.qb))
+let split_replica0 = abs(v(xarray.xreplica0.q) - v(xarray.xreplica0.qb))
+let split_bottom15 = abs(v(xarray.xbottom15.q) - v(xarray.xbottom15.qb))
+let resistance = abs((v(vdda) - v(xheader.sense)) / @r.xheader.xrsensetop.x0.rbody[i])
+wrdata operating_point drop_mv split_r0c0 split_r7c8 split_r15c15 split_left0 split_replica0 split_bottom15 resistance
+
+* SERIES INJECTION
+* A unit current across the resistor equals a series source of 'resistance' volts.
+alter iseries acmag=1
+ac dec 20 1 1e9
+let loop_voltage = -v(vdda) / (v(vdda) + op1.resistance)
+
+* SHUNT INJECTION
+alter iseries acmag=0
+alter ishunt acmag=1
+ac dec 20 1 1e9
+let load_current = (v(vdda) - v(xheader.sense)) / op1.resistance
+let loop_current = -(load_current - 1) / load_current
+
+* LOOP GAIN
+* T is positive and real at low frequency for negative feedback.
+let loop = (ac1.loop_voltage * loop_current - 1) / (ac1.loop_voltage + loop_current + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+wrdata loop_gain loop_re loop_im
+.endc
+.end

@@ -1,0 +1,94 @@
+import os
+import sys
+
+import numpy
+
+# Sign convention: the deck writes the loop gain T as the negated return ratio,
+# so T is positive and real at low frequency when the loop feeds back negatively.
+# The phase margin is then 180 deg plus the phase of T at the unity crossing.
+
+MINIMUM_POINTS = 20
+CELL_SPLIT_MINIMUM_V = 0.5
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path, required):
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing {path}")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) < 2:
+        raise MeasurementError(f"no data in {path}")
+    names = rows[0]
+    for name in required:
+        if name not in names:
+            raise MeasurementError(f"no column {name} in {path}")
+    try:
+        values = numpy.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"unparsed value in {path}: {error}")
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise MeasurementError(f"ragged rows in {path}")
+    if not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError(f"non-finite value in {path}")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def phase_margin(frequency, gain):
+    if len(frequency) < MINIMUM_POINTS:
+        raise MeasurementError(f"only {len(frequency)} frequency points")
+    if numpy.any(frequency <= 0) or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasurementError("frequencies not positive and increasing")
+    magnitude = numpy.abs(gain)
+    if numpy.any(magnitude == 0):
+        raise MeasurementError("zero loop gain")
+
+    # Unwrapped from the lowest frequency, so a phase past -180 deg stays negative
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
+
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"low-frequency loop gain {magnitude[0]:.3g} is not above one")
+    if abs(phase[0]) >= 90:
+        raise MeasurementError(f"low-frequency phase {phase[0]:.1f} deg: positive feedback")
+
+    below = numpy.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasurementError("loop gain never crosses unity")
+    index = below[0]
+
+    # Log-linear interpolation between the points around the first crossing
+    log_frequency = numpy.log10(frequency[index - 1:index + 1])
+    log_magnitude = numpy.log10(magnitude[index - 1:index + 1])
+    fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    crossing_frequency = 10 ** (log_frequency[0] + fraction * (log_frequency[1] - log_frequency[0]))
+    return 180 + crossing_phase, crossing_frequency
+
+
+def main():
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        loop = read_table(os.path.join(directory, "loop_gain"), ["frequency", "loop_re", "loop_im"])
+        point = read_table(os.path.join(directory, "operating_point"), ["drop_mv"])
+        splits = [values[0] for name, values in point.items() if name.startswith("split_")]
+        if not splits:
+            raise MeasurementError("no cell states in the operating point")
+        if min(splits) < CELL_SPLIT_MINIMUM_V:
+            raise MeasurementError(f"array cells near their midpoint ({min(splits):.3f} V split)")
+        margin, crossing = phase_margin(loop["frequency"], loop["loop_re"] + 1j * loop["loop_im"])
+    except MeasurementError as error:
+        print(f"loop.py: {error}", file=sys.stderr)
+        return 1
+
+    # Only a run whose loop has the right sign vouches for its operating point
+    print(f"pm_deg = {margin:.2f}")
+    print(f"crossing_mhz = {crossing / 1e6:.4g}")
+    print(f"drop_mv = {point['drop_mv'][0]:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
