@@ -64,11 +64,10 @@ wrdata rails.txt v(vdd) v(xmacro.vdda)
 
 * STORED NODES AT THE END
 let last = length(time) - 1
-echo "cell q qb" > cells.txt
-foreach cell r0c0 r0c1 r0c2 r0c3 r0c4 r0c5 r0c6 r0c7 r0c8 r0c9 r0c10 r0c11 r0c12 r0c13 r0c14 r0c15 r1c0 r1c1 r1c2 r1c3 r1c4 r1c5 r1c6 r1c7 r1c8 r1c9 r1c10 r1c11 r1c12 r1c13 r1c14 r1c15 r2c0 r2c1 r2c2 r2c3 r2c4 r2c5 r2c6 r2c7 r2c8 r2c9 r2c10 r2c11 r2c12 r2c13 r2c14 r2c15 r3c0 r3c1 r3c2 r3c3 r3c4 r3c5 r3c6 r3c7 r3c8 r3c9 r3c10 r3c11 r3c12 r3c13 r3c14 r3c15 r4c0 r4c1 r4c2 r4c3 r4c4 r4c5 r4c6 r4c7 r4c8 r4c9 r4c10 r4c11 r4c12 r4c13 r4c14 r4c15 r5c0 r5c1 r5c2 r5c3 r5c4 r5c5 r5c6 r5c7 r5c8 r5c9 r5c10 r5c11 r5c12 r5c13 r5c14 r5c15 r6c0 r6c1 r6c2 r6c3 r6c4 r6c5 r6c6 r6c7 r6c8 r6c9 r6c10 r6c11 r6c12 r6c13 r6c14 r6c15 r7c0 r7c1 r7c2 r7c3 r7c4 r7c5 r7c6 r7c7 r7c8 r7c9 r7c10 r7c11 r7c12 r7c13 r7c14 r7c15 r8c0 r8c1 r8c2 r8c3 r8c4 r8c5 r8c6 r8c7 r8c8 r8c9 r8c10 r8c11 r8c12 r8c13 r8c14 r8c15 r9c0 r9c1 r9c2 r9c3 r9c4 r9c5 r9c6 r9c7 r9c8 r9c9 r9c10 r9c11 r9c12 r9c13 r9c14 r9c15 r10c0 r10c1 r10c2 r10c3 r10c4 r10c5 r10c6 r10c7 r10c8 r10c9 r10c10 r10c11 r10c12 r10c13 r10c14 r10c15 r11c0 r11c1 r11c2 r11c3 r11c4 r11c5 r11c6 r11c7 r11c8 r11c9 r11c10 r11c11 r11c12 r11c13 r11c14 r11c15 r12c0 r12c1 r12c2 r12c3 r12c4 r12c5 r12c6 r12c7 r12c8 r12c9 r12c10 r12c11 r12c12 r12c13 r12c14 r12c15 r13c0 r13c1 r13c2 r13c3 r13c4 r13c5 r13c6 r13c7 r13c8 r13c9 r13c10 r13c11 r13c12 r13c13 r13c14 r13c15 r14c0 r14c1 r14c2 r14c3 r14c4 r14c5 r14c6 r14c7 r14c8 r14c9 r14c10 r14c11 r14c12 r14c13 r14c14 r14c15 r15c0 r15c1 r15c2 r15c3 r15c4 r15c5 r15c6 r15c7 r15c8 r15c9 r15c10 r15c11 r15c12 r15c13 r15c14 r15c15
-  let stored = v(xmacro.xarray.x$cell.q)[last]
-  let complement = v(xmacro.xarray.x$cell.qb)[last]
-  echo "$cell $&stored $&complement" >> cells.txt
+echo "node voltage" > cells.txt
+foreach node xmacro.xarray.xr0c0.q xmacro.xarray.xr0c0.qb xmacro.xarray.xr0c1.q xmacro.xarray.xr0c1.qb xmacro.xarray.xr0c2.q xmacro.xarray.xr0c2.qb xmacro.xarray.xr0c3.q xmacro.xarray.xr0c3.qb xmacro.xarray.xr0c4.q xmacro.xarray.xr0c4.qb xmacro.xarray.xr0c5.q xmacro.xarray.xr0c5.qb xmacro.xarray.xr0c6.q xmacro.xarray.xr0c6.qb xmacro.xarray.xr0c7.q xmacro.xarray.xr0c7.qb xmacro.xarray.xr0c8.q xmacro.xarray.xr0c8.qb xmacro.xarray.xr0c9.q xmacro.xarray.xr0c9.qb xmacro.xarray.xr0c10.q xmacro.xarray.xr0c10.qb xmacro.xarray.xr0c11.q xmacro.xarray.xr0c11.qb xmacro.xarray.xr0c12.q xmacro.xarray.xr0c12.qb xmacro.xarray.xr0c13.q xmacro.xarray.xr0c13.qb xmacro.xarray.xr0c14.q xmacro.xarray.xr0c14.qb xmacro.xarray.xr0c15.q xmacro.xarray.xr0c15.qb xmacro.xarray.xr1c0.q xmacro.xarray.xr1c0.qb xmacro.xarray.xr1c1.q xmacro.xarray.xr1c1.qb xmacro.xarray.xr1c2.q xmacro.xarray.xr1c2.qb xmacro.xarray.xr1c3.q xmacro.xarray.xr1c3.qb xmacro.xarray.xr1c4.q xmacro.xarray.xr1c4.qb xmacro.xarray.xr1c5.q xmacro.xarray.xr1c5.qb xmacro.xarray.xr1c6.q xmacro.xarray.xr1c6.qb xmacro.xarray.xr1c7.q xmacro.xarray.xr1c7.qb xmacro.xarray.xr1c8.q xmacro.xarray.xr1c8.qb xmacro.xarray.xr1c9.q xmacro.xarray.xr1c9.qb xmacro.xarray.xr1c10.q xmacro.xarray.xr1c10.qb xmacro.xarray.xr1c11.q xmacro.xarray.xr1c11.qb xmacro.xarray.xr1c12.q xmacro.xarray.xr1c12.qb xmacro.xarray.xr1c13.q xmacro.xarray.xr1c13.qb xmacro.xarray.xr1c14.q xmacro.xarray.xr1c14.qb xmacro.xarray.xr1c15.q xmacro.xarray.xr1c15.qb xmacro.xarray.xr2c0.q xmacro.xarray.xr2c0.qb xmacro.xarray.xr2c1.q xmacro.xarray.xr2c1.qb xmacro.xarray.xr2c2.q xmacro.xarray.xr2c2.qb xmacro.xarray.xr2c3.q xmacro.xarray.xr2c3.qb xmacro.xarray.xr2c4.q xmacro.xarray.xr2c4.qb xmacro.xarray.xr2c5.q xmacro.xarray.xr2c5.qb xmacro.xarray.xr2c6.q xmacro.xarray.xr2c6.qb xmacro.xarray.xr2c7.q xmacro.xarray.xr2c7.qb xmacro.xarray.xr2c8.q xmacro.xarray.xr2c8.qb xmacro.xarray.xr2c9.q xmacro.xarray.xr2c9.qb xmacro.xarray.xr2c10.q xmacro.xarray.xr2c10.qb xmacro.xarray.xr2c11.q xmacro.xarray.xr2c11.qb xmacro.xarray.xr2c12.q xmacro.xarray.xr2c12.qb xmacro.xarray.xr2c13.q xmacro.xarray.xr2c13.qb xmacro.xarray.xr2c14.q xmacro.xarray.xr2c14.qb xmacro.xarray.xr2c15.q xmacro.xarray.xr2c15.qb xmacro.xarray.xr3c0.q xmacro.xarray.xr3c0.qb xmacro.xarray.xr3c1.q xmacro.xarray.xr3c1.qb xmacro.xarray.xr3c2.q xmacro.xarray.xr3c2.qb xmacro.xarray.xr3c3.q xmacro.xarray.xr3c3.qb xmacro.xarray.xr3c4.q xmacro.xarray.xr3c4.qb xmacro.xarray.xr3c5.q xmacro.xarray.xr3c5.qb xmacro.xarray.xr3c6.q xmacro.xarray.xr3c6.qb xmacro.xarray.xr3c7.q xmacro.xarray.xr3c7.qb xmacro.xarray.xr3c8.q xmacro.xarray.xr3c8.qb xmacro.xarray.xr3c9.q xmacro.xarray.xr3c9.qb xmacro.xarray.xr3c10.q xmacro.xarray.xr3c10.qb xmacro.xarray.xr3c11.q xmacro.xarray.xr3c11.qb xmacro.xarray.xr3c12.q xmacro.xarray.xr3c12.qb xmacro.xarray.xr3c13.q xmacro.xarray.xr3c13.qb xmacro.xarray.xr3c14.q xmacro.xarray.xr3c14.qb xmacro.xarray.xr3c15.q xmacro.xarray.xr3c15.qb xmacro.xarray.xr4c0.q xmacro.xarray.xr4c0.qb xmacro.xarray.xr4c1.q xmacro.xarray.xr4c1.qb xmacro.xarray.xr4c2.q xmacro.xarray.xr4c2.qb xmacro.xarray.xr4c3.q xmacro.xarray.xr4c3.qb xmacro.xarray.xr4c4.q xmacro.xarray.xr4c4.qb xmacro.xarray.xr4c5.q xmacro.xarray.xr4c5.qb xmacro.xarray.xr4c6.q xmacro.xarray.xr4c6.qb xmacro.xarray.xr4c7.q xmacro.xarray.xr4c7.qb xmacro.xarray.xr4c8.q xmacro.xarray.xr4c8.qb xmacro.xarray.xr4c9.q xmacro.xarray.xr4c9.qb xmacro.xarray.xr4c10.q xmacro.xarray.xr4c10.qb xmacro.xarray.xr4c11.q xmacro.xarray.xr4c11.qb xmacro.xarray.xr4c12.q xmacro.xarray.xr4c12.qb xmacro.xarray.xr4c13.q xmacro.xarray.xr4c13.qb xmacro.xarray.xr4c14.q xmacro.xarray.xr4c14.qb xmacro.xarray.xr4c15.q xmacro.xarray.xr4c15.qb xmacro.xarray.xr5c0.q xmacro.xarray.xr5c0.qb xmacro.xarray.xr5c1.q xmacro.xarray.xr5c1.qb xmacro.xarray.xr5c2.q xmacro.xarray.xr5c2.qb xmacro.xarray.xr5c3.q xmacro.xarray.xr5c3.qb xmacro.xarray.xr5c4.q xmacro.xarray.xr5c4.qb xmacro.xarray.xr5c5.q xmacro.xarray.xr5c5.qb xmacro.xarray.xr5c6.q xmacro.xarray.xr5c6.qb xmacro.xarray.xr5c7.q xmacro.xarray.xr5c7.qb xmacro.xarray.xr5c8.q xmacro.xarray.xr5c8.qb xmacro.xarray.xr5c9.q xmacro.xarray.xr5c9.qb xmacro.xarray.xr5c10.q xmacro.xarray.xr5c10.qb xmacro.xarray.xr5c11.q xmacro.xarray.xr5c11.qb xmacro.xarray.xr5c12.q xmacro.xarray.xr5c12.qb xmacro.xarray.xr5c13.q xmacro.xarray.xr5c13.qb xmacro.xarray.xr5c14.q xmacro.xarray.xr5c14.qb xmacro.xarray.xr5c15.q xmacro.xarray.xr5c15.qb xmacro.xarray.xr6c0.q xmacro.xarray.xr6c0.qb xmacro.xarray.xr6c1.q xmacro.xarray.xr6c1.qb xmacro.xarray.xr6c2.q xmacro.xarray.xr6c2.qb xmacro.xarray.xr6c3.q xmacro.xarray.xr6c3.qb xmacro.xarray.xr6c4.q xmacro.xarray.xr6c4.qb xmacro.xarray.xr6c5.q xmacro.xarray.xr6c5.qb xmacro.xarray.xr6c6.q xmacro.xarray.xr6c6.qb xmacro.xarray.xr6c7.q xmacro.xarray.xr6c7.qb xmacro.xarray.xr6c8.q xmacro.xarray.xr6c8.qb xmacro.xarray.xr6c9.q xmacro.xarray.xr6c9.qb xmacro.xarray.xr6c10.q xmacro.xarray.xr6c10.qb xmacro.xarray.xr6c11.q xmacro.xarray.xr6c11.qb xmacro.xarray.xr6c12.q xmacro.xarray.xr6c12.qb xmacro.xarray.xr6c13.q xmacro.xarray.xr6c13.qb xmacro.xarray.xr6c14.q xmacro.xarray.xr6c14.qb xmacro.xarray.xr6c15.q xmacro.xarray.xr6c15.qb xmacro.xarray.xr7c0.q xmacro.xarray.xr7c0.qb xmacro.xarray.xr7c1.q xmacro.xarray.xr7c1.qb xmacro.xarray.xr7c2.q xmacro.xarray.xr7c2.qb xmacro.xarray.xr7c3.q xmacro.xarray.xr7c3.qb xmacro.xarray.xr7c4.q xmacro.xarray.xr7c4.qb xmacro.xarray.xr7c5.q xmacro.xarray.xr7c5.qb xmacro.xarray.xr7c6.q xmacro.xarray.xr7c6.qb xmacro.xarray.xr7c7.q xmacro.xarray.xr7c7.qb xmacro.xarray.xr7c8.q xmacro.xarray.xr7c8.qb xmacro.xarray.xr7c9.q xmacro.xarray.xr7c9.qb xmacro.xarray.xr7c10.q xmacro.xarray.xr7c10.qb xmacro.xarray.xr7c11.q xmacro.xarray.xr7c11.qb xmacro.xarray.xr7c12.q xmacro.xarray.xr7c12.qb xmacro.xarray.xr7c13.q xmacro.xarray.xr7c13.qb xmacro.xarray.xr7c14.q xmacro.xarray.xr7c14.qb xmacro.xarray.xr7c15.q xmacro.xarray.xr7c15.qb xmacro.xarray.xr8c0.q xmacro.xarray.xr8c0.qb xmacro.xarray.xr8c1.q xmacro.xarray.xr8c1.qb xmacro.xarray.xr8c2.q xmacro.xarray.xr8c2.qb xmacro.xarray.xr8c3.q xmacro.xarray.xr8c3.qb xmacro.xarray.xr8c4.q xmacro.xarray.xr8c4.qb xmacro.xarray.xr8c5.q xmacro.xarray.xr8c5.qb xmacro.xarray.xr8c6.q xmacro.xarray.xr8c6.qb xmacro.xarray.xr8c7.q xmacro.xarray.xr8c7.qb xmacro.xarray.xr8c8.q xmacro.xarray.xr8c8.qb xmacro.xarray.xr8c9.q xmacro.xarray.xr8c9.qb xmacro.xarray.xr8c10.q xmacro.xarray.xr8c10.qb xmacro.xarray.xr8c11.q xmacro.xarray.xr8c11.qb xmacro.xarray.xr8c12.q xmacro.xarray.xr8c12.qb xmacro.xarray.xr8c13.q xmacro.xarray.xr8c13.qb xmacro.xarray.xr8c14.q xmacro.xarray.xr8c14.qb xmacro.xarray.xr8c15.q xmacro.xarray.xr8c15.qb xmacro.xarray.xr9c0.q xmacro.xarray.xr9c0.qb xmacro.xarray.xr9c1.q xmacro.xarray.xr9c1.qb xmacro.xarray.xr9c2.q xmacro.xarray.xr9c2.qb xmacro.xarray.xr9c3.q xmacro.xarray.xr9c3.qb xmacro.xarray.xr9c4.q xmacro.xarray.xr9c4.qb xmacro.xarray.xr9c5.q xmacro.xarray.xr9c5.qb xmacro.xarray.xr9c6.q xmacro.xarray.xr9c6.qb xmacro.xarray.xr9c7.q xmacro.xarray.xr9c7.qb xmacro.xarray.xr9c8.q xmacro.xarray.xr9c8.qb xmacro.xarray.xr9c9.q xmacro.xarray.xr9c9.qb xmacro.xarray.xr9c10.q xmacro.xarray.xr9c10.qb xmacro.xarray.xr9c11.q xmacro.xarray.xr9c11.qb xmacro.xarray.xr9c12.q xmacro.xarray.xr9c12.qb xmacro.xarray.xr9c13.q xmacro.xarray.xr9c13.qb xmacro.xarray.xr9c14.q xmacro.xarray.xr9c14.qb xmacro.xarray.xr9c15.q xmacro.xarray.xr9c15.qb xmacro.xarray.xr10c0.q xmacro.xarray.xr10c0.qb xmacro.xarray.xr10c1.q xmacro.xarray.xr10c1.qb xmacro.xarray.xr10c2.q xmacro.xarray.xr10c2.qb xmacro.xarray.xr10c3.q xmacro.xarray.xr10c3.qb xmacro.xarray.xr10c4.q xmacro.xarray.xr10c4.qb xmacro.xarray.xr10c5.q xmacro.xarray.xr10c5.qb xmacro.xarray.xr10c6.q xmacro.xarray.xr10c6.qb xmacro.xarray.xr10c7.q xmacro.xarray.xr10c7.qb xmacro.xarray.xr10c8.q xmacro.xarray.xr10c8.qb xmacro.xarray.xr10c9.q xmacro.xarray.xr10c9.qb xmacro.xarray.xr10c10.q xmacro.xarray.xr10c10.qb xmacro.xarray.xr10c11.q xmacro.xarray.xr10c11.qb xmacro.xarray.xr10c12.q xmacro.xarray.xr10c12.qb xmacro.xarray.xr10c13.q xmacro.xarray.xr10c13.qb xmacro.xarray.xr10c14.q xmacro.xarray.xr10c14.qb xmacro.xarray.xr10c15.q xmacro.xarray.xr10c15.qb xmacro.xarray.xr11c0.q xmacro.xarray.xr11c0.qb xmacro.xarray.xr11c1.q xmacro.xarray.xr11c1.qb xmacro.xarray.xr11c2.q xmacro.xarray.xr11c2.qb xmacro.xarray.xr11c3.q xmacro.xarray.xr11c3.qb xmacro.xarray.xr11c4.q xmacro.xarray.xr11c4.qb xmacro.xarray.xr11c5.q xmacro.xarray.xr11c5.qb xmacro.xarray.xr11c6.q xmacro.xarray.xr11c6.qb xmacro.xarray.xr11c7.q xmacro.xarray.xr11c7.qb xmacro.xarray.xr11c8.q xmacro.xarray.xr11c8.qb xmacro.xarray.xr11c9.q xmacro.xarray.xr11c9.qb xmacro.xarray.xr11c10.q xmacro.xarray.xr11c10.qb xmacro.xarray.xr11c11.q xmacro.xarray.xr11c11.qb xmacro.xarray.xr11c12.q xmacro.xarray.xr11c12.qb xmacro.xarray.xr11c13.q xmacro.xarray.xr11c13.qb xmacro.xarray.xr11c14.q xmacro.xarray.xr11c14.qb xmacro.xarray.xr11c15.q xmacro.xarray.xr11c15.qb xmacro.xarray.xr12c0.q xmacro.xarray.xr12c0.qb xmacro.xarray.xr12c1.q xmacro.xarray.xr12c1.qb xmacro.xarray.xr12c2.q xmacro.xarray.xr12c2.qb xmacro.xarray.xr12c3.q xmacro.xarray.xr12c3.qb xmacro.xarray.xr12c4.q xmacro.xarray.xr12c4.qb xmacro.xarray.xr12c5.q xmacro.xarray.xr12c5.qb xmacro.xarray.xr12c6.q xmacro.xarray.xr12c6.qb xmacro.xarray.xr12c7.q xmacro.xarray.xr12c7.qb xmacro.xarray.xr12c8.q xmacro.xarray.xr12c8.qb xmacro.xarray.xr12c9.q xmacro.xarray.xr12c9.qb xmacro.xarray.xr12c10.q xmacro.xarray.xr12c10.qb xmacro.xarray.xr12c11.q xmacro.xarray.xr12c11.qb xmacro.xarray.xr12c12.q xmacro.xarray.xr12c12.qb xmacro.xarray.xr12c13.q xmacro.xarray.xr12c13.qb xmacro.xarray.xr12c14.q xmacro.xarray.xr12c14.qb xmacro.xarray.xr12c15.q xmacro.xarray.xr12c15.qb xmacro.xarray.xr13c0.q xmacro.xarray.xr13c0.qb xmacro.xarray.xr13c1.q xmacro.xarray.xr13c1.qb xmacro.xarray.xr13c2.q xmacro.xarray.xr13c2.qb xmacro.xarray.xr13c3.q xmacro.xarray.xr13c3.qb xmacro.xarray.xr13c4.q xmacro.xarray.xr13c4.qb xmacro.xarray.xr13c5.q xmacro.xarray.xr13c5.qb xmacro.xarray.xr13c6.q xmacro.xarray.xr13c6.qb xmacro.xarray.xr13c7.q xmacro.xarray.xr13c7.qb xmacro.xarray.xr13c8.q xmacro.xarray.xr13c8.qb xmacro.xarray.xr13c9.q xmacro.xarray.xr13c9.qb xmacro.xarray.xr13c10.q xmacro.xarray.xr13c10.qb xmacro.xarray.xr13c11.q xmacro.xarray.xr13c11.qb xmacro.xarray.xr13c12.q xmacro.xarray.xr13c12.qb xmacro.xarray.xr13c13.q xmacro.xarray.xr13c13.qb xmacro.xarray.xr13c14.q xmacro.xarray.xr13c14.qb xmacro.xarray.xr13c15.q xmacro.xarray.xr13c15.qb xmacro.xarray.xr14c0.q xmacro.xarray.xr14c0.qb xmacro.xarray.xr14c1.q xmacro.xarray.xr14c1.qb xmacro.xarray.xr14c2.q xmacro.xarray.xr14c2.qb xmacro.xarray.xr14c3.q xmacro.xarray.xr14c3.qb xmacro.xarray.xr14c4.q xmacro.xarray.xr14c4.qb xmacro.xarray.xr14c5.q xmacro.xarray.xr14c5.qb xmacro.xarray.xr14c6.q xmacro.xarray.xr14c6.qb xmacro.xarray.xr14c7.q xmacro.xarray.xr14c7.qb xmacro.xarray.xr14c8.q xmacro.xarray.xr14c8.qb xmacro.xarray.xr14c9.q xmacro.xarray.xr14c9.qb xmacro.xarray.xr14c10.q xmacro.xarray.xr14c10.qb xmacro.xarray.xr14c11.q xmacro.xarray.xr14c11.qb xmacro.xarray.xr14c12.q xmacro.xarray.xr14c12.qb xmacro.xarray.xr14c13.q xmacro.xarray.xr14c13.qb xmacro.xarray.xr14c14.q xmacro.xarray.xr14c14.qb xmacro.xarray.xr14c15.q xmacro.xarray.xr14c15.qb xmacro.xarray.xr15c0.q xmacro.xarray.xr15c0.qb xmacro.xarray.xr15c1.q xmacro.xarray.xr15c1.qb xmacro.xarray.xr15c2.q xmacro.xarray.xr15c2.qb xmacro.xarray.xr15c3.q xmacro.xarray.xr15c3.qb xmacro.xarray.xr15c4.q xmacro.xarray.xr15c4.qb xmacro.xarray.xr15c5.q xmacro.xarray.xr15c5.qb xmacro.xarray.xr15c6.q xmacro.xarray.xr15c6.qb xmacro.xarray.xr15c7.q xmacro.xarray.xr15c7.qb xmacro.xarray.xr15c8.q xmacro.xarray.xr15c8.qb xmacro.xarray.xr15c9.q xmacro.xarray.xr15c9.qb xmacro.xarray.xr15c10.q xmacro.xarray.xr15c10.qb xmacro.xarray.xr15c11.q xmacro.xarray.xr15c11.qb xmacro.xarray.xr15c12.q xmacro.xarray.xr15c12.qb xmacro.xarray.xr15c13.q xmacro.xarray.xr15c13.qb xmacro.xarray.xr15c14.q xmacro.xarray.xr15c14.qb xmacro.xarray.xr15c15.q xmacro.xarray.xr15c15.qb
+  let stored = v($node)[last]
+  echo "$node $&stored" >> cells.txt
 end
 .endc
 .end

@@ -26,3 +26,18 @@ First sense amplifier missed its offset budget
 
 Write margin missed at fs
   With minimum-width write access devices the write margin at fs 1.0 V was 28.7 mV at 0 C and 33.1 mV at 70 C, mean minus three sigma over 30 samples, against the specification's 100 mV. The slow write access could not pull the stored one down against the fast pfet. AWL and AWR are now 0.84 um wide, which gives 173 mV at the same corner and halves the sigma. WWL is low in a read, so the read margins did not move. A longer pull-up gained less and cost SVNM.
+
+Cells lost their preload to gmin stepping
+  At ss 1.0 V the whole-macro operating point fell back on gmin stepping, which dropped the nodesets. Row 1, which the short sequence only reads, came up with one cell flipped and read back wrong, although no write had touched it. The whole-macro benches now start with ``uic`` from the preload, the charged array rail and an idle cycle flop. That also saves the two minutes of the operating point. The header's loop bench keeps its operating point, and sets the header's own nodes by nodeset as well, because without them the same fallback left every cell at its midpoint.
+
+Access time over the limit at ss
+  The first control took 33 ns from the clock edge to Q at ss 1.0 V 0 C, against the specification's 30 ns. Rising edges through 0.18 um pfets at that corner carry about a tenth of the nfet's current, and the path had four inverters of SAE delay that the bitline split did not need. SAE now follows the replica after two inverters, the write wordline is decoded beside WLEN instead of after it, the row driver's pull-up is 8 um wide, and the cycle flop's output stack is 4 um wide.
+
+Header loop with a weak diode switch
+  The first OTA closed its diode connection through a pfet switch, which barely conducted at 1.6 V with the diode node near 0.5 V. The mirror pole fell to about 15 kHz and the phase margin to 27 to 31 deg, and at sf 1.6 V the OTA ran to its rail. An nfet switch with a wider mirror and pair fixed it.
+
+Standby path through the disabled OTA
+  Pulling the mirror gate to VDD in normal mode was not enough while the diode connection stayed closed. The pull-up then fed the input pair, which conducted into the clamped pass gate, 263 uA at ff 1.8 V 70 C with VREF applied. An nfet switch gated by STRESS now opens the diode connection in normal mode, and the header draws about 1 nA.
+
+Replica row drew read current
+  The first power run at tt gave 51.7 uW against the specification's 40 uW. The supply current showed about 0.8 mA for as long as the wordlines were high, in reads and writes alike. The replica row's bitlines were tied to VDD, so its sixteen cells, which store zero, each drew their read current through AXL and NL1 while RWL was high. The replica's bitlines are now tied to VSS, which keeps the gate load on RWL and draws nothing.

@@ -10,7 +10,7 @@ import numpy as np
 from pattern import COLUMNS, MeasureError, clock_edges, read_checks, read_table
 from sequence import ROWS, SEQUENCES, STRESS_WAIT
 
-CELL = re.compile(r"r(\d+)c(\d+)$")
+NODE = re.compile(r"xmacro\.xarray\.xr(\d+)c(\d+)\.(q|qb)$")
 SETTLED = 0.5  # least q - qb split, share of the supply
 
 
@@ -30,36 +30,39 @@ def rail_drop(folder, sequence):
 
 
 def cell_errors(folder, memory, supply):
-    """Cells whose stored node at the end differs from the preload and the writes."""
+    """Cells whose stored nodes at the end differ from the preload and the writes."""
     path = folder / "cells.txt"
     if not path.is_file():
         raise MeasureError("cells.txt is missing")
     lines = path.read_text().split("\n")
-    if lines[0].split() != ["cell", "q", "qb"]:
+    if lines[0].split() != ["node", "voltage"]:
         raise MeasureError("cells.txt has no header")
-    seen = set()
-    errors = 0
+    voltages = {}
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
             continue
         fields = line.split()
-        match = CELL.match(fields[0]) if len(fields) == 3 else None
+        match = NODE.match(fields[0]) if len(fields) == 2 else None
         if not match:
-            raise MeasureError(f"cells.txt line {number} is not a cell")
+            raise MeasureError(f"cells.txt line {number} is not a stored node")
         try:
-            stored, complement = float(fields[1]), float(fields[2])
+            voltage = float(fields[1])
         except ValueError:
-            raise MeasureError(f"cells.txt line {number} is not numbers")
-        row, column = int(match.group(1)), int(match.group(2))
-        if row >= ROWS or column >= COLUMNS or (row, column) in seen:
-            raise MeasureError(f"cells.txt line {number} names a cell twice or outside the array")
-        seen.add((row, column))
-        expected = (memory[row] >> column) & 1
-        split = stored - complement if expected else complement - stored
-        if split < SETTLED * supply:
-            errors += 1
-    if len(seen) != ROWS * COLUMNS:
-        raise MeasureError(f"cells.txt holds {len(seen)} cells, not {ROWS * COLUMNS}")
+            raise MeasureError(f"cells.txt line {number} is not a number")
+        key = (int(match.group(1)), int(match.group(2)), match.group(3))
+        if key[0] >= ROWS or key[1] >= COLUMNS or key in voltages:
+            raise MeasureError(f"cells.txt line {number} names a node twice or outside the array")
+        voltages[key] = voltage
+    if len(voltages) != 2 * ROWS * COLUMNS:
+        raise MeasureError(f"cells.txt holds {len(voltages)} nodes, not {2 * ROWS * COLUMNS}")
+    errors = 0
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            split = voltages[(row, column, "q")] - voltages[(row, column, "qb")]
+            if not (memory[row] >> column) & 1:
+                split = -split
+            if split < SETTLED * supply:
+                errors += 1
     return errors
 
 

@@ -31,9 +31,11 @@ def netlist():
     for row in range(ROWS):
         for column in range(COLUMNS):
             lines.append(f"xr{row}c{column} BL{column} BLB{column} WL{row} WWL{row} VDDA VSS bitcell")
-    lines += ["", "* REPLICA ROW", "* Same cells as a real row on their own cut bitlines, so RWL carries the load of a WL."]
+    lines += ["", "* REPLICA ROW",
+              "* Same cells as a real row, so RWL carries the gate load of a WL. Their bitlines are tied to VSS:",
+              "* tied to VDD, the sixteen cells drew their read current for as long as RWL was high."]
     for column in range(COLUMNS):
-        lines.append(f"xreplica{column} VDD VDD RWL VSS VDDA VSS bitcell")
+        lines.append(f"xreplica{column} VSS VSS RWL VSS VDDA VSS bitcell")
     lines += ["", "* EDGE DUMMIES", "* The bottom row sits on the real bitlines; the side columns and corners are tied off."]
     for column in range(COLUMNS):
         lines.append(f"xbottom{column} BL{column} BLB{column} VSS VSS VDDA VSS bitcell")

@@ -42,13 +42,14 @@ def write_run(folder, drops=(0.150, 0.150), flip=None, cells=None, wrong_read=Fa
     np.savetxt(folder / "rails.txt", np.array(columns).T, header="time v(vdd) v(xmacro.vdda)", comments="")
 
     _, memory = STRESS.replay()
-    lines = ["cell q qb"]
+    lines = ["node voltage"]
     for row in range(ROWS):
         for column in range(COLUMNS):
             bit = (memory[row] >> column) & 1
             if flip == (row, column):
                 bit ^= 1
-            lines.append(f"r{row}c{column} {bit * SUPPLY:.4f} {(1 - bit) * SUPPLY:.4f}")
+            lines.append(f"xmacro.xarray.xr{row}c{column}.q {bit * SUPPLY:.4f}")
+            lines.append(f"xmacro.xarray.xr{row}c{column}.qb {(1 - bit) * SUPPLY:.4f}")
     if cells is not None:
         lines = cells(lines)
     (folder / "cells.txt").write_text("\n".join(lines) + "\n")
@@ -94,10 +95,16 @@ def test_flipped_cell_counts(tmp_path, monkeypatch, capsys):
 def test_written_row_is_expected_new_data(tmp_path, monkeypatch, capsys):
     # Row 3 holds the stress-mode write, so its preload value is now an error.
     def preload_row3(lines):
-        checker = [(3 + column) % 2 for column in range(COLUMNS)]
-        return [line if not line.startswith("r3c") else
-                f"r3c{int(line.split()[0][3:])} {checker[int(line.split()[0][3:])] * SUPPLY} "
-                f"{(1 - checker[int(line.split()[0][3:])]) * SUPPLY}" for line in lines]
+        result = []
+        for line in lines:
+            name, value = line.split()
+            if name.startswith("xmacro.xarray.xr3c"):
+                column = int(name.split("c")[-1].split(".")[0])
+                bit = (3 + column) % 2
+                high = name.endswith(".q")
+                value = f"{(bit if high else 1 - bit) * SUPPLY:.4f}"
+            result.append(f"{name} {value}")
+        return result
     write_run(tmp_path, cells=preload_row3)
     status, values = figures(tmp_path, monkeypatch, capsys)
     assert values["bit_errors"][0] > 0
@@ -116,7 +123,7 @@ def test_missing_cell_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_garbled_cell_fails(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, cells=lambda lines: lines[:5] + ["r4c4 1.8 nan?"] + lines[6:])
+    write_run(tmp_path, cells=lambda lines: lines[:5] + ["xmacro.xarray.xr4c4.q 1.8?"] + lines[6:])
     status, values = figures(tmp_path, monkeypatch, capsys)
     assert status != 0 and not values
 

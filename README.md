@@ -1,0 +1,69 @@
+# VESTA-RETAIN
+
+VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bits, that keeps a PMIC's trim, sequencing and fault-log words on the always-on rail. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell with separate read and write wordlines, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells at the 1.6 to 1.8 V test supply. Every device is sky130_fd_pr nfet_01v8 or pfet_01v8, apart from the header's poly resistors and MIM capacitors.
+
+This is the first cut. Every block is at transistor level from its schematic, and nothing is drawn yet.
+
+## Block diagram
+
+```
+                 VDD         STRESS  VREF
+                  |             |     |
+             +----+-------------+-----+----+
+             | header: PMOS pass, 5T OTA,  |
+             | dividers, Miller cap        |
+             +-------------+---------------+
+                           | VDDA (array rail)
+ A[3:0]  +--------+  WL[15:0], WWL[15:0]  +--------------------------+
+ ------->| rowdec |======================>| array: 16 x 16 ST-10T    |
+         +--------+        RWL            | edge dummies, precharge  |
+             ^ WLEN, WWLEN                +------------+-------------+
+             |                                         | BL[15:0], BLB[15:0]
+ CLK  +------+--+   PCHB, WE, SAE          +-----------+----------+
+ ---->|  ctrl   |------------------------->| wdrv x16  |  sa x16  |---> Q[15:0]
+ CEN  | flops   |                          +-----------+----------+
+ WEN  +---------+                               ^ D[15:0]
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.0 to 1.8 V, test supply 1.6 to 1.8 V |
+| CLK | input | rising edge starts a self-timed access |
+| CEN | input | chip enable, active low, sampled at the rising edge |
+| WEN | input | write enable, active low, sampled at the rising edge |
+| A[3:0] | input | word address, sampled at the rising edge |
+| D[15:0] | input | write data, sampled at the rising edge |
+| Q[15:0] | output | read data, held until the next read |
+| STRESS | input | high regulates the array rail to VREF |
+| VREF | analog input | stress reference from the tester, VDD - 150 mV |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+We need these tools on the path, as the machine provides them: `signoff` (the project's sign-off command), ngspice, xschem and GNU make, with the SKY130 kit under `PDK_ROOT` (default /opt/pdk). Only `SIGNOFF PASS` from `signoff run` is signed off. Until every open item is closed the verdict is `SIGNOFF OPEN`, and signoff/pending lists each item with its reason.
+
+On a fresh machine these two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make pattern` | builds the netlists and writes and reads the checkerboard and its inverse in all 16 rows at tt 1.2 V 25 C, and prints bit_errors and t_access_ns |
+| `make test` | installs numpy and pytest if missing and runs the tests of the measurement scripts |
+
+`.ci/run` builds everything, runs the tests and then `signoff run` on each configuration in signoff/, with at most five simulations at once.
+
+## Layout of the repository
+
+| Path | Content |
+|---|---|
+| cells/ | leaf cells as xschem schematics |
+| spice/ | assemblies (array, row decoder, control, top) and the array preloads; array, decoder and top are typed out by the script beside each |
+| benches/ | ngspice decks, one a bench, and the pin stimulus that scripts/stimulus.py writes |
+| scripts/ | measurement scripts that turn ngspice output into figures |
+| tests/ | tests of the measurement scripts, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| doc/ | design review table and design failures |
