@@ -27,6 +27,7 @@ generated:
 	python3 scripts/stimulus.py
 
 test:
+	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 	python3 -m pytest -q tests
 
 # TYPICAL CHECKERBOARD

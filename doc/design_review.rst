@@ -88,7 +88,7 @@ Second reading
      - not built yet, listed in signoff/pending
    * - With STRESS low and VREF still applied, the OTA's input pair and diode load could conduct from VDD into the clamped pass gate.
      - serious
-     - STRESS low also pulls the OTA mirror gate to VDD.
+     - STRESS low also pulls the OTA mirror gate to VDD and opens the mirror's diode connection, since the pull-up alone fed the input pair into the clamped pass gate.
      - standby bench, which holds VREF at 0 V and then at VDD - 150 mV and judges both windows
    * - Sixteen rows at every corner would take CI past its cap.
      - serious

@@ -94,7 +94,7 @@ def stress():
     cycles = [("write", 3, 0x5A5A, 4), ("write", 12, 0xA5A5, 13), ("read", 3, 4), ("read", 12, 13),
               ("idle",), ("idle",), ("idle",), ("idle",),
               ("read", 7, 8), ("read", 8, 9)]
-    return Sequence("stress", 4, 50e-9, 6.0e-6, cycles, stress=(100e-9, 6.225e-6))
+    return Sequence("stress", 4, 50e-9, 5.25e-6, cycles, stress=(50e-9, 5.475e-6))
 
 
 def power():
