@@ -3,6 +3,8 @@ import sys
 
 import numpy
 
+from wrdata import InputError, read_columns
+
 # Sign convention: the deck writes the loop gain T as the negated return ratio,
 # so T is positive and real at low frequency when the loop feeds back negatively.
 # The phase margin is then 180 deg plus the phase of T at the unity crossing.
@@ -16,25 +18,11 @@ class MeasurementError(Exception):
 
 
 def read_table(path, required):
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing {path}")
-    with open(path) as handle:
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) < 2:
-        raise MeasurementError(f"no data in {path}")
-    names = rows[0]
-    for name in required:
-        if name not in names:
-            raise MeasurementError(f"no column {name} in {path}")
     try:
-        values = numpy.array([[float(word) for word in row] for row in rows[1:]])
-    except ValueError as error:
-        raise MeasurementError(f"unparsed value in {path}: {error}")
-    if values.ndim != 2 or values.shape[1] != len(names):
-        raise MeasurementError(f"ragged rows in {path}")
-    if not numpy.all(numpy.isfinite(values)):
-        raise MeasurementError(f"non-finite value in {path}")
-    return {name: values[:, index] for index, name in enumerate(names)}
+        columns = read_columns(path, required, minimum_rows=1)
+    except InputError as error:
+        raise MeasurementError(str(error)) from None
+    return {name: numpy.array(values) for name, values in columns.items()}
 
 
 def phase_margin(frequency, gain):

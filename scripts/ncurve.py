@@ -1,6 +1,7 @@
-import math
 import os
 import sys
+
+from wrdata import InputError, read_columns
 
 # The deck forces each storage node in turn and writes zero into each in turn.
 # Every figure is the worse of the two halves.
@@ -10,36 +11,8 @@ SUPPLY = "v(vdda)"
 MINIMUM_ROWS = 20
 
 
-class InputError(Exception):
-    pass
-
-
 def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise InputError(f"{path}: empty")
-    names = lines[0]
-    if len(set(names)) != len(names):
-        raise InputError(f"{path}: repeated column names {names}")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise InputError(f"{path}: line {number} has {len(fields)} fields, header has {len(names)}")
-        for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise InputError(f"{path}: line {number}: {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise InputError(f"{path}: line {number}: {field!r} is not finite")
-            columns[name].append(value)
-    if len(lines) - 1 < MINIMUM_ROWS:
-        raise InputError(f"{path}: {len(lines) - 1} rows, expected at least {MINIMUM_ROWS}")
-    return columns
+    return read_columns(path, minimum_rows=MINIMUM_ROWS)
 
 
 def column(table, name, path):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from sequence import COLUMNS, HALF, SEQUENCES
+from wrdata import InputError, read_columns
 
 SAMPLE_BEFORE_EDGE = 0.5e-9
 SETTLED = 0.1  # largest distance from the expected rail, share of the supply
@@ -19,33 +20,15 @@ class MeasureError(Exception):
 
 
 def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise MeasureError(f"{path.name} lacks {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path.name} line {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path.name} line {number} is not numbers")
-    if len(rows) < 2:
-        raise MeasureError(f"{path.name} holds no waveform")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
+    """Columns of a wrdata file as arrays, time rising."""
+    try:
+        columns = read_columns(str(path), names)
+    except InputError as error:
+        raise MeasureError(str(error)) from None
+    table = {name: np.array(values) for name, values in columns.items()}
+    if "time" in table and np.any(np.diff(table["time"]) < 0):
         raise MeasureError(f"{path.name} time runs backwards")
-    return {name: data[:, header.index(name)] for name in header}
+    return table
 
 
 def crossings(time, signal, level, rising):

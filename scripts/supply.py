@@ -1,15 +1,12 @@
 import argparse
-import math
 import os
 import re
 import sys
 
+from wrdata import InputError, read_columns
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?s?$", re.IGNORECASE)
-
-
-class InputError(Exception):
-    pass
 
 
 def spice_time(text):
@@ -22,34 +19,15 @@ def spice_time(text):
 
 def read_supply(path):
     """Time, supply voltage and current drawn by the circuit (positive)."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise InputError(f"{path}: empty")
-    header = lines[0]
-    if len(header) != 3 or header[0] != "time":
-        raise InputError(f"{path}: header {header}, expected time, supply voltage and supply current")
-    time, voltage, current = [], [], []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 3:
-            raise InputError(f"{path}: line {number} has {len(fields)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise InputError(f"{path}: line {number} is not numbers: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise InputError(f"{path}: line {number} is not finite")
-        if time and values[0] < time[-1]:
-            raise InputError(f"{path}: line {number} goes back in time")
-        time.append(values[0])
-        voltage.append(values[1])
-        # ngspice counts a source's current into its positive node, so a delivering source reads negative
-        current.append(-values[2])
-    if len(time) < 2:
-        raise InputError(f"{path}: fewer than two points")
-    return time, voltage, current
+    columns = read_columns(path)
+    names = list(columns)
+    if len(names) != 3 or names[0] != "time":
+        raise InputError(f"{path}: header {names}, expected time, supply voltage and supply current")
+    time, voltage, current = (columns[name] for name in names)
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise InputError(f"{path}: time goes backwards")
+    # ngspice counts a source's current into its positive node, so a delivering source reads negative
+    return time, voltage, [-value for value in current]
 
 
 def interpolate(time, values, instant):
