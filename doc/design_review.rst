@@ -92,5 +92,5 @@ Second reading
      - standby bench, which holds VREF at 0 V and then at VDD - 150 mV and judges both windows
    * - Sixteen rows at every corner would take CI past its cap.
      - serious
-     - At every corner but the typical supply the pattern bench writes and reads rows 0, 5, 10 and 15, which toggle every address bit, and their next rows. All sixteen rows run at tt 1.2 V.
-     - pattern bench, stimulus from scripts/sequence.py
+     - At every corner but the typical supply the pattern bench writes and reads rows 0, 5, 10 and 15, which toggle every address bit, and their next rows. All sixteen rows run at tt 1.2 V. ``make pattern-all-rows`` runs all sixteen at every corner before a release.
+     - pattern bench, stimulus from scripts/sequence.py, ``make pattern-all-rows``

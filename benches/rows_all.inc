@@ -1,0 +1,1 @@
+.param allrows=1

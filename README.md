@@ -54,6 +54,8 @@ On a fresh machine these two commands do all the set-up:
 | `make pattern` | builds the netlists and writes and reads the checkerboard and its inverse in all 16 rows at tt 1.2 V 25 C, and prints bit_errors and t_access_ns |
 | `make test` | installs numpy and pytest if missing and runs the tests of the measurement scripts |
 
+`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, and prints each corner's table. It must pass before a release.
+
 `.ci/run` builds everything, runs the tests and then `signoff run` on each configuration in signoff/, with at most five simulations at once.
 
 ## Layout of the repository
