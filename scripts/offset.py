@@ -1,39 +1,19 @@
-import math
 import os
 import sys
+
+from wrdata import InputError, read_columns
 
 TRIALS = "offset_trials"
 
 
-class InputError(Exception):
-    pass
-
-
 def read_trials(path):
     """Bitline split (BL minus BLB, volts) and the decision read from Q."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise InputError(f"{path}: empty")
-    if lines[0] != ["split_v", "decision"]:
-        raise InputError(f"{path}: header {lines[0]}, expected split_v and decision")
+    columns = read_columns(path, required=("split_v", "decision"), minimum_rows=1)
     trials = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 2:
-            raise InputError(f"{path}: line {number} has {len(fields)} fields")
-        try:
-            split, decision = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise InputError(f"{path}: line {number} is not numbers: {' '.join(fields)}") from None
-        if not math.isfinite(split):
-            raise InputError(f"{path}: line {number} split is not finite")
+    for number, (split, decision) in enumerate(zip(columns["split_v"], columns["decision"]), start=2):
         if decision not in (0.0, 1.0):
-            raise InputError(f"{path}: line {number} decision {fields[1]} is neither 0 nor 1")
+            raise InputError(f"{path}: line {number} decision {decision} is neither 0 nor 1")
         trials.append((split, int(decision)))
-    if not trials:
-        raise InputError(f"{path}: no trials")
     return trials
 
 
