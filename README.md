@@ -41,7 +41,7 @@ This is the first cut. Every block is at transistor level from its schematic, an
 
 ## Results
 
-Every figure below is from the schematic netlists, from the `signoff run` of `.ci/run` on this revision (52.6 min wall on 8 cores). Worst is the worst value over the corners and mismatch samples that the row names. Nothing is drawn or extracted yet, so the rows that the specification states on the extracted array stand open in signoff/pending under array_layout.
+Every figure below is from the schematic netlists, from the `signoff run` of `.ci/run` on this revision (54.4 min wall on 8 cores). Worst is the worst value over the corners and mismatch samples that the row names. Nothing is drawn or extracted yet, so the rows that the specification states on the extracted array stand open in signoff/pending under array_layout.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -59,14 +59,14 @@ Every figure below is from the schematic netlists, from the `signoff run` of `.c
 | Standby current, 1.8 V fast 70 C | at most 2 uA | 0.177 uA | ff, VREF at 0 V and at VDD - 150 mV |
 | Power, alternating reads and writes at 10 MHz | at most 40 uW | 27.9 uW | tt 1.2 V |
 | Retention with the rail at 0.8 V (stretch) | 0 errors | 0 | tt |
-| Sense amplifier offset, mean plus 3 sigma, 1.0 V | at most 40 mV | 31.7 mV | tt, 30 samples |
+| Sense amplifier offset, mean plus 3 sigma, 1.0 V | at most 40 mV | 34.3 mV | sf 0 C, 30 samples |
 | Least bitline split at SAE | at least 40 mV | 345 mV | fs 1.0 V |
 
 The model, the self-test and its flow are not built yet, so their six rows are not measured and stand in signoff/pending.
 
 ## Run time
 
-The first whole-macro pattern run at tt 1.2 V, with all 16 rows, took 15.5 CPU seconds a clock cycle, 17 min 20 s of wall time and 3.88 GB at its peak. The bench time-outs in signoff/vesta_retain.toml are set from it and from the other benches' runs at tt. The whole of `.ci/run` took 52.6 min of wall time on 8 cores with five simulations at once, which is under the 60 min cap but above the 30 min aim. Outside tt 1.2 V the pattern bench already writes only four rows and their next rows.
+The first whole-macro pattern run at tt 1.2 V, with all 16 rows, took 15.5 CPU seconds a clock cycle, 17 min 20 s of wall time and 3.88 GB at its peak. The bench time-outs in signoff/vesta_retain.toml are set from it and from the other benches' runs at tt. The whole of `.ci/run` took 54.4 min of wall time on 8 cores with five simulations at once, which is under the 60 min cap but above the 30 min aim. Outside tt 1.2 V the pattern bench already writes only four rows and their next rows.
 
 ## Using it
 
