@@ -7,8 +7,8 @@ NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem exits 1 with no netlist where HOME has no .xschem, so it gets a folder of its own
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists generated test pattern pattern-all-rows clean
-all: netlists generated
+.PHONY: all netlists generated layout pictures test pattern pattern-all-rows clean
+all: netlists generated layout
 
 netlists: $(NETLISTS)
 
@@ -26,13 +26,42 @@ generated:
 	python3 spice/vesta_retain.py
 	python3 scripts/stimulus.py
 
+# LAYOUT
+# After an error in its script Magic waits on stdin and then exits 0. Stdin is closed and the old
+# GDS removed first, so that a failed run stops and leaves no GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(BUILD)/layout/array.gds $(BUILD)/layout/array_lvs.spice
+
+$(BUILD)/layout/array.gds: layout/array.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $@
+
+# LVS schematic: the array with its leaf cells, whose .subckt lines xschem comments out
+$(BUILD)/layout/array_lvs.spice: spice/array.spice $(BUILD)/cells/bitcell.spice $(BUILD)/cells/precharge.spice
+	@mkdir -p $(BUILD)/layout
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  $(BUILD)/cells/bitcell.spice $(BUILD)/cells/precharge.spice > $@.tmp
+	cat spice/array.spice >> $@.tmp
+	mv $@.tmp $@
+
+# PICTURES
+# doc/array.png and doc/bitcell.png are committed; this draws them again from the GDS.
+PYTHON_EXE ?= python3
+pictures: $(BUILD)/layout/array.gds
+	$(PYTHON_EXE) doc/plot_layout.py
+
 test:
 	python3 -m pip install --quiet --disable-pip-version-check numpy pytest
 	python3 -m pytest -q tests
 
 # TYPICAL CHECKERBOARD
 pattern: all
-	signoff sim signoff/vesta_retain.toml pattern --corner tt --at vdd=1.2 --samples 0
+	@echo "pattern: one whole-macro ngspice run writes and reads the checkerboard and its inverse in all 16 rows"
+	@echo "pattern: at tt 1.2 V 25 C, about 15 CPU-minutes and 4 GB; the figures follow when it ends"
+	signoff sim signoff/vesta_retain.toml pattern --corner tt --at vdd=1.2 --samples 0 --out $(BUILD)/pattern
+	@cat $(BUILD)/pattern/spec/table.md
 
 # ALL ROWS AT EVERY CORNER
 # Required before a release and kept out of CI for its time. Each corner's table lands in build/pattern_all_rows.

@@ -3,7 +3,7 @@ VESTA-RETAIN power with alternating writes and reads at 10 MHz
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/rowdec.spice
 .include $ROOT/spice/array.spice
-.option klu bypass=1 trtol=1 num_threads=1
+.option klu bypass=1 trtol=1 num_threads=1 method=gear
 
 * SEQUENCE
 .include $ROOT/benches/stimulus_power.inc
@@ -40,9 +40,12 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) i(vvdd)
-tran 0.1n $&tstop 0 1n uic
+tran 0.1n $&tstop 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(vdd) i(vvdd)
 .endc
+
+* PRELOAD CHECK
+.include $ROOT/spice/preload_check.inc
 .end

@@ -41,9 +41,12 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 0.1n $&tstop 0 1n uic
+tran 0.1n $&tstop 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
+
+* PRELOAD CHECK
+.include $ROOT/spice/preload_check.inc
 .end

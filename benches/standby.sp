@@ -3,7 +3,7 @@ VESTA-RETAIN standby current after an access
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/rowdec.spice
 .include $ROOT/spice/array.spice
-.option klu bypass=1 trtol=1 num_threads=1
+.option klu bypass=1 trtol=1 num_threads=1 method=gear
 
 * SEQUENCE
 .include $ROOT/benches/stimulus_standby.inc
@@ -42,9 +42,12 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) i(vvdd)
-tran 0.1n 2.6u 0 1n uic
+tran 0.1n 2.6u 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(vdd) i(vvdd)
 .endc
+
+* PRELOAD CHECK
+.include $ROOT/spice/preload_check.inc
 .end

@@ -1,5 +1,5 @@
 VESTA-RETAIN header loop gain and stress drop with the array as load
-.option num_threads=1
+.option klu num_threads=1
 .include $ROOT/spice/array.spice
 .include $ROOT/spice/array_nodeset.inc
 
@@ -58,13 +58,13 @@ wrdata operating_point drop_mv split_r0c0 split_r7c8 split_r15c15 split_left0 sp
 * SERIES INJECTION
 * A unit current across the resistor equals a series source of 'resistance' volts.
 alter iseries acmag=1
-ac dec 20 1 1e9
+ac dec 10 1 1e9
 let loop_voltage = -v(vdda) / (v(vdda) + op1.resistance)
 
 * SHUNT INJECTION
 alter iseries acmag=0
 alter ishunt acmag=1
-ac dec 20 1 1e9
+ac dec 10 1 1e9
 let load_current = (v(vdda) - v(xheader.sense)) / op1.resistance
 let loop_current = -(load_current - 1) / load_current
 

@@ -10,7 +10,7 @@ import numpy as np
 from pattern import COLUMNS, MeasureError, clock_edges, read_checks, read_table
 from sequence import ROWS, SEQUENCES, STRESS_WAIT
 
-NODE = re.compile(r"xmacro\.xarray\.xr(\d+)c(\d+)\.(q|qb)$")
+NODE = re.compile(r"xmacro\.xarray\.xr(\d+)c(\d+)_(q|qb)$")
 SETTLED = 0.5  # least q - qb split, share of the supply
 
 

@@ -48,8 +48,8 @@ def write_run(folder, drops=(0.150, 0.150), flip=None, cells=None, wrong_read=Fa
             bit = (memory[row] >> column) & 1
             if flip == (row, column):
                 bit ^= 1
-            lines.append(f"xmacro.xarray.xr{row}c{column}.q {bit * SUPPLY:.4f}")
-            lines.append(f"xmacro.xarray.xr{row}c{column}.qb {(1 - bit) * SUPPLY:.4f}")
+            lines.append(f"xmacro.xarray.xr{row}c{column}_q {bit * SUPPLY:.4f}")
+            lines.append(f"xmacro.xarray.xr{row}c{column}_qb {(1 - bit) * SUPPLY:.4f}")
     if cells is not None:
         lines = cells(lines)
     (folder / "cells.txt").write_text("\n".join(lines) + "\n")
@@ -99,9 +99,9 @@ def test_written_row_is_expected_new_data(tmp_path, monkeypatch, capsys):
         for line in lines:
             name, value = line.split()
             if name.startswith("xmacro.xarray.xr3c"):
-                column = int(name.split("c")[-1].split(".")[0])
+                column = int(name.split("c")[-1].split("_")[0])
                 bit = (3 + column) % 2
-                high = name.endswith(".q")
+                high = name.endswith("_q")
                 value = f"{(bit if high else 1 - bit) * SUPPLY:.4f}"
             result.append(f"{name} {value}")
         return result
@@ -123,7 +123,7 @@ def test_missing_cell_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_garbled_cell_fails(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, cells=lambda lines: lines[:5] + ["xmacro.xarray.xr4c4.q 1.8?"] + lines[6:])
+    write_run(tmp_path, cells=lambda lines: lines[:5] + ["xmacro.xarray.xr4c4_q 1.8?"] + lines[6:])
     status, values = figures(tmp_path, monkeypatch, capsys)
     assert status != 0 and not values
 

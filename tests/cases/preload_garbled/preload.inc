@@ -1,0 +1,1 @@
+.ic v(xmacro.xarray.xr0c0_qb)={vdd} v(xmacro.xarray.xr0c0_q)=half
