@@ -7,8 +7,8 @@ NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem exits 1 with no netlist where HOME has no .xschem, so it gets a folder of its own
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists generated layout pictures test pattern pattern-all-rows clean
-all: netlists generated layout
+.PHONY: all netlists generated layout extracted pictures test pattern pattern-all-rows clean
+all: netlists generated layout extracted
 
 netlists: $(NETLISTS)
 
@@ -45,6 +45,15 @@ $(BUILD)/layout/array_lvs.spice: spice/array.spice $(BUILD)/cells/bitcell.spice 
 	  $(BUILD)/cells/bitcell.spice $(BUILD)/cells/precharge.spice > $@.tmp
 	cat spice/array.spice >> $@.tmp
 	mv $@.tmp $@
+
+# DECOUPLED EXTRACTION
+# The whole-macro benches simulate the array's extraction with its coupling capacitors grounded,
+# which holds every net's capacitance and costs about a third less time than the coupled netlist.
+extracted: $(BUILD)/layout/array_decoupled.spice
+
+$(BUILD)/layout/array_decoupled.spice: $(BUILD)/layout/array.gds $(BUILD)/layout/array_lvs.spice scripts/decouple.py
+	signoff extract signoff/array.toml array
+	python3 scripts/decouple.py $(BUILD)/extracted/array.spice $@
 
 # PICTURES
 # doc/array.png and doc/bitcell.png are committed; this draws them again from the GDS.

@@ -25,5 +25,6 @@ meas tran i_vdda avg i(vvdda) from=1u to=2u
 * a source that delivers reads negative
 let i_standby_ua = -(i_vdd + i_vdda) * 1e6
 echo "i_standby_ua = $&i_standby_ua"
+rusage totalcputime
 .endc
 .end

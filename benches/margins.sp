@@ -54,5 +54,6 @@ alter ewwl gain=1
 alter vbl dc=0
 dc vwl 0 $&vsupply 1m
 wrdata write_q v(wl) v(xcell.q) v(xcell.qb) v(vdda)
+rusage totalcputime
 .endc
 .end

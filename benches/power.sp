@@ -44,6 +44,7 @@ tran 0.1n $&tstop 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata supply.txt v(vdd) i(vvdd)
+rusage totalcputime
 .endc
 
 * PRELOAD CHECK

@@ -45,6 +45,7 @@ tran 0.1n $&tstop 0 10n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+rusage totalcputime
 .endc
 
 * PRELOAD CHECK

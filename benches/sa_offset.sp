@@ -64,5 +64,6 @@ while step < 12
   end
   let step = step + 1
 end
+rusage totalcputime
 .endc
 .end

@@ -69,6 +69,7 @@ foreach node xmacro.xarray.xr0c0_q xmacro.xarray.xr0c0_qb xmacro.xarray.xr0c1_q 
   let stored = v($node)[last]
   echo "$node $&stored" >> cells.txt
 end
+rusage totalcputime
 .endc
 
 * PRELOAD CHECK

@@ -74,5 +74,6 @@ let loop = (ac1.loop_voltage * loop_current - 1) / (ac1.loop_voltage + loop_curr
 let loop_re = real(loop)
 let loop_im = imag(loop)
 wrdata loop_gain loop_re loop_im
+rusage totalcputime
 .endc
 .end

@@ -4,7 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {write access twice the minimum, the write margin is short at fs} -720 -250 0 0 0.25 0.25 {}
+T {LEFT HALF} -1200 -300 0 0 0.3 0.3 {}
+T {PL, 0.25 long to leak little, weak so that AWL wins a write} -1200 -210 0 0 0.2 0.2 {}
+T {AWL, twice minimum, the write margin is shortest at fs} -1200 -170 0 0 0.2 0.2 {}
+T {NL2, minimum, carries no read current} -1200 -50 0 0 0.2 0.2 {}
+T {AXL, minimum, for 10 uA of read current at fs 70 C} -1200 70 0 0 0.2 0.2 {}
+T {NL1, twice AXL, keeps the read bump low} -1200 110 0 0 0.2 0.2 {}
+T {RIGHT HALF} 640 -300 0 0 0.3 0.3 {}
+T {PR, as PL} 640 -210 0 0 0.2 0.2 {}
+T {AWR, as AWL} 640 -170 0 0 0.2 0.2 {}
+T {NR2, as NL2} 640 -50 0 0 0.2 0.2 {}
+T {AXR, as AXL, and lifts NR as the feedback device} 640 70 0 0 0.2 0.2 {}
+T {NR1, as NL1} 640 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=MPL L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -40 0 0 {name=MNL2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -300 120 0 0 {name=MNL1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -4,143 +4,160 @@ K {}
 V {}
 S {}
 E {}
-T {CLOCK INVERTERS} 0 -300 0 0 0.3 0.3 {}
-T {MASTER, open while CLK is low} 400 -300 0 0 0.3 0.3 {}
-T {SLAVE, open while CLK is high} 1200 -300 0 0 0.3 0.3 {}
-T {all pfets 0.18 long, since half of them are off in standby} 0 -340 0 0 0.25 0.25 {}
+T {CLOCK INVERTERS} 0 -340 0 0 0.3 0.3 {}
+T {all pfets 0.18 long, since several are off in standby} 0 400 0 0 0.25 0.25 {}
+T {the clock inverters serve the master only} 0 430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=CKB}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l4 lab=CLK}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -110 0 0 {name=l5 lab=CKB}
-C {devices/lab_pin.sym} 20 -80 0 0 {name=l6 lab=VSS}
-C {devices/lab_pin.sym} 20 -50 0 0 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} -20 -80 0 0 {name=l8 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP2 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -230 0 0 {name=l9 lab=VDD}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l10 lab=VDD}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l11 lab=CKI}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l12 lab=CKB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -80 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 -110 0 0 {name=l13 lab=CKI}
-C {devices/lab_pin.sym} 220 -80 0 0 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 220 -50 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 180 -80 0 0 {name=l16 lab=CKB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l5 lab=CKB}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 220 -170 0 0 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 180 -200 0 0 {name=l8 lab=CLK}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP2 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -80 0 0 {name=l9 lab=VDD}
+C {devices/lab_pin.sym} 20 -50 0 0 {name=l10 lab=VDD}
+C {devices/lab_pin.sym} 20 -20 0 0 {name=l11 lab=CKI}
+C {devices/lab_pin.sym} -20 -50 0 0 {name=l12 lab=CKB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -80 0 0 {name=l13 lab=CKI}
+C {devices/lab_pin.sym} 220 -50 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 220 -20 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 180 -50 0 0 {name=l16 lab=CKB}
+T {MASTER, open while CLK is low} 400 -340 0 0 0.3 0.3 {}
+T {RESET clears the master, so a release with CLK high gives no second cycle} 400 400 0 0 0.25 0.25 {}
+T {stacked reset pair twice as wide} 400 430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l17 lab=D}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l19 lab=M1}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l20 lab=CKB}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MP3 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -110 0 0 {name=l21 lab=D}
-C {devices/lab_pin.sym} 420 -80 0 0 {name=l22 lab=VDD}
-C {devices/lab_pin.sym} 420 -50 0 0 {name=l23 lab=M1}
-C {devices/lab_pin.sym} 380 -80 0 0 {name=l24 lab=CKI}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP5 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 820 -200 0 0 {name=l34 lab=VDD}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l35 lab=MF}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l36 lab=M2}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -110 0 0 {name=l37 lab=MF}
-C {devices/lab_pin.sym} 820 -80 0 0 {name=l38 lab=VSS}
-C {devices/lab_pin.sym} 820 -50 0 0 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 780 -80 0 0 {name=l40 lab=M2}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -230 0 0 {name=l41 lab=MF}
-C {devices/lab_pin.sym} 1020 -200 0 0 {name=l42 lab=VSS}
-C {devices/lab_pin.sym} 1020 -170 0 0 {name=l43 lab=M1}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l44 lab=CKI}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -80 0 0 {name=MP6 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -110 0 0 {name=l45 lab=MF}
-C {devices/lab_pin.sym} 1020 -80 0 0 {name=l46 lab=VDD}
-C {devices/lab_pin.sym} 1020 -50 0 0 {name=l47 lab=M1}
-C {devices/lab_pin.sym} 980 -80 0 0 {name=l48 lab=CKB}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MN7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -230 0 0 {name=l49 lab=M2}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l50 lab=VSS}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l51 lab=S1}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l52 lab=CKI}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -80 0 0 {name=MP7 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -110 0 0 {name=l53 lab=M2}
-C {devices/lab_pin.sym} 1220 -80 0 0 {name=l54 lab=VDD}
-C {devices/lab_pin.sym} 1220 -50 0 0 {name=l55 lab=S1}
-C {devices/lab_pin.sym} 1180 -80 0 0 {name=l56 lab=CKB}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MP9 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -230 0 0 {name=l65 lab=VDD}
-C {devices/lab_pin.sym} 1620 -200 0 0 {name=l66 lab=VDD}
-C {devices/lab_pin.sym} 1620 -170 0 0 {name=l67 lab=SF}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l68 lab=Q}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -80 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -110 0 0 {name=l69 lab=SF}
-C {devices/lab_pin.sym} 1620 -80 0 0 {name=l70 lab=VSS}
-C {devices/lab_pin.sym} 1620 -50 0 0 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 1580 -80 0 0 {name=l72 lab=Q}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -200 0 0 {name=MN10 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -230 0 0 {name=l73 lab=SF}
-C {devices/lab_pin.sym} 1820 -200 0 0 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 1820 -170 0 0 {name=l75 lab=S1}
-C {devices/lab_pin.sym} 1780 -200 0 0 {name=l76 lab=CKB}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -80 0 0 {name=MP10 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -110 0 0 {name=l77 lab=SF}
-C {devices/lab_pin.sym} 1820 -80 0 0 {name=l78 lab=VDD}
-C {devices/lab_pin.sym} 1820 -50 0 0 {name=l79 lab=S1}
-C {devices/lab_pin.sym} 1780 -80 0 0 {name=l80 lab=CKI}
-T {RESET, clears master and slave so a release with CLK high gives no second cycle} 400 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP4 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -230 0 0 {name=l101 lab=VDD}
-C {devices/lab_pin.sym} 620 -200 0 0 {name=l102 lab=VDD}
-C {devices/lab_pin.sym} 620 -170 0 0 {name=l103 lab=M2}
-C {devices/lab_pin.sym} 580 -200 0 0 {name=l104 lab=M1}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=MP4R L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 270 0 0 {name=l105 lab=VDD}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l106 lab=VDD}
-C {devices/lab_pin.sym} 620 330 0 0 {name=l107 lab=M2}
-C {devices/lab_pin.sym} 580 300 0 0 {name=l108 lab=RB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=MN4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -110 0 0 {name=l109 lab=M2}
-C {devices/lab_pin.sym} 620 -80 0 0 {name=l110 lab=VSS}
-C {devices/lab_pin.sym} 620 -50 0 0 {name=l111 lab=M2S}
-C {devices/lab_pin.sym} 580 -80 0 0 {name=l112 lab=M1}
-C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=MN4R L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 390 0 0 {name=l113 lab=M2S}
-C {devices/lab_pin.sym} 620 420 0 0 {name=l114 lab=VSS}
-C {devices/lab_pin.sym} 620 450 0 0 {name=l115 lab=VSS}
-C {devices/lab_pin.sym} 580 420 0 0 {name=l116 lab=RB}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MP8 L=0.18 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -230 0 0 {name=l117 lab=QP}
-C {devices/lab_pin.sym} 1420 -200 0 0 {name=l118 lab=VDD}
-C {devices/lab_pin.sym} 1420 -170 0 0 {name=l119 lab=Q}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l120 lab=S1}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=MP8R L=0.18 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 270 0 0 {name=l121 lab=VDD}
-C {devices/lab_pin.sym} 1420 300 0 0 {name=l122 lab=VDD}
-C {devices/lab_pin.sym} 1420 330 0 0 {name=l123 lab=QP}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=l124 lab=R}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -80 0 0 {name=MN8 L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -110 0 0 {name=l125 lab=Q}
-C {devices/lab_pin.sym} 1420 -80 0 0 {name=l126 lab=VSS}
-C {devices/lab_pin.sym} 1420 -50 0 0 {name=l127 lab=VSS}
-C {devices/lab_pin.sym} 1380 -80 0 0 {name=l128 lab=S1}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=MN8R L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 390 0 0 {name=l129 lab=Q}
-C {devices/lab_pin.sym} 1420 420 0 0 {name=l130 lab=VSS}
-C {devices/lab_pin.sym} 1420 450 0 0 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 1380 420 0 0 {name=l132 lab=R}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP11 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l133 lab=VDD}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l134 lab=VDD}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l135 lab=RB}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l136 lab=R}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MN11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 390 0 0 {name=l137 lab=RB}
-C {devices/lab_pin.sym} 20 420 0 0 {name=l138 lab=VSS}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l139 lab=VSS}
-C {devices/lab_pin.sym} -20 420 0 0 {name=l140 lab=R}
-T {stacked pairs twice as wide} 600 200 0 0 0.25 0.25 {}
-T {output stack 4 wide, ACT feeds five gates and sets the access time} 1400 200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP3 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l21 lab=D}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l23 lab=M1}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l24 lab=CKI}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -50 0 0 {name=MP4 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -80 0 0 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 420 -50 0 0 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 420 -20 0 0 {name=l27 lab=M2}
+C {devices/lab_pin.sym} 380 -50 0 0 {name=l28 lab=M1}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -50 0 0 {name=MP4R L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -80 0 0 {name=l29 lab=VDD}
+C {devices/lab_pin.sym} 620 -50 0 0 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 620 -20 0 0 {name=l31 lab=M2}
+C {devices/lab_pin.sym} 580 -50 0 0 {name=l32 lab=RB}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MN4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 70 0 0 {name=l33 lab=M2}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l34 lab=VSS}
+C {devices/lab_pin.sym} 420 130 0 0 {name=l35 lab=M2S}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l36 lab=M1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN4R L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l37 lab=M2S}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l38 lab=VSS}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l40 lab=RB}
+C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=MP5 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 220 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 420 250 0 0 {name=l42 lab=VDD}
+C {devices/lab_pin.sym} 420 280 0 0 {name=l43 lab=MF}
+C {devices/lab_pin.sym} 380 250 0 0 {name=l44 lab=M2}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 220 0 0 {name=l45 lab=MF}
+C {devices/lab_pin.sym} 620 250 0 0 {name=l46 lab=VSS}
+C {devices/lab_pin.sym} 620 280 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 580 250 0 0 {name=l48 lab=M2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MN6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l49 lab=MF}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l51 lab=M1}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l52 lab=CKI}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MP6 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l53 lab=MF}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l55 lab=M1}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l56 lab=CKB}
+T {RESET} 800 -340 0 0 0.3 0.3 {}
+T {RB drives four gates} 800 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MP11 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l58 lab=VDD}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l59 lab=RB}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l60 lab=R}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN11 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l61 lab=RB}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l62 lab=VSS}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l63 lab=VSS}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l64 lab=R}
+T {SLAVE SET, CLK and the sampled D} 1200 -340 0 0 0.3 0.3 {}
+T {set stack 2 wide, it starts the access} 1200 400 0 0 0.25 0.25 {}
+T {pull-ups 1 wide, they end the set pulse at reset} 1200 430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPSC L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l65 lab=VDD}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l66 lab=VDD}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l67 lab=SETB}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l68 lab=CLK}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPSM L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l69 lab=VDD}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l70 lab=VDD}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l71 lab=SETB}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l72 lab=MF}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -50 0 0 {name=MNSC L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -80 0 0 {name=l73 lab=SETB}
+C {devices/lab_pin.sym} 1220 -50 0 0 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 1220 -20 0 0 {name=l75 lab=SETS}
+C {devices/lab_pin.sym} 1180 -50 0 0 {name=l76 lab=CLK}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -50 0 0 {name=MNSM L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -80 0 0 {name=l77 lab=SETS}
+C {devices/lab_pin.sym} 1420 -50 0 0 {name=l78 lab=VSS}
+C {devices/lab_pin.sym} 1420 -20 0 0 {name=l79 lab=VSS}
+C {devices/lab_pin.sym} 1380 -50 0 0 {name=l80 lab=MF}
+T {SLAVE LATCH, Q and S1} 1600 -340 0 0 0.3 0.3 {}
+T {Q pull-up 8 wide, ACT feeds six gates and starts the access} 1600 400 0 0 0.25 0.25 {}
+T {S1 is QB, high when idle} 1600 430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -200 0 0 {name=MPQS L=0.18 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l82 lab=VDD}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l83 lab=Q}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l84 lab=SETB}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPQL L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -230 0 0 {name=l85 lab=VDD}
+C {devices/lab_pin.sym} 1820 -200 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 1820 -170 0 0 {name=l87 lab=Q}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l88 lab=S1}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -50 0 0 {name=MNQS L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -80 0 0 {name=l89 lab=Q}
+C {devices/lab_pin.sym} 1620 -50 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1620 -20 0 0 {name=l91 lab=QN}
+C {devices/lab_pin.sym} 1580 -50 0 0 {name=l92 lab=SETB}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -50 0 0 {name=MNQL L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -80 0 0 {name=l93 lab=QN}
+C {devices/lab_pin.sym} 1820 -50 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 1820 -20 0 0 {name=l95 lab=VSS}
+C {devices/lab_pin.sym} 1780 -50 0 0 {name=l96 lab=S1}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MPLQ L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 70 0 0 {name=l97 lab=VDD}
+C {devices/lab_pin.sym} 1620 100 0 0 {name=l98 lab=VDD}
+C {devices/lab_pin.sym} 1620 130 0 0 {name=l99 lab=S1}
+C {devices/lab_pin.sym} 1580 100 0 0 {name=l100 lab=Q}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=MPLR L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l101 lab=VDD}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l102 lab=VDD}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l103 lab=S1}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l104 lab=RB}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=MNLQ L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 220 0 0 {name=l105 lab=S1}
+C {devices/lab_pin.sym} 1620 250 0 0 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 1620 280 0 0 {name=l107 lab=LN}
+C {devices/lab_pin.sym} 1580 250 0 0 {name=l108 lab=Q}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 250 0 0 {name=MNLR L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 220 0 0 {name=l109 lab=LN}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l110 lab=VSS}
+C {devices/lab_pin.sym} 1820 280 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l112 lab=RB}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -200 -180 0 0 {name=p2 lab=CLK}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=R}

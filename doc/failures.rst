@@ -41,3 +41,18 @@ Standby path through the disabled OTA
 
 Replica row drew read current
   The first power run at tt gave 51.7 uW against the specification's 40 uW. The supply current showed about 0.8 mA for as long as the wordlines were high, in reads and writes alike. The replica row's bitlines were tied to VDD, so its sixteen cells, which store zero, each drew their read current through AXL and NL1 while RWL was high. The replica's bitlines are now tied to VSS, which keeps the gate load on RWL and draws nothing.
+
+Preloads did not reach the extracted array
+  With the drawn array in the whole-macro benches, every run stopped at ngspice's ``.ic syntax error`` on ``xmacro.xarray.xr0c0.qb``. The extraction is flat, so a cell's node is ``xr0c0_qb`` inside the array. signoff renames a schematic path onto the extracted nets only where the extracted cell sits at the top of the deck, as the loop and array standby benches have it, and the macro holds the array one level down. spice/array.py now writes the macro's preloads with the extracted names, and a generated control block echoes every preloaded node's first value, which scripts/preload.py compares with the preload before any figure is taken.
+
+Unnamed dummy nodes in the extraction
+  The replica and edge cells are symmetric, so the extraction could not tell their Q from their QB and left both unnamed. The standby bench of the array failed on ``xarray.xreplica0_qb``. The array script now labels those nodes in the top cell (``xleft0.q`` and the like), and they extract as ``xleft0_q``.
+
+Supply current rang with a 10 ns step
+  The idle benches were made cheaper by letting the step grow to 10 ns where nothing moves. The standby current then read 0.495 uA in its first window against 0.175 uA with 1 ns steps. The source current alternated by about 79 uA from one timepoint to the next, the trapezoidal rule's undamped ringing, and the window's end points caught one sign of it. The standby and power benches now integrate with Gear's method, which reads 0.173 and 0.176 uA.
+
+Loop bench five times slower on the extracted array
+  The header's loop bench took 127 CPU-s a run with the extracted array against 24 s with the schematic. Its 13,800 wiring capacitors filled the matrix, and the default sparse solver took 34 s for the operating point and 31 s for each AC sweep. The bench now uses KLU, which brings the run to 28 s, and 10 points a decade, which moved the phase margin by 0.08 deg.
+
+Layout rule and LVS slips
+  The first cell had 0.18 um between the QB pad and the wider 0.25 um MPL gate, under the poly spacing rule, so the wide gate now starts at the pad. Magic refuses a ``/`` in a label, so the top-cell labels of inner nodes use ``.``. One LVS run failed on the estimated wire capacitors because the LVS schematic was older than the netlist without them, and its make rule now depends on spice/array.spice.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bit errors, access time and the bitline split at SAE from a whole-macro run."""
+"""Bit errors, access time, the bitline split at SAE and the WWLEN pulse width from a whole-macro run."""
 import argparse
 import os
 import sys
@@ -111,6 +111,39 @@ def smallest_split(folder, sequence, edges):
     return least
 
 
+def narrowest_write_pulse(folder, sequence, edges):
+    """Least width of any WWLEN pulse, taken at half the supply.
+
+    Every pulse counts, so a glitch in a read that reaches half the supply shows as a short pulse.
+    A write cycle with no pulse of its own counts as a width of zero.
+    """
+    table = read_table(folder / "wwlen.txt", ["time", "v(xmacro.wwlen)"])
+    # The run starts from uic with the control's nodes at zero, so WWLEN settles in its first
+    # nanoseconds. Only the accesses count, from half a period before the first edge.
+    accesses = table["time"] >= edges[0] - sequence.period / 2
+    if np.count_nonzero(accesses) < 2:
+        raise MeasureError("wwlen.txt does not cover the accesses")
+    time = table["time"][accesses]
+    enable = table["v(xmacro.wwlen)"][accesses]
+    level = HALF * np.interp(time, *_supply(folder))
+    writes = [index for index, cycle in enumerate(sequence.cycles) if cycle[0] == "write"]
+    if not writes:
+        raise MeasureError("the sequence has no write")
+    if enable[0] > level[0] or enable[-1] > level[-1]:
+        raise MeasureError("WWLEN is high before the first access or at the end of the run")
+    rises = crossings(time, enable, level, rising=True)
+    falls = crossings(time, enable, level, rising=False)
+    if len(rises) != len(falls) or np.any(falls <= rises):
+        raise MeasureError("WWLEN rises and falls out of turn")
+    widths = list(falls - rises)
+    for index in writes:
+        start = edges[index]
+        end = edges[index + 1] if index + 1 < len(edges) else start + sequence.period
+        if not np.any((rises > start) & (rises < end)):
+            widths.append(0.0)
+    return min(widths)
+
+
 def _supply(folder):
     table = read_table(folder / "pattern.txt", ["time", "v(vdd)"])
     return table["time"], table["v(vdd)"]
@@ -119,6 +152,7 @@ def _supply(folder):
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--split", action="store_true", help="also the bitline split at SAE")
+    parser.add_argument("--wwl", action="store_true", help="also the narrowest WWLEN pulse")
     options = parser.parse_args(arguments)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = ["time", "v(vdd)", "v(clk)", "v(variant)"] + [f"v(q{c})" for c in range(COLUMNS)]
@@ -131,6 +165,7 @@ def main(arguments=None):
         edges = clock_edges(table, sequence)
         errors, access = read_checks(table, sequence, edges)
         split = smallest_split(folder, sequence, edges) if options.split else None
+        pulse = narrowest_write_pulse(folder, sequence, edges) if options.wwl else None
     except MeasureError as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
@@ -139,6 +174,8 @@ def main(arguments=None):
         print(f"t_access_ns = {access * 1e9:.3f}")
     if split is not None:
         print(f"split_mv = {split * 1e3:.1f}")
+    if pulse is not None:
+        print(f"wwl_pulse_ns = {pulse * 1e9:.3f}")
     return 0
 
 

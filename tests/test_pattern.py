@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import pattern  # noqa: E402
 from sequence import COLUMNS, SEQUENCES  # noqa: E402
 
 SUPPLY = 1.2
+CASES = Path(__file__).resolve().parent / "cases"
 SHORT = SEQUENCES[2]
 
 
@@ -57,6 +59,24 @@ def write_run(folder, access=None, wrong=None, unsettled=None, drop_edge=False, 
             [f"v(xmacro.blb{c})" for c in range(COLUMNS)]
     columns = [time, sense] + list(bitline) + list(complement)
     np.savetxt(folder / "split.txt", np.array(columns).T, header=" ".join(names), comments="")
+
+
+def write_enable(folder, widths=None, missing=None, glitch=None, stuck=False):
+    """A wwlen.txt for the short sequence, each write raising WWLEN 6 ns after its edge."""
+    widths = widths or {}
+    time = np.unique(np.concatenate([np.linspace(0, SHORT.stop, 4001),
+                                     np.linspace(0, SHORT.stop, 157)]))
+    enable = np.zeros_like(time)
+    writes = [index for index, cycle in enumerate(SHORT.cycles) if cycle[0] == "write"]
+    pulses = [(SHORT.edge(index) + 6e-9, widths.get(number, 12e-9))
+              for number, index in enumerate(writes) if number != missing]
+    if glitch:
+        pulses.append(glitch)
+    for start, width in pulses:
+        enable += ramp(time, start - 0.5e-9, 0, SUPPLY, 1e-9) - ramp(time, start + width - 0.5e-9, 0, SUPPLY, 1e-9)
+    if stuck:
+        enable = np.maximum(enable, ramp(time, SHORT.stop - 20e-9, 0, SUPPLY, 1e-9))
+    np.savetxt(folder / "wwlen.txt", np.array([time, enable]).T, header="time v(xmacro.wwlen)", comments="")
 
 
 def figures(folder, monkeypatch, capsys, *arguments):
@@ -149,4 +169,91 @@ def test_truncated_run_fails(tmp_path, monkeypatch, capsys):
     text = (tmp_path / "pattern.txt").read_text().splitlines()
     (tmp_path / "pattern.txt").write_text("\n".join(text[:2000]))
     status, values = figures(tmp_path, monkeypatch, capsys)
+    assert status != 0 and not values
+
+
+# WWLEN PULSE WIDTH
+def test_write_pulse_width(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_enable(tmp_path)
+    status, values = figures(tmp_path, monkeypatch, capsys, "--split", "--wwl")
+    assert status == 0
+    assert values["wwl_pulse_ns"] == pytest.approx(12.0, abs=0.02)
+
+
+def test_write_pulse_width_from_case(tmp_path, monkeypatch, capsys):
+    # The sixth write of the case is 7.5 ns wide, the others 12 ns.
+    write_run(tmp_path)
+    shutil.copy(CASES / "pattern_wwlen" / "wwlen.txt", tmp_path / "wwlen.txt")
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
+    assert status == 0
+    assert values["wwl_pulse_ns"] == pytest.approx(7.5, abs=0.01)
+
+
+def test_no_width_without_option(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    status, values = figures(tmp_path, monkeypatch, capsys, "--split")
+    assert status == 0
+    assert "wwl_pulse_ns" not in values
+
+
+@pytest.mark.parametrize("order", [(1, 5), (5, 1)])
+def test_narrowest_pulse_wins(tmp_path, monkeypatch, capsys, order):
+    write_run(tmp_path)
+    write_enable(tmp_path, widths={order[0]: 9e-9, order[1]: 6e-9})
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
+    assert values["wwl_pulse_ns"] == pytest.approx(6.0, abs=0.02)
+
+
+def test_glitch_in_a_read_counts(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_enable(tmp_path, glitch=(SHORT.edge(7) + 10e-9, 2e-9))
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
+    assert values["wwl_pulse_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_write_without_pulse_is_zero(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_enable(tmp_path, missing=6)
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
+    assert status == 0
+    assert values["wwl_pulse_ns"] == 0
+
+
+def test_settling_at_the_start_is_not_a_pulse(tmp_path, monkeypatch, capsys):
+    # The run starts from uic, and WWLEN settles within its first nanoseconds.
+    write_run(tmp_path)
+    write_enable(tmp_path, glitch=(0.0, 1e-9))
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
+    assert status == 0
+    assert values["wwl_pulse_ns"] == pytest.approx(12.0, abs=0.02)
+
+
+def test_enable_high_as_accesses_start_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_enable(tmp_path, glitch=(SHORT.edge(0) - 30e-9, 10e-9))
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
+    assert status != 0 and not values
+
+
+def test_enable_high_at_end_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_enable(tmp_path, stuck=True)
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
+    assert status != 0 and not values
+
+
+def test_missing_enable_file_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
+    assert status != 0 and not values
+
+
+def test_garbled_enable_file_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_enable(tmp_path)
+    text = (tmp_path / "wwlen.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "wwlen.txt").write_text("\n".join(text))
+    status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
     assert status != 0 and not values

@@ -1,0 +1,140 @@
+Crossings
+=========
+
+The sign-off corners tie each process skew to one temperature and supply, so ss runs cold and ff runs hot. The specification's ranges also allow the other pairings, and we ran each block's shortest bench once at those crossings, outside CI. The bitcell and the sense amplifier were run at 1.0 V, slow at 70 C and fast at 0 C, with 30 mismatch samples. The header's loop bench was run at 1.6 V, the low end of the test supply, with the same two crossings and with the poly resistors and capacitors skewed against the transistors.
+
+Every figure is from the schematic. The ss and ff corners keep their own resistor and capacitor skew (high with ss, low with ff) unless the crossing says otherwise.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 20 10 12 22
+
+   * - Block
+     - Bench
+     - Crossing
+     - Figure
+     - Limit
+     - Value
+     - Command
+   * - bitcell
+     - margins
+     - ss, 1.0 V, 70 C
+     - read SVNM, mean minus three sigma
+     - at least 60 mV
+     - 543.6 mV
+     - ``signoff sim signoff/vesta_retain.toml margins --corner ss --at vdd=1.0 --at temp=70 --samples 30``
+   * - bitcell
+     - margins
+     - ss, 1.0 V, 70 C
+     - write margin, mean minus three sigma
+     - at least 100 mV
+     - 248.6 mV
+     - as above
+   * - bitcell
+     - margins
+     - ff, 1.0 V, 0 C
+     - read SVNM, mean minus three sigma
+     - at least 60 mV
+     - 487.4 mV
+     - ``signoff sim signoff/vesta_retain.toml margins --corner ff --at vdd=1.0 --at temp=0 --samples 30``
+   * - bitcell
+     - margins
+     - ff, 1.0 V, 0 C
+     - write margin, mean minus three sigma
+     - at least 100 mV
+     - 298.9 mV
+     - as above
+   * - bitcell
+     - write_pulse
+     - ss, 1.0 V, 70 C
+     - cells not written by a 10 ns WWLEN pulse, any sample
+     - 0
+     - 0 (slowest flip 1.75 ns)
+     - ``signoff sim build/bitcell/crossings.toml write_pulse --corner ss --at vdd=1.0 --at temp=70 --samples 30``
+   * - bitcell
+     - write_pulse
+     - ff, 1.0 V, 0 C
+     - cells not written by a 10 ns WWLEN pulse, any sample
+     - 0
+     - 0 (slowest flip 1.52 ns)
+     - ``signoff sim build/bitcell/crossings.toml write_pulse --corner ff --at vdd=1.0 --at temp=0 --samples 30``
+   * - sense amplifier
+     - sa_offset
+     - ss, 1.0 V, 70 C
+     - input offset, mean plus three sigma
+     - at most 40 mV
+     - 30.7 mV
+     - ``signoff sim signoff/vesta_retain.toml sa_offset --corner ss --at vdd=1.0 --at temp=70 --samples 30``
+   * - sense amplifier
+     - sa_offset
+     - ff, 1.0 V, 0 C
+     - input offset, mean plus three sigma
+     - at most 40 mV
+     - 32.4 mV
+     - ``signoff sim signoff/vesta_retain.toml sa_offset --corner ff --at vdd=1.0 --at temp=0 --samples 30``
+   * - header
+     - stress_loop
+     - ss, 1.6 V, 70 C
+     - phase margin
+     - at least 45 deg
+     - 68.7 deg
+     - ``signoff sim signoff/vesta_retain.toml stress_loop --corner ss --at vdd=1.6 --at temp=70 --samples 0``
+   * - header
+     - stress_loop
+     - ss, 1.6 V, 70 C
+     - rail drop, no mismatch
+     - 110 to 190 mV
+     - 145.9 mV
+     - as above
+   * - header
+     - stress_loop
+     - ff, 1.6 V, 0 C
+     - phase margin
+     - at least 45 deg
+     - no figure (missed)
+     - ``signoff sim signoff/vesta_retain.toml stress_loop --corner ff --at vdd=1.6 --at temp=0 --samples 0``
+   * - header
+     - stress_loop
+     - ff transistors, resistors and capacitors high, 1.6 V, 70 C
+     - phase margin
+     - at least 45 deg
+     - 69.7 deg
+     - ``signoff sim build/bitcell/crossings.toml stress_loop --corner ff_res_high --at vdd=1.6 --samples 0``
+   * - header
+     - stress_loop
+     - ff transistors, resistors and capacitors high, 1.6 V, 70 C
+     - rail drop, no mismatch
+     - 110 to 190 mV
+     - 144.8 mV
+     - as above
+   * - header
+     - stress_loop
+     - ss transistors, resistors and capacitors low, 1.6 V, 0 C
+     - phase margin
+     - at least 45 deg
+     - 65.5 deg
+     - ``signoff sim build/bitcell/crossings.toml stress_loop --corner ss_res_low --at vdd=1.6 --samples 0``
+   * - header
+     - stress_loop
+     - ss transistors, resistors and capacitors low, 1.6 V, 0 C
+     - rail drop, no mismatch
+     - 110 to 190 mV
+     - 146.7 mV
+     - as above
+
+The commands on ``build/bitcell/crossings.toml`` used a working copy of the configuration that adds the two skewed corners and the write_pulse bench. It is not part of the project.
+
+Misses
+------
+
+- The loop bench at ff, 1.6 V, 0 C gave no figure. Its operating point fell back on gmin stepping, which dropped the cell nodesets and left every cell near its midpoint, and the loop script refused the run as it should. The header was not changed. The header's starting nodesets are fixed voltages (tail 0.35 V, bias 0.64 V), and they are the first thing to look at for this corner.
+
+Not run
+-------
+
+- The loop bench's mismatch row (rail drop, 30 samples) was not run at any crossing, since each run takes minutes and holds 2.6 GB. The drops above are from the run without mismatch.
+- The whole-macro benches (pattern, stress, standby, power and retention) were not run at the crossings.
+- SINM has no limit. At the crossings its mean minus three sigma was -1.23 uA (ss, 70 C) and -1.34 uA (ff, 0 C), which says that the spread of SINM over 30 samples is wide against its mean, as at the sign-off corners.
