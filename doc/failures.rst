@@ -56,3 +56,18 @@ Loop bench five times slower on the extracted array
 
 Layout rule and LVS slips
   The first cell had 0.18 um between the QB pad and the wider 0.25 um MPL gate, under the poly spacing rule, so the wide gate now starts at the pad. Magic refuses a ``/`` in a label, so the top-cell labels of inner nodes use ``.``. One LVS run failed on the estimated wire capacitors because the LVS schematic was older than the netlist without them, and its make rule now depends on spice/array.spice.
+
+Reads late after a write at sf
+  The first faster control gave two bit errors at sf 1.0 V 0 C. The cycle's end ran through 1 um pull-ups into large drivers, so WL fell 17 ns after ACT and CLEAR was still high at the next edge. The WLENB, WWLENB and WEB gates are now paired NAND3s with 2 um pull-ups, and IDLE comes from two NOR2s.
+
+Decoder slower than the new WLEN
+  Once WLEN waited only for PCHB, a changed address let WL rise up to 1.7 ns after RWL, and the split at SAE fell to 543 mV at ss and 243 mV at fs. The address and predecode lines now have predrivers, and the flops' latch stacks are 2 um wide.
+
+SAE delay set by pfets
+  The delay from RWL to SAE was 2.5 times longer at ss than at fs, while the bitline discharges at about the same rate at both. A MOS load on the first stage now makes that delay follow the nfet corner, and tapered drivers give SAE a 0.9 ns edge at ss.
+
+Power over the limit with the faster control
+  With the faster control on the extracted array the power bench read 39.6 uW with coupling capacitors and 40.13 uW with them grounded, against the specification's 40 uW. The control's drivers alone added about 0.85 pJ a cycle. One driver each came off PCHB, WE and SAE, one SAE predriver went, and the drivers' pull-downs are 2 um instead of 4 um, since only the ends of a cycle fall through them.
+
+Write bench with an ideal row driver
+  The first write-pulse bench drove the wordlines through a fixed 33 kOhm, which is too weak near the top of the swing and gave 2.5 ns flips at fs 70 C against 0.4 ns with the real driver. The bench now drives WL and WWL through the row's own NAND3 and driver. The bitlines are also restored high before a pulse and released 6 ns after WWLEN falls, since a bitline switched just before the pulse was still at 0.45 V at sf 0 C.

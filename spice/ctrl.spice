@@ -27,7 +27,6 @@ xbusy0 ACT RWLP4 IDLE VDD VSS nor2
 xbusy1 ACT RWLP4 IDLE VDD VSS nor2
 xprecharge0 IDLE PCHB VDD VSS driver
 xprecharge1 IDLE PCHB VDD VSS driver
-xprecharge2 IDLE PCHB VDD VSS driver
 
 * WRITE ENABLE
 * WE waits for the data flops in the write drivers, which take the slower CLOCK.
@@ -38,7 +37,6 @@ xwedelay4 ACTD3 ACTD4 VDD VSS inv
 xwegate0 ACTD4 WRITE ACTD2 WEB VDD VSS nand3
 xwegate1 ACTD4 WRITE ACTD2 WEB VDD VSS nand3
 xwedriver0 WEB WE VDD VSS driver
-xwedriver1 WEB WE VDD VSS driver
 
 * WORDLINE ENABLE
 * WLEN takes PCHB itself rather than a delay, so the wordlines rise as soon as the precharge
@@ -66,11 +64,9 @@ xsaebuffer SAEB1 SAEP VDD VSS driver
 xsaepredriver0 SAEP SAEB VDD VSS predriver
 xsaepredriver1 SAEP SAEB VDD VSS predriver
 xsaepredriver2 SAEP SAEB VDD VSS predriver
-xsaepredriver3 SAEP SAEB VDD VSS predriver
 xsaedriver0 SAEB SAE VDD VSS driver
 xsaedriver1 SAEB SAE VDD VSS driver
 xsaedriver2 SAEB SAE VDD VSS driver
-xsaedriver3 SAEB SAE VDD VSS driver
 
 * CYCLE END
 * CLEAR resets ACT, which drops WLEN and the replica, which in turn releases CLEAR. The chain
