@@ -3,7 +3,7 @@ VESTA-RETAIN retention with VDD stepped to 0.8 V in standby
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/rowdec.spice
 .include $ROOT/spice/array.spice
-.option klu bypass=1 trtol=1 num_threads=1
+.option klu bypass=1 trtol=3 num_threads=1
 
 * SEQUENCE
 .include $ROOT/benches/stimulus_retention.inc

@@ -1,7 +1,7 @@
 import os
 import sys
 
-from wrdata import InputError, read_columns
+from wrdata import InputError, print_figures, read_columns
 
 # The deck forces each storage node in turn and writes zero into each in turn.
 # Every figure is the worse of the two halves.
@@ -114,18 +114,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("ncurve: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except InputError as error:
-        print(f"ncurve: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return print_figures("ncurve", measure)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Reader of the column files that ngspice's wrdata writes with wr_singlescale and wr_vecnames."""
 import math
 import os
+import sys
 
 
 class InputError(Exception):
@@ -36,3 +37,19 @@ def read_columns(path, required=(), minimum_rows=2):
     if len(lines) - 1 < minimum_rows:
         raise InputError(f"{path}: {len(lines) - 1} rows, expected at least {minimum_rows}")
     return columns
+
+
+def print_figures(name, measure):
+    """Runs measure on the run folder and prints its figures; a missing folder or bad input fails."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(folder)
+    except InputError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.4f}")
+    return 0

@@ -1,7 +1,7 @@
 import os
 import sys
 
-from wrdata import InputError, read_columns
+from wrdata import InputError, print_figures, read_columns
 
 # The cell starts in its preset write and then takes one pulse in each direction.
 PULSES = "pulses"
@@ -118,18 +118,7 @@ def measure(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("write_pulse: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        figures = measure(folder)
-    except InputError as error:
-        print(f"write_pulse: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    return 0
+    return print_figures("write_pulse", measure)
 
 
 if __name__ == "__main__":
