@@ -68,7 +68,7 @@ test:
 # TYPICAL CHECKERBOARD
 pattern: all
 	@echo "pattern: one whole-macro ngspice run writes and reads the checkerboard and its inverse in all 16 rows"
-	@echo "pattern: at tt 1.2 V 25 C, about 15 CPU-minutes and 4 GB; the figures follow when it ends"
+	@echo "pattern: at tt 1.2 V 25 C on the extracted array, about 15 CPU-minutes and 4 GB; the figures follow when it ends"
 	signoff sim signoff/vesta_retain.toml pattern --corner tt --at vdd=1.2 --samples 0 --out $(BUILD)/pattern
 	@cat $(BUILD)/pattern/spec/table.md
 

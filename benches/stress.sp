@@ -56,7 +56,7 @@ save v(xmacro.xarray.xr12c0_q) v(xmacro.xarray.xr12c0_qb) v(xmacro.xarray.xr12c1
 save v(xmacro.xarray.xr13c0_q) v(xmacro.xarray.xr13c0_qb) v(xmacro.xarray.xr13c1_q) v(xmacro.xarray.xr13c1_qb) v(xmacro.xarray.xr13c2_q) v(xmacro.xarray.xr13c2_qb) v(xmacro.xarray.xr13c3_q) v(xmacro.xarray.xr13c3_qb) v(xmacro.xarray.xr13c4_q) v(xmacro.xarray.xr13c4_qb) v(xmacro.xarray.xr13c5_q) v(xmacro.xarray.xr13c5_qb) v(xmacro.xarray.xr13c6_q) v(xmacro.xarray.xr13c6_qb) v(xmacro.xarray.xr13c7_q) v(xmacro.xarray.xr13c7_qb) v(xmacro.xarray.xr13c8_q) v(xmacro.xarray.xr13c8_qb) v(xmacro.xarray.xr13c9_q) v(xmacro.xarray.xr13c9_qb) v(xmacro.xarray.xr13c10_q) v(xmacro.xarray.xr13c10_qb) v(xmacro.xarray.xr13c11_q) v(xmacro.xarray.xr13c11_qb) v(xmacro.xarray.xr13c12_q) v(xmacro.xarray.xr13c12_qb) v(xmacro.xarray.xr13c13_q) v(xmacro.xarray.xr13c13_qb) v(xmacro.xarray.xr13c14_q) v(xmacro.xarray.xr13c14_qb) v(xmacro.xarray.xr13c15_q) v(xmacro.xarray.xr13c15_qb)
 save v(xmacro.xarray.xr14c0_q) v(xmacro.xarray.xr14c0_qb) v(xmacro.xarray.xr14c1_q) v(xmacro.xarray.xr14c1_qb) v(xmacro.xarray.xr14c2_q) v(xmacro.xarray.xr14c2_qb) v(xmacro.xarray.xr14c3_q) v(xmacro.xarray.xr14c3_qb) v(xmacro.xarray.xr14c4_q) v(xmacro.xarray.xr14c4_qb) v(xmacro.xarray.xr14c5_q) v(xmacro.xarray.xr14c5_qb) v(xmacro.xarray.xr14c6_q) v(xmacro.xarray.xr14c6_qb) v(xmacro.xarray.xr14c7_q) v(xmacro.xarray.xr14c7_qb) v(xmacro.xarray.xr14c8_q) v(xmacro.xarray.xr14c8_qb) v(xmacro.xarray.xr14c9_q) v(xmacro.xarray.xr14c9_qb) v(xmacro.xarray.xr14c10_q) v(xmacro.xarray.xr14c10_qb) v(xmacro.xarray.xr14c11_q) v(xmacro.xarray.xr14c11_qb) v(xmacro.xarray.xr14c12_q) v(xmacro.xarray.xr14c12_qb) v(xmacro.xarray.xr14c13_q) v(xmacro.xarray.xr14c13_qb) v(xmacro.xarray.xr14c14_q) v(xmacro.xarray.xr14c14_qb) v(xmacro.xarray.xr14c15_q) v(xmacro.xarray.xr14c15_qb)
 save v(xmacro.xarray.xr15c0_q) v(xmacro.xarray.xr15c0_qb) v(xmacro.xarray.xr15c1_q) v(xmacro.xarray.xr15c1_qb) v(xmacro.xarray.xr15c2_q) v(xmacro.xarray.xr15c2_qb) v(xmacro.xarray.xr15c3_q) v(xmacro.xarray.xr15c3_qb) v(xmacro.xarray.xr15c4_q) v(xmacro.xarray.xr15c4_qb) v(xmacro.xarray.xr15c5_q) v(xmacro.xarray.xr15c5_qb) v(xmacro.xarray.xr15c6_q) v(xmacro.xarray.xr15c6_qb) v(xmacro.xarray.xr15c7_q) v(xmacro.xarray.xr15c7_qb) v(xmacro.xarray.xr15c8_q) v(xmacro.xarray.xr15c8_qb) v(xmacro.xarray.xr15c9_q) v(xmacro.xarray.xr15c9_qb) v(xmacro.xarray.xr15c10_q) v(xmacro.xarray.xr15c10_qb) v(xmacro.xarray.xr15c11_q) v(xmacro.xarray.xr15c11_qb) v(xmacro.xarray.xr15c12_q) v(xmacro.xarray.xr15c12_qb) v(xmacro.xarray.xr15c13_q) v(xmacro.xarray.xr15c13_qb) v(xmacro.xarray.xr15c14_q) v(xmacro.xarray.xr15c14_qb) v(xmacro.xarray.xr15c15_q) v(xmacro.xarray.xr15c15_qb)
-tran 0.1n $&tstop 0 10n uic
+tran 0.1n $&tstop 0 25n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

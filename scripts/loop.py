@@ -39,8 +39,12 @@ def phase_margin(frequency, gain):
 
     if magnitude[0] <= 1:
         raise MeasurementError(f"low-frequency loop gain {magnitude[0]:.3g} is not above one")
-    if abs(phase[0]) >= 90:
-        raise MeasurementError(f"low-frequency phase {phase[0]:.1f} deg: positive feedback")
+
+    # A loop that feeds back positively starts near 180 deg. Its phase is taken from -180 deg
+    # instead, so that its margin reads negative rather than as a healthy 180 deg or more.
+    positive = abs(phase[0]) >= 90
+    if positive:
+        phase = phase - 360 * numpy.ceil((phase[0] + 90) / 360)
 
     below = numpy.nonzero(magnitude < 1)[0]
     if len(below) == 0:
@@ -53,7 +57,7 @@ def phase_margin(frequency, gain):
     fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     crossing_frequency = 10 ** (log_frequency[0] + fraction * (log_frequency[1] - log_frequency[0]))
-    return 180 + crossing_phase, crossing_frequency
+    return 180 + crossing_phase, crossing_frequency, positive
 
 
 def main():
@@ -66,15 +70,18 @@ def main():
             raise MeasurementError("no cell states in the operating point")
         if min(splits) < CELL_SPLIT_MINIMUM_V:
             raise MeasurementError(f"array cells near their midpoint ({min(splits):.3f} V split)")
-        margin, crossing = phase_margin(loop["frequency"], loop["loop_re"] + 1j * loop["loop_im"])
+        margin, crossing, positive = phase_margin(loop["frequency"], loop["loop_re"] + 1j * loop["loop_im"])
     except MeasurementError as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
 
-    # Only a run whose loop has the right sign vouches for its operating point
     print(f"pm_deg = {margin:.2f}")
     print(f"crossing_mhz = {crossing / 1e6:.4g}")
-    print(f"drop_mv = {point['drop_mv'][0]:.2f}")
+    # Only a run whose loop has the right sign vouches for its operating point
+    if positive:
+        print("loop.py: positive feedback, so the operating point's drop is not given", file=sys.stderr)
+    else:
+        print(f"drop_mv = {point['drop_mv'][0]:.2f}")
     return 0
 
 

@@ -19,6 +19,10 @@ class MeasureError(Exception):
     pass
 
 
+class NotSensed(MeasureError):
+    """A read whose SAE did not fire exactly once, so it has no split to measure."""
+
+
 def read_table(path, names):
     """Columns of a wrdata file as arrays, time rising."""
     try:
@@ -61,7 +65,11 @@ def clock_edges(table, sequence):
 
 
 def read_checks(table, sequence, edges):
-    """Bit errors and the worst clock-to-output time over every read."""
+    """Bit errors and the worst clock-to-output time over every read.
+
+    A bit that is wrong or unsettled at the sample point counts as an error, and its read as
+    taking at least until the sample point, so a read that never completes shows as a slow one.
+    """
     time = table["time"]
     errors = 0
     worst_access = None
@@ -79,6 +87,7 @@ def read_checks(table, sequence, edges):
             value = np.interp(sample, time, output)
             if abs(value - expected * supply) > SETTLED * supply:
                 errors += 1
+                worst_access = sample - start if worst_access is None else max(worst_access, sample - start)
                 continue
             passes = np.concatenate([crossings(time[window], output[window], HALF * supply, rising)
                                      for rising in (True, False)])
@@ -102,7 +111,7 @@ def smallest_split(folder, sequence, edges):
         end = edges[index + 1] if index + 1 < len(edges) else start + sequence.period
         inside = rises[(rises > start) & (rises < end)]
         if len(inside) != 1:
-            raise MeasureError(f"the read of row {row} at {start * 1e9:.0f} ns has {len(inside)} SAE pulses")
+            raise NotSensed(f"the read of row {row} at {start * 1e9:.0f} ns has {len(inside)} SAE pulses")
         for bit in range(COLUMNS):
             high = np.interp(inside[0], time, table[f"v(xmacro.bl{bit})"])
             low = np.interp(inside[0], time, table[f"v(xmacro.blb{bit})"])
@@ -164,13 +173,22 @@ def main(arguments=None):
         sequence = SEQUENCES[variant]
         edges = clock_edges(table, sequence)
         errors, access = read_checks(table, sequence, edges)
-        split = smallest_split(folder, sequence, edges) if options.split else None
+        split = None
+        if options.split:
+            # A read that SAE missed has no split, so the split row goes unmeasured and fails,
+            # while the errors and access time still show what the run did.
+            try:
+                split = smallest_split(folder, sequence, edges)
+            except NotSensed as error:
+                print(f"pattern: {error}, so no split is given", file=sys.stderr)
         pulse = narrowest_write_pulse(folder, sequence, edges) if options.wwl else None
     except MeasureError as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
     print(f"bit_errors = {errors}")
-    if errors == 0 and access is not None:
+    if errors:
+        print(f"pattern: {errors} wrong bits, whose reads count as lasting until the sample point", file=sys.stderr)
+    if access is not None:
         print(f"t_access_ns = {access * 1e9:.3f}")
     if split is not None:
         print(f"split_mv = {split * 1e3:.1f}")

@@ -70,6 +70,18 @@ def test_phase_past_180_reads_negative():
     assert figures["pm_deg"] == pytest.approx(expected, abs=1.0)
 
 
+def test_swapped_sign_reads_negative_without_drop():
+    loop = numpy.loadtxt(CASES / "loop_swapped_sign" / "loop_gain", skiprows=1)
+    gain = loop[:, 1] + 1j * loop[:, 2]
+    index = numpy.argmax(numpy.abs(gain) < 1)
+    expected = 180 + numpy.degrees(numpy.unwrap(numpy.angle(gain)))[index] - 360
+    code, figures = run("loop_swapped_sign")
+    assert code == 0
+    assert expected < -45
+    assert figures["pm_deg"] == pytest.approx(expected, abs=1.0)
+    assert "drop_mv" not in figures
+
+
 def test_first_of_two_crossings():
     frequency = numpy.logspace(4, 7, 300001)
     resonance_frequency, zero_q, pole_q = 3e6, 1.0, 50.0
@@ -85,7 +97,6 @@ def test_first_of_two_crossings():
 
 # LOOPS THAT MUST FAIL
 @pytest.mark.parametrize("case", [
-    "loop_swapped_sign",
     "loop_no_crossing",
     "loop_low_gain",
     "loop_metastable_array",

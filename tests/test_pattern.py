@@ -116,12 +116,12 @@ def test_wrong_way_split_is_negative(tmp_path, monkeypatch, capsys):
     assert values["split_mv"] == pytest.approx(-50, abs=1)
 
 
-def test_wrong_bit_counts_and_hides_access(tmp_path, monkeypatch, capsys):
+def test_wrong_bit_counts_as_a_read_until_the_sample(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, wrong=4)
     status, values = figures(tmp_path, monkeypatch, capsys)
     assert status == 0
     assert values["bit_errors"] == 1
-    assert "t_access_ns" not in values
+    assert values["t_access_ns"] == pytest.approx(SHORT.period * 1e9 - 0.5, abs=0.01)
 
 
 def test_unsettled_bit_counts(tmp_path, monkeypatch, capsys):
@@ -134,7 +134,20 @@ def test_read_settling_after_next_edge_fails(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, access={3: 52e-9})
     status, values = figures(tmp_path, monkeypatch, capsys)
     assert values["bit_errors"] > 0
-    assert "t_access_ns" not in values
+    assert values["t_access_ns"] >= SHORT.period * 1e9 - 0.5
+
+
+def test_read_without_sae_gives_no_split(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    table = np.loadtxt(tmp_path / "split.txt", skiprows=1)
+    header = (tmp_path / "split.txt").read_text().split("\n")[0]
+    edge = SHORT.edge(SHORT.expected_reads()[2][0])
+    table[(table[:, 0] > edge) & (table[:, 0] < edge + SHORT.period), 1] = 0
+    np.savetxt(tmp_path / "split.txt", table, header=header, comments="")
+    status, values = figures(tmp_path, monkeypatch, capsys, "--split")
+    assert status == 0
+    assert "split_mv" not in values
+    assert values["bit_errors"] == 0
 
 
 def test_missing_clock_edge_fails(tmp_path, monkeypatch, capsys):
