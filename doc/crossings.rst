@@ -3,7 +3,7 @@ Crossings
 
 The sign-off corners tie each process skew to one temperature and supply, so ss runs cold and ff runs hot. The specification's ranges also allow the other pairings, and we ran each block's shortest bench once at those crossings, outside CI. The bitcell and the sense amplifier were run at 1.0 V, slow at 70 C and fast at 0 C, with 30 mismatch samples. The header's loop bench was run at 1.6 V, the low end of the test supply, with the same two crossings and with the poly resistors and capacitors skewed against the transistors.
 
-Every figure is from the schematic. The ss and ff corners keep their own resistor and capacitor skew (high with ss, low with ff) unless the crossing says otherwise.
+The bitcell, write-pulse, sense-amplifier and loop figures are from schematics, the loop's with the schematic array as its load. The pattern runs simulated the extracted array, with its coupling capacitors grounded, and the schematic periphery. The ss and ff corners keep their own resistor and capacitor skew (high with ss, low with ff) unless the crossing says otherwise.
 
 Results
 -------
@@ -124,17 +124,47 @@ Results
      - 110 to 190 mV
      - 146.7 mV
      - as above
+   * - control, decoder, write driver, precharge
+     - pattern
+     - ss, 1.0 V, 70 C
+     - bit errors, read access time, least split at SAE
+     - 0, at most 30 ns, at least 40 mV
+     - 0, 8.0 ns, 418 mV
+     - ``signoff sim signoff/vesta_retain.toml pattern --corner ss --at vdd=1.0 --at temp=70 --samples 0``
+   * - control, decoder, write driver, precharge
+     - pattern
+     - ss, 1.0 V, 70 C
+     - least WWLEN pulse
+     - at least 10 ns at ss
+     - 9.0 ns (missed, see below)
+     - as above
+   * - control, decoder, write driver, precharge
+     - pattern
+     - ff, 1.0 V, 0 C
+     - bit errors, read access time, least split at SAE
+     - 0, at most 30 ns, at least 40 mV
+     - 0, 6.5 ns, 752 mV
+     - ``signoff sim signoff/vesta_retain.toml pattern --corner ff --at vdd=1.0 --at temp=0 --samples 0``
+   * - control, decoder, write driver, precharge
+     - pattern
+     - ff, 1.0 V, 0 C
+     - least WWLEN pulse
+     - at least 4 ns at ff
+     - 7.1 ns
+     - as above
 
 The commands on ``build/bitcell/crossings.toml`` used a working copy of the configuration that adds the two skewed corners and the write_pulse bench. It is not part of the project.
 
 Misses
 ------
 
-- The loop bench at ff, 1.6 V, 0 C gave no figure. Its operating point fell back on gmin stepping, which dropped the cell nodesets and left every cell near its midpoint, and the loop script refused the run as it should. The header was not changed. The header's starting nodesets are fixed voltages (tail 0.35 V, bias 0.64 V), and they are the first thing to look at for this corner.
+- The loop bench at ff, 1.6 V, 0 C gave no figure. Its operating point fell back on gmin stepping, which dropped the cell nodesets and left every cell near its midpoint, and the loop script refused the run as it should. We tried it twice more on the extracted array, once with nodesets on every real cell's inner nodes as well and once without the header's fixed tail and bias nodesets (0.35 V and 0.64 V), and both fell back on gmin stepping again. The header itself was not changed. The case stands in signoff/pending as crossing_loop_ff_cold.
+
+- The pattern bench at ss, 1.0 V, 70 C gave a least WWLEN pulse of 9.0 ns, under the 10 ns that the write-pulse rows state for ss, which they take at 0 C. At 70 C the slowest of 30 mismatched cells at ss flipped in 1.75 ns, so the cells still write with about five times margin, and the pattern run wrote and read every row without an error. We keep the rows as they stand and list the case here and in signoff/pending as crossing_write_pulse_ss_hot.
 
 Not run
 -------
 
 - The loop bench's mismatch row (rail drop, 30 samples) was not run at any crossing, since each run takes minutes and holds 2.6 GB. The drops above are from the run without mismatch.
-- The whole-macro benches (pattern, stress, standby, power and retention) were not run at the crossings.
+- The stress, standby, power and retention benches were not run at the crossings. The pattern bench ran on the extracted array with the schematic periphery.
 - SINM has no limit. At the crossings its mean minus three sigma was -1.23 uA (ss, 70 C) and -1.34 uA (ff, 0 C), which says that the spread of SINM over 30 samples is wide against its mean, as at the sign-off corners.

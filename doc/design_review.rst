@@ -111,11 +111,11 @@ The landed first cut was read as netlists and as waveforms of pattern runs at ss
    * - Read access had almost no margin at the slow-pfet corner, 26.0 ns at ss and 28.8 ns at sf 1.0 V 0 C against 30 ns, with the bitline settled long before SAE.
      - serious
      - The cycle and address flops take the CLK pin and end in a NAND set latch, so ACT rises about 1.5 ns after the edge. WLEN waits for PCHB itself instead of a fixed delay. The SAE delay follows the nfet corner through a MOS load and ends in tapered drivers with a 0.9 ns edge. The decoder has predrivers, so it settles before WLEN.
-     - access_time_corners row, every corner at 1.0 V on the extracted array (16.2 ns at ss in a single run before CI)
+     - access_time_corners row, every corner at 1.0 V on the extracted array, worst 18.0 ns at sf in the CI run
    * - CI could not land on a two-core machine, about 350 CPU-minutes.
      - serious
      - The idle benches step at up to 10 ns, with Gear's method where they take a supply current. The pattern bench runs with trtol=3. The loop bench uses KLU and 10 points a decade. The macro benches simulate the extracted array with its coupling capacitors grounded. CI runs as many simulations at once as the cores and 4 GB a run allow.
-     - recorded comparisons in the README, and the CI run-time table
+     - recorded comparisons and the CI run-time table in the README; CI still took 171 CPU-minutes, listed in signoff/pending as ci_cpu_budget
    * - No run showed a weak cell writing within the self-timed pulse.
      - serious
      - A bitcell bench with mismatch drives the cell through the row's own gate and driver with a WWLEN pulse of a stated width, 10 ns at ss and sf and 4 ns at tt, ff and fs, about twice the slowest flip there. The pattern bench holds every WWLEN pulse at least that wide.
@@ -127,7 +127,7 @@ The landed first cut was read as netlists and as waveforms of pattern runs at ss
    * - The crossings had not been run.
      - minor
      - Each block's shortest bench was run once at ss 70 C, ff 0 C at 1.0 V and with the header's resistors skewed against the transistors.
-     - doc/crossings.rst; the loop bench at ff 1.6 V 0 C gave no figure and is listed in signoff/pending
+     - doc/crossings.rst; the loop bench at ff 1.6 V 0 C gave no figure, and the least WWLEN pulse at ss 1.0 V 70 C was 9.0 ns against the 10 ns stated for ss at 0 C, both listed in signoff/pending
    * - ``make pattern`` printed nothing for 17 to 26 minutes.
      - minor
      - It says what it runs and about how long it takes, and ends with the table of its figures.

@@ -41,7 +41,7 @@ The bitcell array, with its replica row, edge dummies and precharge row, is draw
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of this revision's parent, which differed from it only in the two measurement scripts and the bench settings listed under Run time. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop-only figures are from schematics. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5ae464c, which took 37.6 min of wall time on 8 cores. The commits after it change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -70,13 +70,28 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 
 signoff/array.toml ended SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match of 3,288 devices and 69 ports, and the planted missing bitline contact caught by LVS. The power has 4% of margin left. The model, the self-test and its flow are not built yet, so their six rows are not measured and stand in signoff/pending.
 
-The planted circuit faults (the row driver's pull-up drawn 1.8 um long and the header's OTA inputs swapped) were not caught in that run, because the scripts refused the faulty runs instead of reporting a failing figure. scripts/pattern.py now counts a read that is wrong at the sample point as lasting until the sample point, which gives 49.5 ns at ss with the slow pull-up, and scripts/loop.py reads a loop with positive feedback as a negative phase margin, -113.6 to -116.7 deg over the ten runs with the swapped inputs. Both figures were taken by the new scripts from that run's own output.
+The planted faults were caught in the same run. The row driver's pull-up drawn 1.8 um long left 128 wrong bits at ss 1.0 V, and their reads count as lasting until the sample point, 49.5 ns against the 30 ns of access_time. The header's OTA inputs swapped read as a phase margin of -113.6 to -116.7 deg over the ten loop runs. The missing bitline contact failed LVS.
 
 ## Run time
 
 A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run` from the time that each deck prints at its end. ngspice calls it elapsed time, and for a one-thread run it is close to its CPU time.
 
-RUNTIME_TABLE
+| Configuration | Bench | Runs | ngspice minutes | Seconds a run |
+|---|---|---|---|---|
+| array | array_standby | 1 | 0.3 | 18.0 |
+| vesta_retain | margins | 450 | 10.7 | 1.4 |
+| vesta_retain | pattern | 11 | 70.3 | 383.5 |
+| vesta_retain | power | 1 | 4.3 | 257.9 |
+| vesta_retain | retention | 1 | 4.1 | 247.5 |
+| vesta_retain | sa_offset | 300 | 5.4 | 1.1 |
+| vesta_retain | standby | 1 | 1.6 | 95.2 |
+| vesta_retain | stress | 10 | 23.3 | 139.6 |
+| vesta_retain | stress_loop | 70 | 35.0 | 30.0 |
+| vesta_retain | write_pulse | 300 | 2.0 | 0.4 |
+| vesta_retain | faults | 11 | 8.2 | 44.8 |
+| all | | 1156 | 165.3 | |
+
+The whole of `.ci/run` on commit 5ae464c took 9,831 s of user and 405 s of system time, 171 CPU-minutes, and 37.6 min of wall time with five simulations at once. The pattern run with all sixteen rows at tt 1.2 V took 14.6 min of that, and each four-row pattern run about 5 min.
 
 We made the benches cheaper without dropping a row. Each change was compared once with the bench it replaced, at one corner, in single runs outside CI.
 
@@ -95,7 +110,7 @@ We made the benches cheaper without dropping a row. Each change was compared onc
 
 The power bench took Gear's method for its correctness, not its speed. With a 10 ns step the trapezoidal rule left the supply current ringing by about 79 uA from one point to the next (doc/failures.rst). The loop bench on the extracted array needs KLU in any case, since the default solver took 127 CPU-s a run there.
 
-The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine, and that stands in signoff/pending as ci_cpu_budget.
+The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 171 CPU-minutes it should take about 90 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
 
 ## Array layout
 
