@@ -64,6 +64,11 @@ def clock_edges(table, sequence):
     return edges
 
 
+def cycle_end(sequence, edges, index):
+    """The next rising edge, or one period on for the last cycle."""
+    return edges[index + 1] if index + 1 < len(edges) else edges[index] + sequence.period
+
+
 def read_checks(table, sequence, edges):
     """Bit errors and the worst clock-to-output time over every read.
 
@@ -75,7 +80,7 @@ def read_checks(table, sequence, edges):
     worst_access = None
     for index, row, word in sequence.expected_reads():
         start = edges[index]
-        end = edges[index + 1] if index + 1 < len(edges) else start + sequence.period
+        end = cycle_end(sequence, edges, index)
         sample = end - SAMPLE_BEFORE_EDGE
         if sample > time[-1]:
             raise MeasureError(f"the run stops before the read of row {row} at {start * 1e9:.0f} ns settles")
@@ -108,7 +113,7 @@ def smallest_split(folder, sequence, edges):
     least = None
     for index, row, word in sequence.expected_reads():
         start = edges[index]
-        end = edges[index + 1] if index + 1 < len(edges) else start + sequence.period
+        end = cycle_end(sequence, edges, index)
         inside = rises[(rises > start) & (rises < end)]
         if len(inside) != 1:
             raise NotSensed(f"the read of row {row} at {start * 1e9:.0f} ns has {len(inside)} SAE pulses")
@@ -147,7 +152,7 @@ def narrowest_write_pulse(folder, sequence, edges):
     widths = list(falls - rises)
     for index in writes:
         start = edges[index]
-        end = edges[index + 1] if index + 1 < len(edges) else start + sequence.period
+        end = cycle_end(sequence, edges, index)
         if not np.any((rises > start) & (rises < end)):
             widths.append(0.0)
     return min(widths)

@@ -1,6 +1,7 @@
 import os
 import sys
 
+from supply import interpolate
 from wrdata import InputError, print_figures, read_columns
 
 # The cell starts in its preset write and then takes one pulse in each direction.
@@ -31,14 +32,6 @@ def edges(time, signal, level):
         elif y0 >= 0 > y1:
             falling.append(crossing(time[index], time[index + 1], y0, y1))
     return rising, falling
-
-
-def value_at(time, signal, moment):
-    for index in range(len(time) - 1):
-        if time[index] <= moment <= time[index + 1]:
-            share = (moment - time[index]) / (time[index + 1] - time[index])
-            return signal[index] + share * (signal[index + 1] - signal[index])
-    raise InputError(f"no sample at {moment:g} s")
 
 
 def holds(low, high, supply):
@@ -80,7 +73,7 @@ def write_pulses(path):
     results = {}
     for number in range(PULSE_COUNT):
         rise, fall = rising[number], falling[number]
-        bl, blb = value_at(time, signal["bl"], rise), value_at(time, signal["blb"], rise)
+        bl, blb = interpolate(time, signal["bl"], rise), interpolate(time, signal["blb"], rise)
         if bl < supply / 2 <= blb:
             written, other = "q", "qb"
         elif blb < supply / 2 <= bl:
@@ -90,8 +83,8 @@ def write_pulses(path):
         if written in results:
             raise InputError(f"{path}: two pulses write zero into {written}")
         end = rising[number + 1] if number + 1 < PULSE_COUNT else time[-1]
-        before = holds(value_at(time, signal[other], rise), value_at(time, signal[written], rise), supply)
-        after = holds(value_at(time, signal[written], end), value_at(time, signal[other], end), supply)
+        before = holds(interpolate(time, signal[other], rise), interpolate(time, signal[written], rise), supply)
+        after = holds(interpolate(time, signal[written], end), interpolate(time, signal[other], end), supply)
         flip = None
         difference = [a - b for a, b in zip(signal[written], signal[other])]
         for index in range(len(time) - 1):
