@@ -49,10 +49,10 @@ Unnamed dummy nodes in the extraction
   The replica and edge cells are symmetric, so the extraction could not tell their Q from their QB and left both unnamed. The standby bench of the array failed on ``xarray.xreplica0_qb``. The array script now labels those nodes in the top cell (``xleft0.q`` and the like), and they extract as ``xleft0_q``.
 
 Supply current rang with a 10 ns step
-  The idle benches were made cheaper by letting the step grow to 10 ns where nothing moves. The standby current then read 0.495 uA in its first window against 0.175 uA with 1 ns steps. The source current alternated by about 79 uA from one timepoint to the next, the trapezoidal rule's undamped ringing, and the window's end points caught one sign of it. The standby and power benches now integrate with Gear's method, which reads 0.173 and 0.176 uA.
+  The idle benches were made cheaper by letting the step grow to 10 ns where nothing moves. In single runs at ff 1.8 V 70 C on the schematic array the standby current then read 0.495 uA in its first window against 0.175 uA with 1 ns steps. The source current alternated by about 79 uA from one timepoint to the next, the trapezoidal rule's undamped ringing, and the window's end points caught one sign of it. The standby and power benches now integrate with Gear's method, which read 0.173 and 0.176 uA in the same run.
 
 Loop bench five times slower on the extracted array
-  The header's loop bench took 127 CPU-s a run with the extracted array against 24 s with the schematic. Its 13,800 wiring capacitors filled the matrix, and the default sparse solver took 34 s for the operating point and 31 s for each AC sweep. The bench now uses KLU, which brings the run to 28 s, and 10 points a decade, which moved the phase margin by 0.08 deg.
+  In single runs at tt 1.8 V the header's loop bench took 127 CPU-s with the extracted array against 24 s with the schematic one. Its 13,800 wiring capacitors filled the matrix, and the default sparse solver took 34 s for the operating point and 31 s for each AC sweep. The bench now uses KLU, which brings the run to 28 s, and 10 points a decade, which moved the phase margin by 0.08 deg.
 
 Layout rule and LVS slips
   The first cell had 0.18 um between the QB pad and the wider 0.25 um MPL gate, under the poly spacing rule, so the wide gate now starts at the pad. Magic refuses a ``/`` in a label, so the top-cell labels of inner nodes use ``.``. One LVS run failed on the estimated wire capacitors because the LVS schematic was older than the netlist without them, and its make rule now depends on spice/array.spice.
@@ -67,7 +67,7 @@ SAE delay set by pfets
   The delay from RWL to SAE was 2.5 times longer at ss than at fs, while the bitline discharges at about the same rate at both. A MOS load on the first stage now makes that delay follow the nfet corner, and tapered drivers give SAE a 0.9 ns edge at ss.
 
 Power over the limit with the faster control
-  With the faster control on the extracted array the power bench read 39.6 uW with coupling capacitors and 40.13 uW with them grounded, against the specification's 40 uW. The control's drivers alone added about 0.85 pJ a cycle. One driver each came off PCHB, WE and SAE, one SAE predriver went, and the drivers' pull-downs are 2 um instead of 4 um, since only the ends of a cycle fall through them.
+  With the faster control on the extracted array, single power runs at tt 1.2 V read 39.6 uW with coupling capacitors and 40.13 uW with them grounded, against the specification's 40 uW. The trimmed control reads 38.5 uW in CI. The control's drivers alone added about 0.85 pJ a cycle. One driver each came off PCHB, WE and SAE, one SAE predriver went, and the drivers' pull-downs are 2 um instead of 4 um, since only the ends of a cycle fall through them.
 
 Write bench with an ideal row driver
   The first write-pulse bench drove the wordlines through a fixed 33 kOhm, which is too weak near the top of the swing and gave 2.5 ns flips at fs 70 C against 0.4 ns with the real driver. The bench now drives WL and WWL through the row's own NAND3 and driver. The bitlines are also restored high before a pulse and released 6 ns after WWLEN falls, since a bitline switched just before the pulse was still at 0.45 V at sf 0 C.
