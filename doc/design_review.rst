@@ -115,7 +115,7 @@ The landed first cut was read as netlists and as waveforms of pattern runs at ss
    * - CI could not land on a two-core machine, about 350 CPU-minutes.
      - serious
      - The idle benches step at up to 10 ns, with Gear's method where they take a supply current. The pattern bench runs with trtol=3. The loop bench uses KLU and 10 points a decade. The macro benches simulate the extracted array with its coupling capacitors grounded. CI runs as many simulations at once as the cores and 4 GB a run allow.
-     - recorded comparisons and the CI run-time table in the README; CI still took 171 CPU-minutes, listed in signoff/pending as ci_cpu_budget
+     - recorded comparisons and the CI run-time table in the README; CI still took 171 to 207 CPU-minutes in two runs, listed in signoff/pending as ci_cpu_budget
    * - No run showed a weak cell writing within the self-timed pulse.
      - serious
      - A bitcell bench with mismatch drives the cell through the row's own gate and driver with a WWLEN pulse of a stated width, 10 ns at ss and sf and 4 ns at tt, ff and fs, about twice the slowest flip there. The pattern bench holds every WWLEN pulse at least that wide.

@@ -41,7 +41,7 @@ The bitcell array, with its replica row, edge dummies and precharge row, is draw
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5ae464c, which took 37.6 min of wall time on 8 cores. The commits after it change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 91b2daf, which took 45.7 min of wall time on 8 cores. An earlier run on commit 5ae464c, whose scripts differed only in two helpers that print the same figures, gave the same figures. The commit after 91b2daf changes only doc/failures.rst. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -78,20 +78,20 @@ A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at onc
 
 | Configuration | Bench | Runs | ngspice minutes | Seconds a run |
 |---|---|---|---|---|
-| array | array_standby | 1 | 0.3 | 18.0 |
-| vesta_retain | margins | 450 | 10.7 | 1.4 |
-| vesta_retain | pattern | 11 | 70.3 | 383.5 |
-| vesta_retain | power | 1 | 4.3 | 257.9 |
-| vesta_retain | retention | 1 | 4.1 | 247.5 |
-| vesta_retain | sa_offset | 300 | 5.4 | 1.1 |
-| vesta_retain | standby | 1 | 1.6 | 95.2 |
-| vesta_retain | stress | 10 | 23.3 | 139.6 |
-| vesta_retain | stress_loop | 70 | 35.0 | 30.0 |
-| vesta_retain | write_pulse | 300 | 2.0 | 0.4 |
-| vesta_retain | faults | 11 | 8.2 | 44.8 |
-| all | | 1156 | 165.3 | |
+| array | array_standby | 1 | 0.3 | 18.9 |
+| vesta_retain | margins | 450 | 15.3 | 2.0 |
+| vesta_retain | pattern | 11 | 83.5 | 455.4 |
+| vesta_retain | power | 1 | 5.2 | 313.7 |
+| vesta_retain | retention | 1 | 4.8 | 288.7 |
+| vesta_retain | sa_offset | 300 | 7.0 | 1.4 |
+| vesta_retain | standby | 1 | 2.0 | 120.2 |
+| vesta_retain | stress | 10 | 26.2 | 157.0 |
+| vesta_retain | stress_loop | 70 | 44.5 | 38.2 |
+| vesta_retain | write_pulse | 300 | 2.1 | 0.4 |
+| vesta_retain | faults | 11 | 9.9 | 54.2 |
+| all | | 1156 | 200.9 | |
 
-The whole of `.ci/run` on commit 5ae464c took 9,831 s of user and 405 s of system time, 171 CPU-minutes, and 37.6 min of wall time with five simulations at once. The pattern run with all sixteen rows at tt 1.2 V took 14.6 min of that, and each four-row pattern run about 5 min.
+The whole of `.ci/run` on commit 91b2daf took 11,966 s of user and 478 s of system time, 207 CPU-minutes, and 45.7 min of wall time with five simulations at once. The run on commit 5ae464c, with the same decks, took 171 CPU-minutes and 37.6 min, so the same work varies by about a fifth from run to run on this machine. The pattern run with all sixteen rows at tt 1.2 V took 14.6 min in the earlier run, and each four-row pattern run about 5 min.
 
 We made the benches cheaper without dropping a row. Each change was compared once with the bench it replaced, at one corner, in single runs outside CI.
 
@@ -110,7 +110,7 @@ We made the benches cheaper without dropping a row. Each change was compared onc
 
 The power bench took Gear's method for its correctness, not its speed. With a 10 ns step the trapezoidal rule left the supply current ringing by about 79 uA from one point to the next (doc/failures.rst). The loop bench on the extracted array needs KLU in any case, since the default solver took 127 CPU-s a run there.
 
-The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 171 CPU-minutes it should take about 90 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
+The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 171 to 207 CPU-minutes it should take about 90 to 105 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
 
 ## Array layout
 
