@@ -41,7 +41,7 @@ The bitcell array, with its replica row, edge dummies and precharge row, is draw
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 91b2daf, which took 45.7 min of wall time on 8 cores. An earlier run on commit 5ae464c, whose scripts differed only in two helpers that print the same figures, gave the same figures. The commit after 91b2daf changes only doc/failures.rst. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 91b2daf, which took 45.7 min of wall time on 8 cores. An earlier run on commit 5ae464c, whose scripts differed only in two helpers that print the same figures, gave the same figures. The commits after 91b2daf change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
