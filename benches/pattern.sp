@@ -40,13 +40,13 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 
 .control
-save v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.sae) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl1) v(xmacro.blb1) v(xmacro.bl2) v(xmacro.blb2) v(xmacro.bl3) v(xmacro.blb3) v(xmacro.bl4) v(xmacro.blb4) v(xmacro.bl5) v(xmacro.blb5) v(xmacro.bl6) v(xmacro.blb6) v(xmacro.bl7) v(xmacro.blb7) v(xmacro.bl8) v(xmacro.blb8) v(xmacro.bl9) v(xmacro.blb9) v(xmacro.bl10) v(xmacro.blb10) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14) v(xmacro.bl15) v(xmacro.blb15) v(xmacro.wwlen)
+save v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.sae) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl1) v(xmacro.blb1) v(xmacro.bl2) v(xmacro.blb2) v(xmacro.bl3) v(xmacro.blb3) v(xmacro.bl4) v(xmacro.blb4) v(xmacro.bl5) v(xmacro.blb5) v(xmacro.bl6) v(xmacro.blb6) v(xmacro.bl7) v(xmacro.blb7) v(xmacro.bl8) v(xmacro.blb8) v(xmacro.bl9) v(xmacro.blb9) v(xmacro.bl10) v(xmacro.blb10) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14) v(xmacro.bl15) v(xmacro.blb15) v(xmacro.wwlen) v(xmacro.wl5) v(xmacro.wwl5)
 tran 0.1n $&tstop 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 wrdata split.txt v(xmacro.sae) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl1) v(xmacro.blb1) v(xmacro.bl2) v(xmacro.blb2) v(xmacro.bl3) v(xmacro.blb3) v(xmacro.bl4) v(xmacro.blb4) v(xmacro.bl5) v(xmacro.blb5) v(xmacro.bl6) v(xmacro.blb6) v(xmacro.bl7) v(xmacro.blb7) v(xmacro.bl8) v(xmacro.blb8) v(xmacro.bl9) v(xmacro.blb9) v(xmacro.bl10) v(xmacro.blb10) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14) v(xmacro.bl15) v(xmacro.blb15)
-wrdata wwlen.txt v(xmacro.wwlen)
+wrdata wwlen.txt v(xmacro.wwlen) v(xmacro.wl5) v(xmacro.wwl5)
 rusage totalcputime
 .endc
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs and ngspice time of each bench of a signoff run, from the time that each deck prints at its end."""
+"""Runs and time of each bench of a signoff run: a deck's ngspice time, a command's child CPU time."""
 import argparse
 import re
 import sys
@@ -8,6 +8,10 @@ from pathlib import Path
 # Printed by `rusage totalcputime`. ngspice labels it elapsed, and for a one-thread run alone on its
 # core that is its CPU time too.
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = (\d+(?:\.\d+)?)\s*$")
+
+
+# Printed by the command benches from the CPU time of the tools that they ran.
+COMMAND = re.compile(r"^cpu_s = (\d+(?:\.\d+)?)\s*$")
 
 
 class TimingError(Exception):
@@ -23,6 +27,20 @@ def run_seconds(log):
     return found[-1]
 
 
+def command_seconds(log):
+    """CPU time that a command bench printed; a run that did not print it fails."""
+    lines = [COMMAND.match(line) for line in log.read_text(errors="replace").split("\n")]
+    found = [float(match.group(1)) for match in lines if match]
+    if len(found) != 1:
+        raise TimingError(f"{log}: {len(found)} cpu_s lines, not one")
+    return found[0]
+
+
+def runs_seconds(runs, commands):
+    return (len(runs) + len(commands),
+            sum(run_seconds(log) for log in runs) + sum(command_seconds(log) for log in commands))
+
+
 def bench_times(folder):
     """Runs and seconds for each bench under a signoff output folder, faults' copies apart."""
     spec = folder / "spec"
@@ -31,14 +49,16 @@ def bench_times(folder):
     table = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         logs = sorted(bench.glob("*/run.log"))
-        if not logs:
+        commands = sorted(bench.glob("*/command.log"))
+        if not logs and not commands:
             raise TimingError(f"{bench}: no runs")
-        table[bench.name] = (len(logs), sum(run_seconds(log) for log in logs))
+        table[bench.name] = runs_seconds(logs, commands)
     faults = folder / "faults"
     if faults.is_dir():
         logs = sorted(faults.glob("**/spec/*/*/run.log"))
-        if logs:
-            table["faults"] = (len(logs), sum(run_seconds(log) for log in logs))
+        commands = sorted(faults.glob("**/spec/*/*/command.log"))
+        if logs or commands:
+            table["faults"] = runs_seconds(logs, commands)
     if not table:
         raise TimingError(f"{folder}: no benches")
     return table
@@ -56,7 +76,7 @@ def main(arguments=None):
     except TimingError as error:
         print(f"runtimes: {error}", file=sys.stderr)
         return 1
-    print("| Configuration | Bench | Runs | ngspice minutes | Seconds a run |")
+    print("| Configuration | Bench | Runs | CPU minutes | Seconds a run |")
     print("|---|---|---|---|---|")
     for name, bench, runs, seconds in rows:
         print(f"| {name} | {bench} | {runs} | {seconds / 60:.1f} | {seconds / runs:.1f} |")

@@ -109,4 +109,11 @@ def standby():
     return Sequence("standby", 6, 50e-9, 50e-9, cycles)
 
 
-SEQUENCES = {sequence.variant: sequence for sequence in (full(), short(), retention(), stress(), power(), standby())}
+def model():
+    # Rows 6 and 7 hold inverse words, so the second read turns every output.
+    cycles = [("idle",), ("read", 6, 6), ("read", 7, 7)]
+    return Sequence("model", 7, 50e-9, 50e-9, cycles)
+
+
+SEQUENCES = {sequence.variant: sequence
+             for sequence in (full(), short(), retention(), stress(), power(), standby(), model())}

@@ -78,3 +78,30 @@ def test_bench_without_runs_fails(tmp_path, capsys):
     status, out = table(capsys, [folder])
     assert status == 1
     assert "no runs" in out.err
+
+
+def make_commands(folder, bench, seconds, place="spec"):
+    for number, value in enumerate(seconds):
+        run = folder / place / bench / f"tt_{number}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"access_ns = 3.1\ncpu_s = {value}\n")
+
+
+def test_command_benches_count_their_cpu(tmp_path, capsys):
+    folder = tmp_path / "vesta_retain"
+    make_runs(folder, "pattern", [300.0])
+    make_commands(folder, "model", [60.0, 120.0])
+    make_commands(folder, "model", [90.0], place="faults/wordline_pullup_model/run/spec")
+    status, out = table(capsys, [folder])
+    assert status == 0
+    assert "| vesta_retain | model | 2 | 3.0 | 90.0 |" in out.out
+    assert "| vesta_retain | faults | 1 | 1.5 | 90.0 |" in out.out
+
+
+def test_command_without_cpu_fails(tmp_path, capsys):
+    folder = tmp_path / "vesta_retain"
+    make_commands(folder, "flow", [60.0])
+    (folder / "spec" / "flow" / "tt_0" / "command.log").write_text("route_violations = 0\n")
+    status, out = table(capsys, [folder])
+    assert status == 1
+    assert "cpu_s" in out.err

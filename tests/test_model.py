@@ -1,0 +1,246 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import model  # noqa: E402
+from pattern import MeasureError  # noqa: E402
+
+SUPPLY = 1.2
+SEQUENCE = model.SEQUENCE
+
+
+def ramp(time, start, before, after, width=0.2e-9):
+    share = np.clip((time - start) / width, 0, 1)
+    return before + (after - before) * share
+
+
+def clock(time):
+    signal = np.zeros_like(time)
+    for index in range(len(SEQUENCE.cycles)):
+        edge = SEQUENCE.edge(index)
+        signal = np.maximum(signal, ramp(time, edge - 0.1e-9, 0, SUPPLY) * (time < edge + SEQUENCE.period / 2))
+    return signal
+
+
+def pulse(time, start, stop):
+    return ramp(time, start - 0.1e-9, 0, SUPPLY) * (time < stop)
+
+
+def path_table(wordline=1.5e-9, replica=0.2e-9, sense=0.8e-9):
+    time = np.linspace(0, SEQUENCE.stop, 20001)
+    table = {"time": time, "v(vdd)": np.full_like(time, SUPPLY), "v(clk)": clock(time)}
+    edge = SEQUENCE.edge(model.READ_INDEX)
+    rise = edge + wordline
+    table[f"v(xmacro.wl{model.ROW})"] = pulse(time, rise, rise + 10e-9)
+    table["v(xmacro.rwl)"] = pulse(time, rise + replica, rise + 10e-9)
+    # The replica and SAE also fire in the read of row 6, one period earlier.
+    earlier = rise - SEQUENCE.period
+    table["v(xmacro.rwl)"] += pulse(time, earlier + replica, earlier + 10e-9)
+    table["v(xmacro.sae)"] = (pulse(time, rise + replica + sense, rise + 12e-9)
+                              + pulse(time, earlier + replica + sense, earlier + 12e-9))
+    return table
+
+
+# PATH
+def test_path_figures_known_delays():
+    figures = model.path_figures(path_table(1.5e-9, 0.2e-9, 0.8e-9))
+    assert figures["wordline_ns"] == pytest.approx(1.5, abs=0.02)
+    assert figures["replica_ns"] == pytest.approx(0.2, abs=0.02)
+    assert figures["sae_ns"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_path_figures_take_the_read_of_row_7_not_row_6():
+    figures = model.path_figures(path_table(3.0e-9, 0.5e-9, 2.0e-9))
+    assert figures["wordline_ns"] == pytest.approx(3.0, abs=0.02)
+    assert figures["sae_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_path_figures_fail_when_sae_comes_before_the_wordline():
+    table = path_table()
+    edge = SEQUENCE.edge(model.READ_INDEX)
+    table[f"v(xmacro.wl{model.ROW})"] = pulse(table["time"], edge + 5e-9, edge + 15e-9)
+    with pytest.raises(MeasureError):
+        model.path_figures(table)
+
+
+def test_path_figures_fail_without_a_wordline():
+    # With no wordline it would be taken at the end of the run, after SAE.
+    table = path_table()
+    table[f"v(xmacro.wl{model.ROW})"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        model.path_figures(table)
+
+
+def test_path_figures_take_a_missing_sae_at_the_end_of_the_run():
+    table = path_table(1.5e-9, 0.2e-9, 0.8e-9)
+    table["v(xmacro.sae)"] = np.zeros_like(table["time"])
+    figures = model.path_figures(table)
+    end = (table["time"][-1] - SEQUENCE.edge(model.READ_INDEX)) * 1e9
+    assert figures["wordline_ns"] + figures["replica_ns"] + figures["sae_ns"] == pytest.approx(end, abs=0.01)
+
+
+# LOADS
+def charges(**farads):
+    values = {"supply_v": SUPPLY}
+    for name, _, _, _ in model.LOADS:
+        step = model.STRESS_STEP if name in ("bl", "vdda") else SUPPLY
+        values[f"charge_{name}"] = -farads.get(name, 20e-15) * step
+    return values
+
+
+def test_loads_known_capacitances():
+    loads = model.load_capacitances(charges(bl=35e-15, wl=40e-15, vdda=1.8e-12))
+    assert loads["bl"] == pytest.approx(35e-15)
+    assert loads["wl"] == pytest.approx(40e-15)
+    assert loads["vdda"] == pytest.approx(1.8e-12)
+
+
+def test_loads_fail_on_a_missing_charge():
+    values = charges()
+    del values["charge_rwl"]
+    with pytest.raises(KeyError):
+        model.load_capacitances(values)
+
+
+def test_loads_fail_on_no_charge():
+    with pytest.raises(MeasureError):
+        model.load_capacitances(charges(wl=0.0))
+
+
+# SENSE
+def sense_table(small, large):
+    time = np.linspace(0, 15e-9, 15001)
+    enable = 5.25e-9
+    return {"time": time, "v(vdd)": np.full_like(time, SUPPLY), "v(sae)": pulse(time, enable, 20e-9),
+            "v(q0)": pulse(time, enable + small, 20e-9), "v(q1)": pulse(time, enable + large, 20e-9)}
+
+
+def test_sense_known_time_constant():
+    figures = model.sense_figures(sense_table(1.2e-9, 0.8e-9))
+    assert figures["sense_large_ns"] == pytest.approx(0.8, abs=0.01)
+    assert figures["sense_tau_ns"] == pytest.approx(0.4 / math.log(8), abs=0.01)
+
+
+def test_sense_fails_when_the_small_split_is_faster():
+    with pytest.raises(MeasureError):
+        model.sense_figures(sense_table(0.8e-9, 1.2e-9))
+
+
+# RAIL
+def rail_table(step=0.15, tau=1e-6, error=0.005):
+    time = np.linspace(0, model.STRESS_STOP, 8001)
+    edge = model.STRESS_EDGE
+    reference = SUPPLY - model.STRESS_STEP
+    final = reference + error
+    rail = np.where(time < edge, SUPPLY, final + (SUPPLY - final) * np.exp(-(time - edge) / tau))
+    return {"time": time, "v(vdd)": np.full_like(time, SUPPLY), "v(stress)": pulse(time, edge, 1.0),
+            "v(vref)": np.full_like(time, reference), "v(vdda)": rail}
+
+
+def test_rail_known_settling():
+    figures = model.rail_figures(rail_table(tau=1e-6, error=0.005))
+    assert figures["stress_settle_ns"] == pytest.approx(1e3 * math.log(10), rel=0.02)
+    assert figures["regulation_error_mv"] == pytest.approx(5.0, abs=0.2)
+    assert figures["drop_mv"] == pytest.approx(145.0, abs=0.5)
+
+
+def test_rail_fails_when_the_rail_rises():
+    table = rail_table()
+    table["v(vdda)"] = 2 * SUPPLY - table["v(vdda)"]
+    with pytest.raises(MeasureError):
+        model.rail_figures(table)
+
+
+def test_rail_fails_when_still_moving():
+    with pytest.raises(MeasureError):
+        model.rail_figures(rail_table(tau=5e-6))
+
+
+# VALUES AND AGREEMENT
+def test_read_values(tmp_path):
+    path = tmp_path / "cell.txt"
+    path.write_text("read_current_ua 44.5\nread_bump_v 1.2E-01\n")
+    assert model.read_values(path) == {"read_current_ua": 44.5, "read_bump_v": 0.12}
+
+
+@pytest.mark.parametrize("text", ["read_current_ua\n", "read_current_ua fast\n", "a 1 2\n", "a nan\n"])
+def test_read_values_fail_on_garbled_lines(tmp_path, text):
+    path = tmp_path / "cell.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model.read_values(path)
+
+
+def test_read_values_fail_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_values(tmp_path / "cell.txt")
+
+
+def test_agreement_in_both_orders():
+    assert model.agreement_pct(11.0, 10.0) == pytest.approx(10.0)
+    assert model.agreement_pct(9.0, 10.0) == pytest.approx(10.0)
+    assert model.agreement_pct(10.0, 9.0) == pytest.approx(100 / 9)
+
+
+def test_macro_split_at_sae():
+    time = np.linspace(0, SEQUENCE.stop, 20001)
+    edge = SEQUENCE.edge(model.READ_INDEX)
+    enable = edge + 3e-9
+    table = {"time": time, "v(vdd)": np.full_like(time, SUPPLY), "v(clk)": clock(time),
+             "v(xmacro.sae)": pulse(time, enable, enable + 5e-9) + pulse(time, enable - 50e-9, enable - 45e-9),
+             f"v(xmacro.bl{model.COLUMN})": np.where(time > edge, SUPPLY - 0.1e9 * np.clip(time - edge, 0, None), SUPPLY),
+             f"v(xmacro.blb{model.COLUMN})": np.full_like(time, SUPPLY)}
+    # The bitline falls 100 mV a nanosecond from the edge; SAE crosses half supply 3 ns after it.
+    assert model.macro_split(table) == pytest.approx(300.0, abs=5)
+
+
+# MODEL RUN
+FIGURES = {"wordline_ns": 2.0, "replica_ns": 0.5, "sae_ns": 1.5, "read_current_ua": 40.0,
+           "read_current_stress_ua": 32.0, "read_current_half_ua": 30.0, "bitline_ff": 35.0,
+           "sense_large_ns": 1.0, "sense_tau_ns": 0.2, "regulation_error_mv": 5.0, "stress_settle_ns": 1000.0}
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_access_is_the_sum_of_its_parts(tmp_path):
+    values = model.run_model(tmp_path, FIGURES, SUPPLY)
+    # Large split: the latch takes its large-split time, so access is the plain sum.
+    assert values["model_access_ns"] == pytest.approx(2.0 + 0.5 + 1.5 + 1.0, abs=0.01)
+    assert values["model_split_mv"] > 400
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_small_split_slows_the_read(tmp_path):
+    figures = dict(FIGURES, read_current_ua=4.0, read_current_stress_ua=3.2, read_current_half_ua=3.0)
+    values = model.run_model(tmp_path, figures, SUPPLY)
+    split = values["model_split_mv"]
+    assert 100 < split < 400
+    expected = 2.0 + 0.5 + 1.5 + 1.0 + 0.2 * math.log(400 / split)
+    assert values["model_access_ns"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_split_below_the_offset_limit_reads_x(tmp_path):
+    figures = dict(FIGURES, read_current_ua=0.4, read_current_stress_ua=0.3, read_current_half_ua=0.3)
+    values = model.run_model(tmp_path, figures, SUPPLY)
+    assert values["model_split_mv"] < 40
+    assert values["model_errors"] == 4
+    # Every read fails, so the access is at least the sample point, past the 30 ns limit.
+    assert model.model_access(values) == pytest.approx(model.SAMPLE_POINT_NS)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_model_read_that_never_senses_is_slow(tmp_path):
+    figures = dict(FIGURES, sae_ns=900.0)
+    values = model.run_model(tmp_path, figures, SUPPLY)
+    assert values["model_errors"] == 4
+    assert model.model_access(values) == pytest.approx(2.0 + 0.5 + 900.0 + 1.0, abs=0.01)
+
+
+def test_model_access_without_errors_is_its_own():
+    values = {"model_access_ns": 7.0, "model_stress_access_ns": 7.5, "model_errors": 0}
+    assert model.model_access(values) == 7.0
