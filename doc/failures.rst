@@ -71,3 +71,18 @@ Power over the limit with the faster control
 
 Write bench with an ideal row driver
   The first write-pulse bench drove the wordlines through a fixed 33 kOhm, which is too weak near the top of the swing and gave 2.5 ns flips at fs 70 C against 0.4 ns with the real driver. The bench now drives WL and WWL through the row's own NAND3 and driver. The bitlines are also restored high before a pulse and released 6 ns after WWLEN falls, since a bitline switched just before the pulse was still at 0.45 V at sf 0 C.
+
+Model read path too slow to run with the whole array
+  The model's first control-path deck drove the extracted array itself and took 268 CPU-s for 200 ns at tt 1.2 V, five times what the whole macro takes for the same read. The path deck now drives lumped loads that a separate deck measures on the extracted array, and takes a few seconds.
+
+Array loads measured by currents into floating nets
+  The first loads deck pushed a set current into each floating net in turn. The nets did not start at their initial values, PCHB ran up to 6 V and coupled into the bitline, and no span could be timed. Each net now sits on its own source, which steps it in its own window, and the load is the charge that the source gives over the step.
+
+Model split from a constant read current
+  With the cell's current held at its value with the bitline at VDD, the model's split at SAE was 1,074 mV at tt 1.2 V against 779 mV on the macro. The model now lowers the current as the bitline falls, through the value taken at VDD / 2, which gives 880 mV. The access did not move, since both splits are past the point where the latch's time stops falling.
+
+Wordline fault gave the model bench no figure
+  With the row driver's pull-up drawn 1.8 um long the wordline at ss 1.0 V had not reached half supply 50 ns after the edge, and SAE never fired. The model bench then stopped with an error, which a fault run counts as no catch. The path deck now runs a microsecond past the last edge and takes an edge that never comes at the end of the run, as the pattern bench counts a read that never completes as a slow one. In a single run at ss 1.0 V outside CI the fault then read as a model access of 1,053 ns against the 30 ns limit.
+
+Release run stopped after its first corner
+  ``make pattern-all-rows`` stopped after tt, because signoff sim exits 1 when the write-pulse rows, stated at 1.0 V for their own corners, are judged at every corner and at 1.8 V in this run. The loop now goes on through every corner, and the tables say which rows each corner met.

@@ -1,0 +1,321 @@
+VESTA-RETAIN datasheet
+======================
+
+VESTA-RETAIN is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on rail of a PMIC on SKY130. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells. A March C- self-test runs the macro from two tester pins.
+
+Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. CI means the `signoff run` of `.ci/run` on a clean clone of commit @CICOMMIT@.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.0 to 1.8 V, test supply 1.6 to 1.8 V
+   * - CLK
+     - input
+     - rising edge starts a self-timed access
+   * - CEN
+     - input
+     - chip enable, active low, sampled at the rising edge
+   * - WEN
+     - input
+     - write enable, active low, sampled at the rising edge
+   * - A[3:0]
+     - input
+     - word address, sampled at the rising edge
+   * - D[15:0]
+     - input
+     - write data, sampled at the rising edge
+   * - Q[15:0]
+     - output
+     - read data, held until the next read
+   * - STRESS
+     - input
+     - high regulates the array rail to VREF
+   * - VREF
+     - analog input
+     - stress reference from the tester, VDD - 150 mV
+
+The self-test (rtl/bist.sv) sits beside the macro and drives CEN, WEN, A, D and STRESS while it runs. Its clock is the macro's CLK.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Self-test pin
+     - Direction
+     - Function
+   * - clock
+     - input
+     - the macro's CLK, up to 50 MHz
+   * - reset
+     - input
+     - asynchronous, active high
+   * - start
+     - input
+     - a rising edge starts the test, through a two-flop synchroniser
+   * - stress_mode
+     - input
+     - high runs the test in stress mode; hold it steady before start rises
+   * - done
+     - output
+     - high from the end of the test until the next start
+   * - pass, fail
+     - output
+     - valid while done is high
+   * - fail_address[3:0]
+     - output
+     - first failing word
+   * - fail_background[2:0]
+     - output
+     - background of the first failure, 0 to 4 for 0000, 5555, 3333, 0F0F and 00FF
+   * - macro_cen, macro_wen, macro_address[3:0], macro_data[15:0], macro_stress
+     - output
+     - to CEN, WEN, A, D and STRESS
+   * - macro_q[15:0]
+     - input
+     - from Q
+
+Function
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - CEN
+     - WEN
+     - At the rising edge of CLK
+   * - 1
+     - x
+     - nothing; Q holds
+   * - 0
+     - 0
+     - writes D to word A; Q holds
+   * - 0
+     - 1
+     - reads word A to Q within the access time
+
+A read or a write always covers a whole row of 16 cells, so no cell is ever half-selected. Standby is CLK low, CEN high and STRESS low. The array rail then follows VDD through the header's pass device, and the data holds with VDD down to 0.8 V (retention row below).
+
+Timing
+------
+
+Access time runs from the rising edge of CLK at half supply to the last output crossing half supply. Every bench clocks the macro with 0.5 ns edges through 1 kOhm, loads each Q with 10 fF, and judges a read 0.5 ns before the next edge.
+
+@TIMING@
+
+Cycle time. The pattern and model benches run at a 50 ns period (20 MHz) at every corner and supply, the power bench at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. We have not looked for a shorter cycle. At ss 1.0 V the write wordline pulse alone lasts 17.5 ns and the read ends some 16 ns after the edge, so a period much under 50 ns is not offered there.
+
+Tester procedure
+----------------
+
+Stress mode screens weak cells at a rail 150 mV under the test supply.
+
+#. Power VDD at the test supply, 1.6 to 1.8 V, and drive VREF at VDD - 150 mV.
+#. Hold reset high, set stress_mode (high for stress, low for normal), then release reset.
+#. Raise start. A few clocks later the self-test raises STRESS (in stress mode) and waits 256 clocks, 5.1 us at a 20 ns clock, for the array rail to settle. The model bench's header runs put the settling within 10% of the step at 0.84 us at tt 1.2 V and 2.7 us at ss 1.0 V (CI).
+#. The test writes and reads March C- over five word backgrounds and their inverses: 800 accesses, one every five clocks, 4,000 clocks in all. A read that returns X counts as a failure.
+#. done rises at the end and STRESS falls with it. Read pass or fail, and on a failure fail_address and fail_background, which hold the first failing read.
+
+Stress mode is specified at the test supply only. At 1.0 V the header's OTA has too little headroom at some corners: the model bench's header run at sf 1.0 V gave a drop of 3.6 mV, so the rail stays at VDD there.
+
+The background index tells the kind of fault apart. A failure first seen with background 1 (5555) or later, and not with 0000, points at two bits of one word that interact, such as a short between neighbouring columns.
+
+Figures of the specification
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - Bit errors, checkerboard and inverse, all 16 rows, tt 1.2 V
+     - 0
+     - @function_typical@
+     - extracted, CI
+   * - Bit errors, pattern at every corner at 1.0 and 1.8 V, rows 0, 5, 10, 15 and their next rows
+     - 0
+     - @pattern_errors@
+     - extracted, CI
+   * - Bit errors, all 16 rows at every corner at 1.0 and 1.8 V
+     - 0
+     - @release_errors@
+     - extracted, ``make pattern-all-rows`` (release run below)
+   * - Read access time, ss 1.0 V 0 C
+     - at most 30 ns
+     - @access_time@
+     - extracted, CI
+   * - Read access time, every corner at 1.0 V
+     - at most 30 ns
+     - @access_time_corners@
+     - extracted, CI
+   * - Least bitline split at SAE
+     - at least 40 mV
+     - @bitline_split@
+     - extracted, CI
+   * - Read SVNM, mean minus 3 sigma, 1.0 V, worst corner
+     - at least 60 mV
+     - @read_svnm@
+     - schematic, CI, 30 samples
+   * - Write margin, mean minus 3 sigma, 1.0 V, worst corner
+     - at least 100 mV
+     - @write_margin@
+     - schematic, CI, 30 samples
+   * - Read SINM, mean minus 3 sigma, 1.0 V
+     - measured
+     - @read_sinm@
+     - schematic, CI, 30 samples
+   * - Array rail below VDD in stress mode, every corner at 1.6 and 1.8 V
+     - 110 to 190 mV
+     - @stress_drop@
+     - extracted, CI
+   * - Stored data through stress entry, hold and exit
+     - 0 errors
+     - @stress_errors@
+     - extracted, CI
+   * - Stress regulator phase margin
+     - at least 45 deg
+     - @stress_phase_margin@
+     - schematic header, extracted array as load, CI
+   * - Stress drop under mismatch, 3 sigma band
+     - 110 to 190 mV
+     - @stress_drop_mismatch@
+     - schematic header, extracted array as load, CI, 30 samples
+   * - Macro standby current, 1.8 V ff 70 C
+     - at most 2 uA
+     - @standby_current@
+     - extracted, CI
+   * - Standby current of the drawn array alone, 1.8 V ff 70 C
+     - at most 2 uA
+     - @array_standby@
+     - extracted, CI (signoff/array.toml)
+   * - Power, alternating reads and writes at 10 MHz, tt 1.2 V
+     - at most 40 uW
+     - @active_power@
+     - extracted, CI
+   * - Model access against the extracted macro, tt 1.2 V
+     - at most 15%
+     - @model_access_agreement@
+     - model and extracted, CI
+   * - Model read access, every corner at 1.0 V
+     - at most 30 ns
+     - @model_access_corners@
+     - model, CI
+   * - Self-test bench failures, normal and stress mode, five faults and none
+     - 0
+     - @bist_bench@
+     - logic in Icarus, CI
+   * - Unknown self-test outputs after reset
+     - 0
+     - @bist_reset@
+     - logic in Icarus, CI
+   * - Self-test route violations, sky130_fd_sc_hd
+     - 0
+     - @bist_route_violations@
+     - OpenROAD flow, CI
+   * - Self-test worst setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5% derate, 20 ns clock
+     - at least 0 ns
+     - @bist_setup_slack@
+     - OpenROAD flow and OpenSTA, CI
+   * - Self-test worst hold slack, same corners
+     - at least 0 ns
+     - @bist_hold_slack@
+     - OpenROAD flow and OpenSTA, CI
+   * - Sense amplifier offset, mean plus 3 sigma, 1.0 V, untrimmed
+     - at most 40 mV
+     - @sa_offset@
+     - schematic, CI, 30 samples
+   * - Cells not written by a 10 ns WWLEN pulse, ss and sf, 1.0 V
+     - 0
+     - @write_pulse_failures_slow@
+     - schematic, CI, 30 samples
+   * - Cells not written by a 4 ns WWLEN pulse, tt, ff and fs, 1.0 V
+     - 0
+     - @write_pulse_failures_fast@
+     - schematic, CI, 30 samples
+   * - Least WWLEN pulse in the pattern runs, ss and sf, 1.0 V
+     - at least 10 ns
+     - @write_pulse_width_slow@
+     - extracted, CI
+   * - Least WWLEN pulse in the pattern runs, tt, ff and fs, 1.0 V
+     - at least 4 ns
+     - @write_pulse_width_fast@
+     - extracted, CI
+   * - Read SVNM, mean minus 3 sigma, 0.9 V (stretch)
+     - at least 30 mV
+     - @read_svnm_0v9@
+     - schematic, CI, 30 samples
+   * - Retention with the array rail at 0.8 V, tt (stretch)
+     - 0 errors
+     - @retention_0v8@
+     - extracted, CI
+
+Sense-amplifier offset is untrimmed. Its mean plus three sigma is @OFFSET@ under mismatch over all five corners at 0 and 70 C, and the least bitline split at SAE in the pattern runs is @SPLIT@, so every read has at least seven times the offset.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - Array with edge dummies, replica row, precharge row and VDDA straps
+     - 80.96 um x 63.26 um, 5,121.5 um2
+     - drawn (layout/array.tcl), signoff/array.toml
+   * - Periphery: header, control, row decoder, 16 write drivers, 16 sense amplifiers
+     - about 15,200 um2
+     - estimated by scripts/area.py
+   * - Header's MIM capacitors, over the devices
+     - 1,350 um2
+     - estimated by scripts/area.py
+
+The periphery is not drawn. scripts/area.py sums each transistor's box, its fingers side by side with a contact strip between them, and multiplies it by 2.5 for wells, taps and wiring. It adds the poly resistors with their heads, and counts the MIM capacitors apart, since they sit in metal above the devices. The estimate of the whole macro is about 20,300 um2, three quarters of it periphery.
+
+Main curves
+-----------
+
+.. figure:: ncurve.png
+
+   Read N-curves of the bitcell at tt, ss and ff, 1.0 V, margins bench, schematic, no mismatch (`make curves`).
+
+.. figure:: write_sweep.png
+
+   Storage nodes against the wordline in a write, tt 1.0 V 25 C, margins bench, schematic.
+
+.. figure:: read_write_ss.png
+
+   A write of row 5 and its read at ss 1.0 V 0 C, pattern bench, extracted array.
+
+.. figure:: stress_rail.png
+
+   The array rail through stress entry, accesses and exit at tt 1.8 V 25 C, stress bench, extracted array.
+
+.. figure:: array.png
+
+   The drawn array (layout/array.tcl).
+
+doc/plot_curves.py draws the first four from the runs of `make curves`, and doc/plot_layout.py the last from the GDS (`make pictures`).
+
+Model
+-----
+
+model/vesta_retain.sv has the macro's pins, with VDD and VREF as real inputs. Its read access is the sum of block figures that scripts/model.py measures at the corner in use:
+
+* clock to wordline, wordline to replica wordline and replica wordline to SAE, from the control and decoder driving the array's loads;
+* the loads of the bitline, wordlines, replica wordline, PCHB and array rail, from charge steps on the extracted array;
+* the cell's read current with the bitline at VDD and at VDD / 2, and with the array rail lowered by 150 mV;
+* the sense amplifier's SAE-to-Q time at a 50 mV and a 400 mV split, which sets its regeneration time constant;
+* the header's regulation error and settling time in stress mode.
+
+The model discharges the bitline with the cell's current over the time from the wordline to SAE, the current falling as the bitline falls. A split under the 40 mV offset limit reads X. STRESS moves the array rail towards VREF with the measured settling, which lowers the read current and with it the split. Data below 0.8 V of rail becomes X, since retention was shown only down to 0.8 V.
+
+@MODEL@

@@ -2,7 +2,42 @@
 
 VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bits, that keeps a PMIC's trim, sequencing and fault-log words on the always-on rail. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell with separate read and write wordlines, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells at the 1.6 to 1.8 V test supply. Every device is sky130_fd_pr nfet_01v8 or pfet_01v8, apart from the header's poly resistors and MIM capacitors.
 
-The bitcell array, with its replica row, edge dummies and precharge row, is drawn in Magic and signed off with DRC and LVS. Every whole-macro bench simulates its extraction with the schematic periphery. The real-number model and the self-test are not built yet.
+The bitcell array, with its replica row, edge dummies and precharge row, is drawn in Magic and signed off with DRC and LVS. Every whole-macro bench simulates its extraction with the schematic periphery. A real-number SystemVerilog model, timed by block runs at each corner, stands for the macro in logic, and a March C- self-test in SystemVerilog goes through the OpenROAD flow.
+
+The datasheet, doc/datasheet.rst, gives the pins, the timing at each corner, the tester procedure, every figure of the specification with its limit, value, source and run, the area and the main curves.
+
+## Results
+
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 91b2daf, which took 45.7 min of wall time on 8 cores. An earlier run on commit 5ae464c, whose scripts differed only in two helpers that print the same figures, gave the same figures. The commits after 91b2daf change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| Checkerboard and inverse, bit errors, typical | 0 | 0 | tt 1.2 V, all 16 rows |
+| Pattern bit errors, every corner at 1.0 and 1.8 V | 0 | 0 | rows 0, 5, 10, 15 and their next rows |
+| Read access time, 1.0 V slow 0 C | at most 30 ns | 16.0 ns | ss 1.0 V |
+| Read access time, every corner at 1.0 V | at most 30 ns | 18.0 ns | sf 1.0 V 0 C |
+| Least bitline split at SAE | at least 40 mV | 277 mV | fs 1.0 V 70 C |
+| Read SVNM, mean minus 3 sigma, 1.0 V | at least 60 mV | 439.6 mV | sf 70 C, 30 samples |
+| Read SVNM, mean minus 3 sigma, 0.9 V (stretch) | at least 30 mV | 380.4 mV | sf, 30 samples |
+| Write margin, mean minus 3 sigma, 1.0 V | at least 100 mV | 173.1 mV | fs 0 C, 30 samples |
+| Read SINM, mean minus 3 sigma, 1.0 V | measured | -2.19 uA | tt 0 C, 30 samples |
+| Cells not written by a 10 ns WWLEN pulse, ss and sf | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each |
+| Cells not written by a 4 ns WWLEN pulse, tt, ff and fs | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each |
+| Least WWLEN pulse in the pattern runs, ss and sf | at least 10 ns | 17.0 ns | sf 1.0 V |
+| Least WWLEN pulse in the pattern runs, tt, ff and fs | at least 4 ns | 4.77 ns | ff 1.0 V |
+| Array rail drop in stress mode | 110 to 190 mV | 156.9 to 160.6 mV | every corner at 1.6 and 1.8 V |
+| Stored data through stress entry, hold and exit | 0 errors | 0 | every corner at 1.6 and 1.8 V |
+| Stress regulator phase margin | at least 45 deg | 63.5 deg | ff 1.8 V |
+| Stress drop under mismatch, array as load | 110 to 190 mV | 133.4 mV | tt 1.8 V, 30 samples |
+| Standby current, 1.8 V fast 70 C | at most 2 uA | 0.147 uA | ff, VREF at 0 V and at VDD - 150 mV |
+| Standby current of the drawn array alone | at most 2 uA | 0.0165 uA | ff 1.8 V 70 C |
+| Power, alternating reads and writes at 10 MHz | at most 40 uW | 38.5 uW | tt 1.2 V |
+| Retention with the rail at 0.8 V (stretch) | 0 errors | 0 | tt |
+| Sense amplifier offset, mean plus 3 sigma, 1.0 V | at most 40 mV | 34.6 mV | sf 70 C, 30 samples |
+
+signoff/array.toml ended SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match of 3,288 devices and 69 ports, and the planted missing bitline contact caught by LVS. The power has 4% of margin left. The model, the self-test and its flow are not built yet, so their six rows are not measured and stand in signoff/pending.
+
+The planted faults were caught in the same run. The row driver's pull-up drawn 1.8 um long left 128 wrong bits at ss 1.0 V, and their reads count as lasting until the sample point, 49.5 ns against the 30 ns of access_time. The header's OTA inputs swapped read as a phase margin of -113.6 to -116.7 deg over the ten loop runs. The missing bitline contact failed LVS.
 
 ## Block diagram
 
@@ -38,39 +73,6 @@ The bitcell array, with its replica row, edge dummies and precharge row, is draw
 | Q[15:0] | output | read data, held until the next read |
 | STRESS | input | high regulates the array rail to VREF |
 | VREF | analog input | stress reference from the tester, VDD - 150 mV |
-
-## Results
-
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 91b2daf, which took 45.7 min of wall time on 8 cores. An earlier run on commit 5ae464c, whose scripts differed only in two helpers that print the same figures, gave the same figures. The commits after 91b2daf change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
-
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| Checkerboard and inverse, bit errors, typical | 0 | 0 | tt 1.2 V, all 16 rows |
-| Pattern bit errors, every corner at 1.0 and 1.8 V | 0 | 0 | rows 0, 5, 10, 15 and their next rows |
-| Read access time, 1.0 V slow 0 C | at most 30 ns | 16.0 ns | ss 1.0 V |
-| Read access time, every corner at 1.0 V | at most 30 ns | 18.0 ns | sf 1.0 V 0 C |
-| Least bitline split at SAE | at least 40 mV | 277 mV | fs 1.0 V 70 C |
-| Read SVNM, mean minus 3 sigma, 1.0 V | at least 60 mV | 439.6 mV | sf 70 C, 30 samples |
-| Read SVNM, mean minus 3 sigma, 0.9 V (stretch) | at least 30 mV | 380.4 mV | sf, 30 samples |
-| Write margin, mean minus 3 sigma, 1.0 V | at least 100 mV | 173.1 mV | fs 0 C, 30 samples |
-| Read SINM, mean minus 3 sigma, 1.0 V | measured | -2.19 uA | tt 0 C, 30 samples |
-| Cells not written by a 10 ns WWLEN pulse, ss and sf | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each |
-| Cells not written by a 4 ns WWLEN pulse, tt, ff and fs | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each |
-| Least WWLEN pulse in the pattern runs, ss and sf | at least 10 ns | 17.0 ns | sf 1.0 V |
-| Least WWLEN pulse in the pattern runs, tt, ff and fs | at least 4 ns | 4.77 ns | ff 1.0 V |
-| Array rail drop in stress mode | 110 to 190 mV | 156.9 to 160.6 mV | every corner at 1.6 and 1.8 V |
-| Stored data through stress entry, hold and exit | 0 errors | 0 | every corner at 1.6 and 1.8 V |
-| Stress regulator phase margin | at least 45 deg | 63.5 deg | ff 1.8 V |
-| Stress drop under mismatch, array as load | 110 to 190 mV | 133.4 mV | tt 1.8 V, 30 samples |
-| Standby current, 1.8 V fast 70 C | at most 2 uA | 0.147 uA | ff, VREF at 0 V and at VDD - 150 mV |
-| Standby current of the drawn array alone | at most 2 uA | 0.0165 uA | ff 1.8 V 70 C |
-| Power, alternating reads and writes at 10 MHz | at most 40 uW | 38.5 uW | tt 1.2 V |
-| Retention with the rail at 0.8 V (stretch) | 0 errors | 0 | tt |
-| Sense amplifier offset, mean plus 3 sigma, 1.0 V | at most 40 mV | 34.6 mV | sf 70 C, 30 samples |
-
-signoff/array.toml ended SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match of 3,288 devices and 69 ports, and the planted missing bitline contact caught by LVS. The power has 4% of margin left. The model, the self-test and its flow are not built yet, so their six rows are not measured and stand in signoff/pending.
-
-The planted faults were caught in the same run. The row driver's pull-up drawn 1.8 um long left 128 wrong bits at ss 1.0 V, and their reads count as lasting until the sample point, 49.5 ns against the 30 ns of access_time. The header's OTA inputs swapped read as a phase margin of -113.6 to -116.7 deg over the ten loop runs. The missing bitline contact failed LVS.
 
 ## Run time
 
@@ -138,7 +140,7 @@ The macro benches simulate the extraction with each capacitor between two signal
 
 ## Using it
 
-We need these tools on the path, as the machine provides them: `signoff` (the project's sign-off command), ngspice, xschem, Magic, Netgen, KLayout and GNU make, with the SKY130 kit under `PDK_ROOT` (default /opt/pdk). Only `SIGNOFF PASS` from `signoff run` is signed off. Until every open item is closed the verdict of the macro is `SIGNOFF OPEN`, and signoff/pending lists each item with its reason.
+We need these tools on the path, as the machine provides them: `signoff` (the project's sign-off command), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and GNU make, with OpenROAD-flow-scripts under `FLOW_HOME` and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). Only `SIGNOFF PASS` from `signoff run` is signed off. Until every open item is closed the verdict of the macro is `SIGNOFF OPEN`, and signoff/pending lists each item with its reason.
 
 On a fresh machine these two commands do all the set-up:
 
@@ -147,7 +149,7 @@ On a fresh machine these two commands do all the set-up:
 | `make pattern` | builds the netlists and the array's layout and extraction, says what it runs, writes and reads the checkerboard and its inverse in all 16 rows at tt 1.2 V 25 C (one run of about 15 CPU-minutes and 4 GB), and ends with the table of its figures |
 | `make test` | installs numpy and pytest if missing and runs the tests of the measurement scripts |
 
-`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, and prints each corner's table. It must pass before a release. `make pictures` draws doc/array.png and doc/bitcell.png again from the GDS.
+`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, and prints each corner's table. It must pass before a release. `make pictures` draws doc/array.png and doc/bitcell.png again from the GDS, and `make curves` runs the margins, pattern and stress benches once each and draws the datasheet's curves (about 10 minutes).
 
 `.ci/run` builds everything, runs the tests, then `signoff run` on each configuration in signoff/, and prints the run-time table.
 
@@ -158,8 +160,11 @@ On a fresh machine these two commands do all the set-up:
 | cells/ | leaf cells as xschem schematics |
 | spice/ | assemblies (array, row decoder, control, top) and the array preloads; array, decoder and top are typed out by the script beside each |
 | layout/ | the Magic Tcl script that draws the array |
-| benches/ | ngspice decks, one a bench, and the pin stimulus that scripts/stimulus.py writes |
-| scripts/ | measurement scripts that turn ngspice output into figures, and the extraction's decoupling |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the March C- self-test in synthesisable SystemVerilog |
+| flow/ | the OpenROAD flow's configuration and constraints for the self-test |
+| benches/ | ngspice decks, one a bench, the pin stimulus that scripts/stimulus.py writes, and the Icarus benches of the model and the self-test |
+| scripts/ | measurement scripts that turn ngspice output into figures, the command benches of the model, the self-test and the flow, the extraction's decoupling and the periphery's area estimate |
 | tests/ | tests of the measurement scripts, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
-| doc/ | design review table, design failures, crossings, and the layout pictures with the script that draws them |
+| doc/ | the datasheet, design review table, design failures, crossings, and the curves and layout pictures with the scripts that draw them |
