@@ -3,7 +3,7 @@ VESTA-RETAIN datasheet
 
 VESTA-RETAIN is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on rail of a PMIC on SKY130. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells. A March C- self-test runs the macro from two tester pins.
 
-Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. CI means the `signoff run` of `.ci/run` on a clean clone of commit @CICOMMIT@.
+Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. CI means the `signoff run` of `.ci/run` on a clean clone of commit 5613bfe.
 
 Pins
 ----
@@ -107,7 +107,41 @@ Timing
 
 Access time runs from the rising edge of CLK at half supply to the last output crossing half supply. Every bench clocks the macro with 0.5 ns edges through 1 kOhm, loads each Q with 10 fF, and judges a read 0.5 ns before the next edge.
 
-@TIMING@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Access, 1.0 V, extracted
+     - Access, 1.8 V, extracted
+     - Access, 1.0 V, model
+     - Least WWLEN pulse, 1.0 V, extracted
+   * - tt 25 C
+     - 7.83 ns
+     - 1.02 ns
+     - 7.39 ns
+     - 8.79 ns
+   * - ss 0 C
+     - 16.02 ns
+     - 1.14 ns
+     - 14.78 ns
+     - 17.51 ns
+   * - ff 70 C
+     - 4.65 ns
+     - 0.90 ns
+     - 4.41 ns
+     - 4.69 ns
+   * - sf 0 C
+     - 17.95 ns
+     - 0.98 ns
+     - 16.24 ns
+     - 17.02 ns
+   * - fs 70 C
+     - 6.50 ns
+     - 1.09 ns
+     - 6.04 ns
+     - 6.68 ns
+
+The extracted figures come from the release run ``make pattern-all-rows``, all sixteen rows written and read at each corner and supply (see the README). The model figures come from the model bench in CI. The model is fast by 5 to 10% at 1.0 V at every corner. Its control-path block drives the array's loads lumped, and its sense block has a bench's SAE edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.022 ns and the model gave 2.969 ns.
 
 Cycle time. The pattern and model benches run at a 50 ns period (20 MHz) at every corner and supply, the power bench at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. We have not looked for a shorter cycle. At ss 1.0 V the write wordline pulse alone lasts 17.5 ns and the read ends some 16 ns after the edge, so a period much under 50 ns is not offered there.
 
@@ -138,126 +172,126 @@ Figures of the specification
      - Source
    * - Bit errors, checkerboard and inverse, all 16 rows, tt 1.2 V
      - 0
-     - @function_typical@
+     - 0
      - extracted, CI
    * - Bit errors, pattern at every corner at 1.0 and 1.8 V, rows 0, 5, 10, 15 and their next rows
      - 0
-     - @pattern_errors@
+     - 0 in all ten runs
      - extracted, CI
    * - Bit errors, all 16 rows at every corner at 1.0 and 1.8 V
      - 0
-     - @release_errors@
+     - 0 in all ten runs
      - extracted, ``make pattern-all-rows`` (release run below)
    * - Read access time, ss 1.0 V 0 C
      - at most 30 ns
-     - @access_time@
+     - 16.02 ns
      - extracted, CI
    * - Read access time, every corner at 1.0 V
      - at most 30 ns
-     - @access_time_corners@
+     - 17.97 ns at sf
      - extracted, CI
    * - Least bitline split at SAE
      - at least 40 mV
-     - @bitline_split@
+     - 277 mV at fs 1.0 V 70 C
      - extracted, CI
    * - Read SVNM, mean minus 3 sigma, 1.0 V, worst corner
      - at least 60 mV
-     - @read_svnm@
+     - 439.6 mV at sf 70 C
      - schematic, CI, 30 samples
    * - Write margin, mean minus 3 sigma, 1.0 V, worst corner
      - at least 100 mV
-     - @write_margin@
+     - 173.1 mV at fs 0 C
      - schematic, CI, 30 samples
    * - Read SINM, mean minus 3 sigma, 1.0 V
      - measured
-     - @read_sinm@
+     - -2.19 uA at tt 0 C
      - schematic, CI, 30 samples
    * - Array rail below VDD in stress mode, every corner at 1.6 and 1.8 V
      - 110 to 190 mV
-     - @stress_drop@
+     - 156.9 to 160.6 mV
      - extracted, CI
    * - Stored data through stress entry, hold and exit
      - 0 errors
-     - @stress_errors@
+     - 0 at every corner at 1.6 and 1.8 V
      - extracted, CI
    * - Stress regulator phase margin
      - at least 45 deg
-     - @stress_phase_margin@
+     - 63.5 deg at ff 1.8 V
      - schematic header, extracted array as load, CI
    * - Stress drop under mismatch, 3 sigma band
      - 110 to 190 mV
-     - @stress_drop_mismatch@
+     - 133.4 to 159.0 mV at tt 1.8 V
      - schematic header, extracted array as load, CI, 30 samples
    * - Macro standby current, 1.8 V ff 70 C
      - at most 2 uA
-     - @standby_current@
+     - 0.147 uA
      - extracted, CI
    * - Standby current of the drawn array alone, 1.8 V ff 70 C
      - at most 2 uA
-     - @array_standby@
+     - 0.0165 uA
      - extracted, CI (signoff/array.toml)
    * - Power, alternating reads and writes at 10 MHz, tt 1.2 V
      - at most 40 uW
-     - @active_power@
+     - 38.47 uW
      - extracted, CI
    * - Model access against the extracted macro, tt 1.2 V
      - at most 15%
-     - @model_access_agreement@
+     - 1.75%, model 2.969 ns, macro 3.022 ns
      - model and extracted, CI
    * - Model read access, every corner at 1.0 V
      - at most 30 ns
-     - @model_access_corners@
+     - 16.24 ns at sf
      - model, CI
    * - Self-test bench failures, normal and stress mode, five faults and none
      - 0
-     - @bist_bench@
+     - 0 of 145 checks
      - logic in Icarus, CI
    * - Unknown self-test outputs after reset
      - 0
-     - @bist_reset@
+     - 0
      - logic in Icarus, CI
    * - Self-test route violations, sky130_fd_sc_hd
      - 0
-     - @bist_route_violations@
+     - 0
      - OpenROAD flow, CI
    * - Self-test worst setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5% derate, 20 ns clock
      - at least 0 ns
-     - @bist_setup_slack@
+     - 13.03 ns at ss_n40C_1v60
      - OpenROAD flow and OpenSTA, CI
    * - Self-test worst hold slack, same corners
      - at least 0 ns
-     - @bist_hold_slack@
+     - 0.208 ns at ff_n40C_1v95
      - OpenROAD flow and OpenSTA, CI
    * - Sense amplifier offset, mean plus 3 sigma, 1.0 V, untrimmed
      - at most 40 mV
-     - @sa_offset@
+     - 34.6 mV at sf 70 C
      - schematic, CI, 30 samples
    * - Cells not written by a 10 ns WWLEN pulse, ss and sf, 1.0 V
      - 0
-     - @write_pulse_failures_slow@
+     - 0
      - schematic, CI, 30 samples
    * - Cells not written by a 4 ns WWLEN pulse, tt, ff and fs, 1.0 V
      - 0
-     - @write_pulse_failures_fast@
+     - 0
      - schematic, CI, 30 samples
    * - Least WWLEN pulse in the pattern runs, ss and sf, 1.0 V
      - at least 10 ns
-     - @write_pulse_width_slow@
+     - 17.03 ns at sf
      - extracted, CI
    * - Least WWLEN pulse in the pattern runs, tt, ff and fs, 1.0 V
      - at least 4 ns
-     - @write_pulse_width_fast@
+     - 4.77 ns at ff
      - extracted, CI
    * - Read SVNM, mean minus 3 sigma, 0.9 V (stretch)
      - at least 30 mV
-     - @read_svnm_0v9@
+     - 380.4 mV at sf
      - schematic, CI, 30 samples
    * - Retention with the array rail at 0.8 V, tt (stretch)
      - 0 errors
-     - @retention_0v8@
+     - 0
      - extracted, CI
 
-Sense-amplifier offset is untrimmed. Its mean plus three sigma is @OFFSET@ under mismatch over all five corners at 0 and 70 C, and the least bitline split at SAE in the pattern runs is @SPLIT@, so every read has at least seven times the offset.
+Sense-amplifier offset is untrimmed. Its mean plus three sigma is 34.6 mV under mismatch over all five corners at 0 and 70 C, and the least bitline split at SAE in the pattern runs is 277 mV, so every read has at least eight times the offset.
 
 Area
 ----
@@ -318,4 +352,129 @@ model/vesta_retain.sv has the macro's pins, with VDD and VREF as real inputs. It
 
 The model discharges the bitline with the cell's current over the time from the wordline to SAE, the current falling as the bitline falls. A split under the 40 mV offset limit reads X. STRESS moves the array rail towards VREF with the measured settling, which lowers the read current and with it the split. Data below 0.8 V of rail becomes X, since retention was shown only down to 0.8 V.
 
-@MODEL@
+The block figures and the model's results from the model bench in CI, one run for each column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt 1.2 V
+     - tt 1.0 V
+     - ss 1.0 V
+     - ff 1.0 V
+     - sf 1.0 V
+     - fs 1.0 V
+   * - Clock to wordline (ns)
+     - 1.35
+     - 3.50
+     - 7.54
+     - 1.96
+     - 8.70
+     - 2.60
+   * - Wordline to replica wordline (ns)
+     - 0.026
+     - 0.082
+     - 0.200
+     - 0.036
+     - 0.316
+     - 0.034
+   * - Replica wordline to SAE (ns)
+     - 0.818
+     - 2.14
+     - 4.34
+     - 1.25
+     - 4.65
+     - 1.82
+   * - Cell read current, bitline at VDD (uA)
+     - 44.9
+     - 17.1
+     - 9.22
+     - 27.3
+     - 30.0
+     - 8.80
+   * - Cell read current, bitline at VDD / 2 (uA)
+     - 39.1
+     - 14.5
+     - 7.51
+     - 23.0
+     - 26.2
+     - 7.23
+   * - Cell read current, rail 150 mV low (uA)
+     - 37.1
+     - 8.96
+     - 4.36
+     - 15.9
+     - 17.8
+     - 4.44
+   * - Bitline load (fF)
+     - 35.3
+     - 35.9
+     - 37.0
+     - 34.6
+     - 34.0
+     - 37.6
+   * - Wordline load (fF)
+     - 37.9
+     - 37.7
+     - 37.7
+     - 37.9
+     - 37.7
+     - 37.8
+   * - Array rail load (fF)
+     - 1811
+     - 1766
+     - 1679
+     - 1772
+     - 1398
+     - 1798
+   * - SAE to Q, 400 mV split (ns)
+     - 0.773
+     - 1.67
+     - 2.71
+     - 1.16
+     - 2.57
+     - 1.58
+   * - Latch time constant (ns)
+     - 0.089
+     - 0.154
+     - 0.165
+     - 0.139
+     - 0.155
+     - 0.149
+   * - Stress drop, header block (mV)
+     - 154
+     - 150
+     - 149
+     - 151
+     - 3.64
+     - 151
+   * - Stress settling to 10% (ns)
+     - 840
+     - 1595
+     - 2708
+     - 1141
+     - 357
+     - 1689
+   * - Model split at SAE (mV)
+     - 880
+     - 792
+     - 806
+     - 774
+     - 1000
+     - 402
+   * - Model split at SAE, stress mode (mV)
+     - 784
+     - 530
+     - 514
+     - 552
+     - 1000
+     - 218
+   * - Model access (ns)
+     - 2.97
+     - 7.39
+     - 14.8
+     - 4.41
+     - 16.2
+     - 6.04
+
+At tt 1.2 V the same command read the extracted macro: access 3.022 ns and split 779 mV at SAE, against the model's 2.969 ns and 881 mV, an access error of 1.75%. The model's split runs 13% high there. It takes the cell's full current from the wordline's half-supply point, and we have not checked how much of the difference that explains. Above about 400 mV the latch's time no longer falls, so the access does not see it. In stress mode at 1.0 V the lower rail takes the model's split down to 218 mV at fs, still five times the offset limit. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.

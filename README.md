@@ -1,43 +1,56 @@
 # VESTA-RETAIN
 
-VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bits, that keeps a PMIC's trim, sequencing and fault-log words on the always-on rail. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell with separate read and write wordlines, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells at the 1.6 to 1.8 V test supply. Every device is sky130_fd_pr nfet_01v8 or pfet_01v8, apart from the header's poly resistors and MIM capacitors.
-
-The bitcell array, with its replica row, edge dummies and precharge row, is drawn in Magic and signed off with DRC and LVS. Every whole-macro bench simulates its extraction with the schematic periphery. A real-number SystemVerilog model, timed by block runs at each corner, stands for the macro in logic, and a March C- self-test in SystemVerilog goes through the OpenROAD flow.
-
-The datasheet, doc/datasheet.rst, gives the pins, the timing at each corner, the tester procedure, every figure of the specification with its limit, value, source and run, the area and the main curves.
+VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bits, that keeps a PMIC's trim, sequencing and fault-log words on the always-on rail. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell with separate read and write wordlines, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells at the 1.6 to 1.8 V test supply. The datasheet, doc/datasheet.rst, gives the pins, the timing at each corner, the tester procedure, every figure with its source and run, the area and the main curves.
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 91b2daf, which took 45.7 min of wall time on 8 cores. An earlier run on commit 5ae464c, whose scripts differed only in two helpers that print the same figures, gave the same figures. The commits after 91b2daf change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5613bfe, which ended with SIGNOFF PASS for both configurations, signoff/array.toml and signoff/vesta_retain.toml. The commits after 5613bfe change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| Checkerboard and inverse, bit errors, typical | 0 | 0 | tt 1.2 V, all 16 rows |
-| Pattern bit errors, every corner at 1.0 and 1.8 V | 0 | 0 | rows 0, 5, 10, 15 and their next rows |
-| Read access time, 1.0 V slow 0 C | at most 30 ns | 16.0 ns | ss 1.0 V |
-| Read access time, every corner at 1.0 V | at most 30 ns | 18.0 ns | sf 1.0 V 0 C |
-| Least bitline split at SAE | at least 40 mV | 277 mV | fs 1.0 V 70 C |
-| Read SVNM, mean minus 3 sigma, 1.0 V | at least 60 mV | 439.6 mV | sf 70 C, 30 samples |
-| Read SVNM, mean minus 3 sigma, 0.9 V (stretch) | at least 30 mV | 380.4 mV | sf, 30 samples |
-| Write margin, mean minus 3 sigma, 1.0 V | at least 100 mV | 173.1 mV | fs 0 C, 30 samples |
-| Read SINM, mean minus 3 sigma, 1.0 V | measured | -2.19 uA | tt 0 C, 30 samples |
-| Cells not written by a 10 ns WWLEN pulse, ss and sf | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each |
-| Cells not written by a 4 ns WWLEN pulse, tt, ff and fs | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each |
-| Least WWLEN pulse in the pattern runs, ss and sf | at least 10 ns | 17.0 ns | sf 1.0 V |
-| Least WWLEN pulse in the pattern runs, tt, ff and fs | at least 4 ns | 4.77 ns | ff 1.0 V |
-| Array rail drop in stress mode | 110 to 190 mV | 156.9 to 160.6 mV | every corner at 1.6 and 1.8 V |
-| Stored data through stress entry, hold and exit | 0 errors | 0 | every corner at 1.6 and 1.8 V |
-| Stress regulator phase margin | at least 45 deg | 63.5 deg | ff 1.8 V |
-| Stress drop under mismatch, array as load | 110 to 190 mV | 133.4 mV | tt 1.8 V, 30 samples |
-| Standby current, 1.8 V fast 70 C | at most 2 uA | 0.147 uA | ff, VREF at 0 V and at VDD - 150 mV |
-| Standby current of the drawn array alone | at most 2 uA | 0.0165 uA | ff 1.8 V 70 C |
-| Power, alternating reads and writes at 10 MHz | at most 40 uW | 38.5 uW | tt 1.2 V |
-| Retention with the rail at 0.8 V (stretch) | 0 errors | 0 | tt |
-| Sense amplifier offset, mean plus 3 sigma, 1.0 V | at most 40 mV | 34.6 mV | sf 70 C, 30 samples |
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Checkerboard and inverse, bit errors, typical | 0 | 0 | tt 1.2 V, all 16 rows | extracted |
+| Pattern bit errors, every corner at 1.0 and 1.8 V | 0 | 0 | rows 0, 5, 10, 15 and their next rows | extracted |
+| Read access time, 1.0 V slow 0 C | at most 30 ns | 16.0 ns | ss 1.0 V | extracted |
+| Read access time, every corner at 1.0 V | at most 30 ns | 18.0 ns | sf 1.0 V 0 C | extracted |
+| Least bitline split at SAE | at least 40 mV | 277 mV | fs 1.0 V 70 C | extracted |
+| Read SVNM, mean minus 3 sigma, 1.0 V | at least 60 mV | 439.6 mV | sf 70 C, 30 samples | schematic |
+| Write margin, mean minus 3 sigma, 1.0 V | at least 100 mV | 173.1 mV | fs 0 C, 30 samples | schematic |
+| Array rail drop in stress mode | 110 to 190 mV | 156.9 to 160.6 mV | every corner at 1.6 and 1.8 V | extracted |
+| Stored data through stress entry, hold and exit | 0 errors | 0 | every corner at 1.6 and 1.8 V | extracted |
+| Stress regulator phase margin | at least 45 deg | 63.5 deg | ff 1.8 V | schematic, extracted array as load |
+| Stress drop under mismatch, array as load | 110 to 190 mV | 133.4 mV | tt 1.8 V, 30 samples | schematic, extracted array as load |
+| Standby current, 1.8 V fast 70 C | at most 2 uA | 0.147 uA | ff, VREF at 0 V and at VDD - 150 mV | extracted |
+| Standby current of the drawn array alone | at most 2 uA | 0.0165 uA | ff 1.8 V 70 C | extracted |
+| Power, alternating reads and writes at 10 MHz | at most 40 uW | 38.5 uW | tt 1.2 V | extracted |
+| Model access against the transistors | at most 15% | 1.75% | tt 1.2 V, model 2.969 ns, macro 3.022 ns | model and extracted |
+| Model access, every corner at 1.0 V | at most 30 ns | 16.2 ns | sf 1.0 V | model |
+| Self-test bench failures, normal and stress mode | 0 | 0 of 145 checks | five faulty memories and a clean one | logic, Icarus |
+| Unknown self-test outputs after reset | 0 | 0 | | logic, Icarus |
+| Self-test route violations | 0 | 0 | sky130_fd_sc_hd, 534 cells | OpenROAD flow |
+| Self-test setup slack, 20 ns clock, 5% derate | at least 0 ns | 13.03 ns | ss_n40C_1v60 | OpenROAD flow |
+| Self-test hold slack, 5% derate | at least 0 ns | 0.208 ns | ff_n40C_1v95 | OpenROAD flow |
+| Read SVNM, mean minus 3 sigma, 0.9 V (stretch) | at least 30 mV | 380.4 mV | sf, 30 samples | schematic |
+| Retention with the rail at 0.8 V (stretch) | 0 errors | 0 | tt | extracted |
+| Read SINM, mean minus 3 sigma, 1.0 V | measured | -2.19 uA | tt 0 C, 30 samples | schematic |
+| Sense amplifier offset, mean plus 3 sigma, 1.0 V | at most 40 mV | 34.6 mV | sf 70 C, 30 samples | schematic |
+| Cells not written by a 10 ns WWLEN pulse, ss and sf | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each | schematic |
+| Cells not written by a 4 ns WWLEN pulse, tt, ff and fs | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each | schematic |
+| Least WWLEN pulse in the pattern runs, ss and sf | at least 10 ns | 17.0 ns | sf 1.0 V | extracted |
+| Least WWLEN pulse in the pattern runs, tt, ff and fs | at least 4 ns | 4.77 ns | ff 1.0 V | extracted |
 
-signoff/array.toml ended SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match of 3,288 devices and 69 ports, and the planted missing bitline contact caught by LVS. The power has 4% of margin left. The model, the self-test and its flow are not built yet, so their six rows are not measured and stand in signoff/pending.
+signoff/array.toml had no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match of 3,288 devices and 69 ports. The power has 4% of margin left. The release run `make pattern-all-rows` wrote and read all sixteen rows at every corner at 1.0 and 1.8 V with no bit error (Release run, below).
 
-The planted faults were caught in the same run. The row driver's pull-up drawn 1.8 um long left 128 wrong bits at ss 1.0 V, and their reads count as lasting until the sample point, 49.5 ns against the 30 ns of access_time. The header's OTA inputs swapped read as a phase margin of -113.6 to -116.7 deg over the ten loop runs. The missing bitline contact failed LVS.
+Every planted fault was caught in the same run.
+
+| Fault | Caught by | Figure |
+|---|---|---|
+| Row driver's pull-up drawn 1.8 um long | access_time | 49.5 ns at ss 1.0 V, reads that never complete counting until the sample point |
+| The same, against the model | model_access_corners | 1,053 ns at ss 1.0 V, 35.4 ns at best over the five corners |
+| OTA inputs swapped in the header | stress_phase_margin | -113.6 to -116.7 deg over the ten loop runs |
+| Missing bitline contact in the array script | LVS | no match |
+| March C- descending elements run upwards | bist_bench | 6 failed checks, all in the coupling case |
+
+The macro as a whole is still a schematic periphery around a drawn array, and three of our own items stay open in signoff/pending: CI's CPU time against its budget (Run time, below), and two crossing runs outside CI.
 
 ## Block diagram
 
@@ -74,26 +87,43 @@ The planted faults were caught in the same run. The row driver's pull-up drawn 1
 | STRESS | input | high regulates the array rail to VREF |
 | VREF | analog input | stress reference from the tester, VDD - 150 mV |
 
+## Release run
+
+`make pattern-all-rows` wrote and read the checkerboard and its inverse in all sixteen rows at every corner at 1.0 and 1.8 V, on the extracted array, once and outside CI, on the circuits and pattern deck that commit 5613bfe holds. The tt runs started before the pattern deck saved WL5 and WWL5 for the datasheet's curves, which moves no figure. Every run had zero bit errors, so pattern_all_rows_corners is off signoff/pending.
+
+| Corner | Bit errors, 1.0 and 1.8 V | Access, 1.0 V | Access, 1.8 V | Least split, 1.0 V | Least WWLEN pulse, 1.0 V | CPU s, 1.0 and 1.8 V |
+|---|---|---|---|---|---|---|
+| tt 25 C | 0, 0 | 7.83 ns | 1.017 ns | 642 mV | 8.79 ns | 1021, 1224 |
+| ss 0 C | 0, 0 | 16.02 ns | 1.143 ns | 668 mV | 17.51 ns | 947, 1243 |
+| ff 70 C | 0, 0 | 4.65 ns | 0.904 ns | 602 mV | 4.69 ns | 1036, 1241 |
+| sf 0 C | 0, 0 | 17.95 ns | 0.977 ns | 1004 mV | 17.02 ns | 1083, 1265 |
+| fs 70 C | 0, 0 | 6.50 ns | 1.091 ns | 277 mV | 6.68 ns | 1031, 1194 |
+
+signoff sim exits 1 in each corner of this run, because it judges the write-pulse rows, stated at 1.0 V for their own corners, at every corner and supply here (doc/failures.rst). The bit error, access and split rows were met in every corner.
+
 ## Run time
 
-A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run` from the time that each deck prints at its end. ngspice calls it elapsed time, and for a one-thread run it is close to its CPU time.
+A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run`. For a deck it takes the time that ngspice prints at its end, which ngspice calls elapsed time and which for a one-thread run is close to its CPU time. The command benches (model, bist and flow) print the CPU time of the tools that they ran.
 
-| Configuration | Bench | Runs | ngspice minutes | Seconds a run |
+| Configuration | Bench | Runs | CPU minutes | Seconds a run |
 |---|---|---|---|---|
-| array | array_standby | 1 | 0.3 | 18.9 |
-| vesta_retain | margins | 450 | 15.3 | 2.0 |
-| vesta_retain | pattern | 11 | 83.5 | 455.4 |
-| vesta_retain | power | 1 | 5.2 | 313.7 |
-| vesta_retain | retention | 1 | 4.8 | 288.7 |
-| vesta_retain | sa_offset | 300 | 7.0 | 1.4 |
-| vesta_retain | standby | 1 | 2.0 | 120.2 |
-| vesta_retain | stress | 10 | 26.2 | 157.0 |
-| vesta_retain | stress_loop | 70 | 44.5 | 38.2 |
-| vesta_retain | write_pulse | 300 | 2.1 | 0.4 |
-| vesta_retain | faults | 11 | 9.9 | 54.2 |
-| all | | 1156 | 200.9 | |
+| array | array_standby | 1 | 0.4 | 23.9 |
+| vesta_retain | bist | 1 | 0.1 | 5.1 |
+| vesta_retain | flow | 1 | 2.4 | 146.5 |
+| vesta_retain | margins | 450 | 15.2 | 2.0 |
+| vesta_retain | model | 6 | 6.3 | 63.1 |
+| vesta_retain | pattern | 11 | 89.9 | 490.2 |
+| vesta_retain | power | 1 | 4.8 | 290.2 |
+| vesta_retain | retention | 1 | 4.5 | 267.9 |
+| vesta_retain | sa_offset | 300 | 6.4 | 1.3 |
+| vesta_retain | standby | 1 | 1.9 | 111.3 |
+| vesta_retain | stress | 10 | 27.6 | 165.4 |
+| vesta_retain | stress_loop | 70 | 38.0 | 32.6 |
+| vesta_retain | write_pulse | 300 | 1.8 | 0.4 |
+| vesta_retain | faults | 17 | 11.9 | 41.9 |
+| all | | 1170 | 211.1 | |
 
-The whole of `.ci/run` on commit 91b2daf took 11,966 s of user and 478 s of system time, 207 CPU-minutes, and 45.7 min of wall time with five simulations at once. The run on commit 5ae464c, with the same decks, took 171 CPU-minutes and 37.6 min, so the same work varies by about a fifth from run to run on this machine. The pattern run with all sixteen rows at tt 1.2 V took 14.6 min in the earlier run, and each four-row pattern run about 5 min.
+The sign-off of commit 5613bfe took 12,512 s of user and 462 s of system time for signoff/vesta_retain.toml, 216 CPU-minutes, and 46.3 min of wall time with five simulations at once, and 57 s of CPU and 45 s of wall time for signoff/array.toml. The model, self-test and flow benches with their two faults added about 15 CPU-minutes. The earlier runs on commits 91b2daf and 5ae464c, with the decks that the transistor rows still use, took 207 and 171 CPU-minutes, so the same work varies by about a fifth from run to run on this machine. The pattern run with all sixteen rows at tt 1.2 V took 19.1 min, and each four-row pattern run 6 to 8 min.
 
 We made the benches cheaper without dropping a row. Each change was compared once with the bench it replaced, at one corner, in single runs outside CI.
 
@@ -112,7 +142,7 @@ We made the benches cheaper without dropping a row. Each change was compared onc
 
 The power bench took Gear's method for its correctness, not its speed. With a 10 ns step the trapezoidal rule left the supply current ringing by about 79 uA from one point to the next (doc/failures.rst). The loop bench on the extracted array needs KLU in any case, since the default solver took 127 CPU-s a run there.
 
-The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 171 to 207 CPU-minutes it should take about 90 to 105 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
+The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At about 220 CPU-minutes with the build and tests it should take about 110 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
 
 ## Array layout
 
@@ -146,10 +176,10 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make pattern` | builds the netlists and the array's layout and extraction, says what it runs, writes and reads the checkerboard and its inverse in all 16 rows at tt 1.2 V 25 C (one run of about 15 CPU-minutes and 4 GB), and ends with the table of its figures |
+| `make pattern` | builds the netlists and the array's layout and extraction, says what it runs, writes and reads the checkerboard and its inverse in all 16 rows at tt 1.2 V 25 C (one run of about 20 CPU-minutes and 4 GB), and ends with the table of its figures |
 | `make test` | installs numpy and pytest if missing and runs the tests of the measurement scripts |
 
-`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, and prints each corner's table. It must pass before a release. `make pictures` draws doc/array.png and doc/bitcell.png again from the GDS, and `make curves` runs the margins, pattern and stress benches once each and draws the datasheet's curves (about 10 minutes).
+`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, and prints each corner's table. It must pass before a release. `make pictures` draws doc/array.png and doc/bitcell.png again from the GDS, and `make curves` runs the margins, pattern and stress benches once each and draws the datasheet's curves (about 10 minutes). `signoff sim signoff/vesta_retain.toml model --corner tt` runs the model bench alone at tt 1.2 V and 1.0 V, with the read on the extracted macro, in about 3 CPU-minutes.
 
 `.ci/run` builds everything, runs the tests, then `signoff run` on each configuration in signoff/, and prints the run-time table.
 
