@@ -477,4 +477,4 @@ The block figures and the model's results from the model bench in CI, one run fo
      - 16.2
      - 6.04
 
-At tt 1.2 V the same command read the extracted macro: access 3.022 ns and split 779 mV at SAE, against the model's 2.969 ns and 881 mV, an access error of 1.75%. The model's split runs 13% high there. It takes the cell's full current from the wordline's half-supply point, and we have not checked how much of the difference that explains. Above about 400 mV the latch's time no longer falls, so the access does not see it. In stress mode at 1.0 V the lower rail takes the model's split down to 218 mV at fs, still five times the offset limit. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.
+At tt 1.2 V the same command read the extracted macro: access 3.022 ns and split 779 mV at SAE, against the model's 2.969 ns and 881 mV, an access error of 1.75%. The model's split runs 13% high there. It takes the cell's full current from the wordline's half-supply point, and we have not checked how much of the difference that explains. Above about 400 mV the latch's time no longer falls, so the access does not see it. At fs 1.0 V the model's split is 402 mV, while the least split over every read and column of the pattern runs there is 277 mV (CI). The model holds one cell without mismatch and one column, so its X for a small split is a coarse screen, not a yield figure. In stress mode at 1.0 V the lower rail takes the model's split down to 218 mV at fs, still five times the offset limit. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.
