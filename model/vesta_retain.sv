@@ -36,7 +36,8 @@ module vesta_retain #(
   logic [15:0] memory [0:WORDS-1];
 
   // ARRAY RAIL
-  // The header settles as a first-order loop; vdda is read at each access.
+  // Out of stress mode the pass device is hard on and the rail is VDD. In stress mode the rail
+  // settles towards VREF as a first-order loop, and vdda is read at each access.
   real rail_start;
   real rail_target;
   realtime rail_edge;
@@ -46,12 +47,6 @@ module vesta_retain #(
     real tau;
     tau = STRESS_SETTLE_NS / $ln(10.0);
     return rail_target + (rail_start - rail_target) * $exp(-(now - rail_edge) / tau);
-  endfunction
-
-  function automatic real rail_goal();
-    if (STRESS === 1'b1)
-      return (VREF + REGULATION_ERROR_V < VDD) ? VREF + REGULATION_ERROR_V : VDD;
-    return VDD;
   endfunction
 
   initial begin
@@ -65,14 +60,16 @@ module vesta_retain #(
   end
 
   always @(STRESS or VREF or VDD) begin
-    rail_start = rail_at($realtime);
-    rail_target = rail_goal();
+    if (STRESS === 1'b1) begin
+      rail_start = rail_at($realtime);
+      rail_target = (VREF + REGULATION_ERROR_V < VDD) ? VREF + REGULATION_ERROR_V : VDD;
+    end else begin
+      rail_start = VDD;
+      rail_target = VDD;
+    end
     rail_edge = $realtime;
-  end
-
-  // Data is lost once the rail drops below the shown retention level.
-  always @(VDD) begin
     vdda = rail_at($realtime);
+    // Data is lost once the rail drops below the shown retention level.
     if (vdda < RETENTION_MIN_V)
       for (int word = 0; word < WORDS; word++) memory[word] = 'x;
   end

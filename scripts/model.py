@@ -46,11 +46,14 @@ def pin_sources(sequence):
     return lines
 
 
+# The cycle flop starts idle, as in the other whole-macro benches.
+CYCLE_IDLE = (".ic v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 "
+              "v(xmacro.xctrl.xactive.m2)={vdd} v(xmacro.xctrl.xactive.s1)={vdd}")
+
+
 def idle_start():
-    # The cycle flop starts idle and the rail charged, as in the other whole-macro benches.
-    return [f".include {ROOT / 'spice' / 'preload_checker.inc'}",
-            ".ic v(xmacro.vdda)={vdd} v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 "
-            "v(xmacro.xctrl.xactive.m2)={vdd} v(xmacro.xctrl.xactive.s1)={vdd}"]
+    # The rail also starts charged, so the preloaded cells keep their state.
+    return [f".include {ROOT / 'spice' / 'preload_checker.inc'}", ".ic v(xmacro.vdda)={vdd}", CYCLE_IDLE]
 
 
 def bus(prefix, count):
@@ -78,8 +81,7 @@ def path_deck(header, netlist, loads):
     lines += ["cw_clock CLOCK VSS 12f", "cw_we WE VSS 12f", "cw_sae SAE VSS 12f", ".ends readpath", ""]
     lines += pin_sources(SEQUENCE)
     # The bitlines have no cells here, so they start precharged and stay there.
-    lines += [".ic v(xmacro.xctrl.act)=0 v(xmacro.xctrl.xactive.m1)=0 v(xmacro.xctrl.xactive.m2)={vdd} "
-              "v(xmacro.xctrl.xactive.s1)={vdd}"]
+    lines += [CYCLE_IDLE]
     lines += [f".ic v(xmacro.bl{column})={{vdd}} v(xmacro.blb{column})={{vdd}}" for column in range(COLUMNS)]
     lines += ["vvdd vdd 0 {vdd}",
               f"xmacro clk cen wen a0 a1 a2 a3 {words} {outputs} vdd 0 readpath"]
@@ -130,10 +132,8 @@ def loads_deck(header, netlist):
     lines = deck_head("VESTA-RETAIN model block: loads of the extracted array", header, netlist)
     wordlines = " ".join(f"wl{row}" if row == ROW else "0" for row in range(16))
     writelines = " ".join(f"wwl{row}" if row == ROW else "0" for row in range(16))
-    bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
-    complements = " ".join(f"blb{column}" for column in range(COLUMNS))
     lines += ["vvdd vdd 0 {vdd}", "vsae sae 0 0", "vwe we 0 0", "vclock clock 0 0", "vdata data 0 0",
-              f"xarray {bitlines} {complements} {wordlines} {writelines} rwl pchb vdda vdd 0 array",
+              f"xarray {bus('bl', COLUMNS)} {bus('blb', COLUMNS)} {wordlines} {writelines} rwl pchb vdda vdd 0 array",
               f"xsense bl{COLUMN} blb{COLUMN} sae q vdd 0 sa",
               f"xwrite clock data we bl{COLUMN} blb{COLUMN} vdd 0 wdrv",
               "cq q 0 10f"]
@@ -416,7 +416,7 @@ def simulate(folder, name, text):
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{name}.sp ran past {NGSPICE_MINUTES} minutes") from None
     log = (folder / f"{name}.log").read_text(errors="replace") if (folder / f"{name}.log").is_file() else ""
-    if result.returncode != 0 or "error" in log.lower().replace("reltol", ""):
+    if result.returncode != 0 or "error" in log.lower():
         failed = [line for line in log.split("\n") if "error" in line.lower()]
         raise MeasureError(f"{name}.sp failed: {failed[:1] or result.returncode}")
     return log
