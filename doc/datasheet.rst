@@ -3,7 +3,7 @@ VESTA-RETAIN datasheet
 
 VESTA-RETAIN is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on rail of a PMIC on SKY130. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells. A March C- self-test runs the macro from two tester pins.
 
-Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. CI means the `signoff run` of `.ci/run` on a clean clone of commit 5613bfe.
+Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. CI means the `signoff run` of `.ci/run` on a clean clone of commit 7b45bcf, whose figures equal those of the earlier run on 5613bfe.
 
 Pins
 ----
@@ -350,7 +350,7 @@ model/vesta_retain.sv has the macro's pins, with VDD and VREF as real inputs. It
 * the sense amplifier's SAE-to-Q time at a 50 mV and a 400 mV split, which sets its regeneration time constant;
 * the header's regulation error and settling time in stress mode.
 
-The model discharges the bitline with the cell's current over the time from the wordline to SAE, the current falling as the bitline falls. A split under the 40 mV offset limit reads X. STRESS moves the array rail towards VREF with the measured settling, which lowers the read current and with it the split. Data below 0.8 V of rail becomes X, since retention was shown only down to 0.8 V.
+The model discharges the bitline with the cell's current over the time from the wordline to SAE, the current falling as the bitline falls. A split under the 40 mV offset limit reads X. STRESS moves the array rail towards VREF with the measured settling, which lowers the read current and with it the split. Out of stress mode the rail is VDD. Data below 0.8 V of rail becomes X, since retention was shown only down to 0.8 V.
 
 The block figures and the model's results from the model bench in CI, one run for each column:
 

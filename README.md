@@ -4,7 +4,7 @@ VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bit
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 5613bfe, which ended with SIGNOFF PASS for both configurations, signoff/array.toml and signoff/vesta_retain.toml. The commits after 5613bfe change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7b45bcf, which ended with SIGNOFF PASS for both configurations, signoff/array.toml and signoff/vesta_retain.toml. An earlier run on commit 5613bfe, before the model's rail was simplified, gave the same figures. The commits after 7b45bcf change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The macro as a whole is still a schematic periphery around a drawn array, and th
 
 ## Release run
 
-`make pattern-all-rows` wrote and read the checkerboard and its inverse in all sixteen rows at every corner at 1.0 and 1.8 V, on the extracted array, once and outside CI, on the circuits and pattern deck that commit 5613bfe holds. The tt runs started before the pattern deck saved WL5 and WWL5 for the datasheet's curves, which moves no figure. Every run had zero bit errors, so pattern_all_rows_corners is off signoff/pending.
+`make pattern-all-rows` wrote and read the checkerboard and its inverse in all sixteen rows at every corner at 1.0 and 1.8 V, on the extracted array, once and outside CI, on the circuits and pattern deck that commit 7b45bcf holds. The tt runs started before the pattern deck saved WL5 and WWL5 for the datasheet's curves, which moves no figure. Every run had zero bit errors, so pattern_all_rows_corners is off signoff/pending.
 
 | Corner | Bit errors, 1.0 and 1.8 V | Access, 1.0 V | Access, 1.8 V | Least split, 1.0 V | Least WWLEN pulse, 1.0 V | CPU s, 1.0 and 1.8 V |
 |---|---|---|---|---|---|---|
@@ -107,23 +107,23 @@ A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at onc
 
 | Configuration | Bench | Runs | CPU minutes | Seconds a run |
 |---|---|---|---|---|
-| array | array_standby | 1 | 0.4 | 23.9 |
-| vesta_retain | bist | 1 | 0.1 | 5.1 |
-| vesta_retain | flow | 1 | 2.4 | 146.5 |
-| vesta_retain | margins | 450 | 15.2 | 2.0 |
-| vesta_retain | model | 6 | 6.3 | 63.1 |
-| vesta_retain | pattern | 11 | 89.9 | 490.2 |
-| vesta_retain | power | 1 | 4.8 | 290.2 |
-| vesta_retain | retention | 1 | 4.5 | 267.9 |
-| vesta_retain | sa_offset | 300 | 6.4 | 1.3 |
-| vesta_retain | standby | 1 | 1.9 | 111.3 |
-| vesta_retain | stress | 10 | 27.6 | 165.4 |
-| vesta_retain | stress_loop | 70 | 38.0 | 32.6 |
-| vesta_retain | write_pulse | 300 | 1.8 | 0.4 |
-| vesta_retain | faults | 17 | 11.9 | 41.9 |
-| all | | 1170 | 211.1 | |
+| array | array_standby | 1 | 0.3 | 18.0 |
+| vesta_retain | bist | 1 | 0.1 | 4.5 |
+| vesta_retain | flow | 1 | 2.5 | 151.0 |
+| vesta_retain | margins | 450 | 13.7 | 1.8 |
+| vesta_retain | model | 6 | 6.4 | 63.7 |
+| vesta_retain | pattern | 11 | 78.1 | 426.0 |
+| vesta_retain | power | 1 | 4.5 | 270.6 |
+| vesta_retain | retention | 1 | 4.3 | 258.5 |
+| vesta_retain | sa_offset | 300 | 6.3 | 1.3 |
+| vesta_retain | standby | 1 | 1.8 | 107.7 |
+| vesta_retain | stress | 10 | 23.0 | 138.2 |
+| vesta_retain | stress_loop | 70 | 40.2 | 34.5 |
+| vesta_retain | write_pulse | 300 | 2.0 | 0.4 |
+| vesta_retain | faults | 17 | 11.7 | 41.1 |
+| all | | 1170 | 194.9 | |
 
-The sign-off of commit 5613bfe took 12,512 s of user and 462 s of system time for signoff/vesta_retain.toml, 216 CPU-minutes, and 46.3 min of wall time with five simulations at once, and 57 s of CPU and 45 s of wall time for signoff/array.toml. The model, self-test and flow benches with their two faults added about 15 CPU-minutes. The earlier runs on commits 91b2daf and 5ae464c, with the decks that the transistor rows still use, took 207 and 171 CPU-minutes, so the same work varies by about a fifth from run to run on this machine. The pattern run with all sixteen rows at tt 1.2 V took 19.1 min, and each four-row pattern run 6 to 8 min.
+The sign-off of commit 7b45bcf took 11,536 s of user and 457 s of system time for signoff/vesta_retain.toml, 200 CPU-minutes, and 42.9 min of wall time with five simulations at once, and 40 s of CPU and 31 s of wall time for signoff/array.toml. The run on commit 5613bfe, with the same decks, took 216 CPU-minutes and 46.3 min, and the runs on commits 91b2daf and 5ae464c, before the model, self-test and flow benches came in, 207 and 171. The same work varies by about a fifth from run to run on this machine. The model, self-test and flow benches with their two faults take about 15 CPU-minutes. The pattern run with all sixteen rows at tt 1.2 V took 17 to 19 min, and each four-row pattern run 6 to 8 min.
 
 We made the benches cheaper without dropping a row. Each change was compared once with the bench it replaced, at one corner, in single runs outside CI.
 
@@ -142,7 +142,7 @@ We made the benches cheaper without dropping a row. Each change was compared onc
 
 The power bench took Gear's method for its correctness, not its speed. With a 10 ns step the trapezoidal rule left the supply current ringing by about 79 uA from one point to the next (doc/failures.rst). The loop bench on the extracted array needs KLU in any case, since the default solver took 127 CPU-s a run there.
 
-The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At about 220 CPU-minutes with the build and tests it should take about 110 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
+The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 200 to 220 CPU-minutes with the build and tests it should take 100 to 110 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
 
 ## Array layout
 
