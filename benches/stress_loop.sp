@@ -6,7 +6,8 @@ VESTA-RETAIN header loop gain and stress drop with the array as load
 * SUPPLIES AND MODE
 vdd vdd 0 {vdd}
 vstress stress 0 {vdd}
-vref vref 0 {vdd-0.15}
+vref vref_source 0 {vdd-0.15}
+rref vref_source vref 1k
 
 * HEADER AND ARRAY
 * Wordlines and the replica line low, PCHB low so the bitlines sit precharged at VDD
@@ -18,12 +19,17 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + 0 0 vdda vdd 0 array
 
 * HEADER STARTING POINT
-* Newton must start near the regulated point, otherwise it falls back on gmin
-* stepping, which loses the cell nodesets and settles every cell at its midpoint.
+* The operating point is the end of a transient that starts from these values and the cells'
+* nodesets, so it is a stable one and the cells keep their states at every corner. Newton from
+* fixed guesses fell back on gmin stepping at ff 1.6 V 0 C, which left every cell at its midpoint.
 .nodeset v(vdda)={vdd-0.15} v(xheader.gate)={vdd-0.7}
 .nodeset v(xheader.sense)={0.6*(vdd-0.15)} v(xheader.reftap)={0.6*(vdd-0.15)}
 .nodeset v(xheader.diode)={vdd-0.95} v(xheader.mirror)={vdd-0.95}
 .nodeset v(xheader.tail)=0.35 v(xheader.bias)=0.64
+
+* MISMATCH SAMPLES
+* Their row takes the drop alone, so they skip the loop gain.
+.csparam sample={MC_MM_SWITCH}
 
 * LOOP INJECTION
 * The loop closes inside the header, so we break it at the VDDA divider's
@@ -44,6 +50,9 @@ set wr_singlescale
 set wr_vecnames
 
 * OPERATING POINT
+* The transient's first step is a hundredth of the shorter of its step and a hundredth of its end.
+* Keep it near 0.1 ns: at 0.5 ns three of 30 mismatch samples left a cell at its midpoint.
+optran 0 0 0 50n 1u 0
 op
 let drop_mv = (v(vdd) - v(vdda)) * 1000
 let split_r0c0 = abs(v(xarray.xr0c0.q) - v(xarray.xr0c0.qb))
@@ -53,27 +62,30 @@ let split_left0 = abs(v(xarray.xleft0.q) - v(xarray.xleft0.qb))
 let split_replica0 = abs(v(xarray.xreplica0.q) - v(xarray.xreplica0.qb))
 let split_bottom15 = abs(v(xarray.xbottom15.q) - v(xarray.xbottom15.qb))
 let resistance = abs((v(vdda) - v(xheader.sense)) / @r.xheader.xrsensetop.x0.rbody[i])
-wrdata operating_point drop_mv split_r0c0 split_r7c8 split_r15c15 split_left0 split_replica0 split_bottom15 resistance
+let mismatch_sample = sample
+wrdata operating_point drop_mv split_r0c0 split_r7c8 split_r15c15 split_left0 split_replica0 split_bottom15 resistance mismatch_sample
 
-* SERIES INJECTION
-* A unit current across the resistor equals a series source of 'resistance' volts.
-alter iseries acmag=1
-ac dec 10 1 1e9
-let loop_voltage = -v(vdda) / (v(vdda) + op1.resistance)
+if sample = 0
+  * SERIES INJECTION
+  * A unit current across the resistor equals a series source of 'resistance' volts.
+  alter iseries acmag=1
+  ac dec 10 1 1e9
+  let loop_voltage = -v(vdda) / (v(vdda) + op1.resistance)
 
-* SHUNT INJECTION
-alter iseries acmag=0
-alter ishunt acmag=1
-ac dec 10 1 1e9
-let load_current = (v(vdda) - v(xheader.sense)) / op1.resistance
-let loop_current = -(load_current - 1) / load_current
+  * SHUNT INJECTION
+  alter iseries acmag=0
+  alter ishunt acmag=1
+  ac dec 10 1 1e9
+  let load_current = (v(vdda) - v(xheader.sense)) / op1.resistance
+  let loop_current = -(load_current - 1) / load_current
 
-* LOOP GAIN
-* T is positive and real at low frequency for negative feedback.
-let loop = (ac1.loop_voltage * loop_current - 1) / (ac1.loop_voltage + loop_current + 2)
-let loop_re = real(loop)
-let loop_im = imag(loop)
-wrdata loop_gain loop_re loop_im
+  * LOOP GAIN
+  * T is positive and real at low frequency for negative feedback.
+  let loop = (ac1.loop_voltage * loop_current - 1) / (ac1.loop_voltage + loop_current + 2)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata loop_gain loop_re loop_im
+end
 rusage totalcputime
 .endc
 .end

@@ -41,6 +41,10 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1620 -580 0 0 {name=RBIAS L=560 model=res_
 T {about 520 kOhm, 2 uA into the diode} 1660 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -440 0 0 {name=MBIAS L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {matched to MTAIL} 1660 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -440 0 0 {name=MSINK L=2 W=80 nf=10 mult=1 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {40 uA load on VDDA, 20 times MBIAS} 1960 -460 0 0 0.2 0.2 {}
+T {sets the pass device's gm, so its pole stays clear of the crossover} 1960 -444 0 0 0.2 0.2 {}
+T {with the larger decap, and damps the rail after a write} 1960 -428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=MBIASOFF L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {grounds the tail gate in normal mode} 1660 -320 0 0 0.2 0.2 {}
 T {DIVIDERS} -1200 -300 0 0 0.35 0.35 {}
@@ -50,16 +54,26 @@ T {large area for matching} -1040 -204 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -1080 -100 0 0 {name=RSENSEBOTTOM L=150 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -1100 20 0 0 {name=MSENSEON L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {opens the divider in normal mode} -1040 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -680 -200 0 0 {name=RREFTOP L=100 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {matched to the VDDA divider} -640 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} -680 -100 0 0 {name=RREFBOTTOM L=150 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} -700 20 0 0 {name=MREFON L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {matched to MSENSEON} -640 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -680 -200 0 0 {name=RREFTOP L=502 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {ratio 0.6 at ten times the VDDA divider's resistance,} -640 -236 0 0 0.2 0.2 {}
+T {so VREF draws 1.3 uA and a 1 kOhm source moves the drop 1.3 mV} -640 -220 0 0 0.2 0.2 {}
+T {2 um over 500: its feet and heads weigh less than in the VDDA divider,} -640 -204 0 0 0.2 0.2 {}
+T {and this keeps the ratio the VDDA divider's} -640 -188 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -680 -100 0 0 {name=RREFBOTTOM L=750 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {0.35 wide and long, so it matches better than the VDDA divider} -640 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 20 0 0 {name=MREFON L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {a tenth of MSENSEON for a tenth of its current,} -640 0 0 0 0.2 0.2 {}
+T {so both feet sit equally high} -640 16 0 0 0.2 0.2 {}
 T {COMPENSATION AND DECAP} -300 -300 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -200 0 0 {name=CMILLER model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 T {0.8 pF Miller capacitor} -160 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -200 0 0 {name=CDECAP model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {1.8 pF VDDA decap} 140 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -200 0 0 {name=CDECAP1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {7.2 pF VDDA decap in four 1.8 pF MIMs} 140 -236 0 0 0.2 0.2 {}
+T {16 cells flipping in one write take about 12 mV off VDDA,} 140 -220 0 0 0.2 0.2 {}
+T {far faster than the loop can follow} 140 -204 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -200 0 0 {name=CDECAP2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -50 0 0 {name=CDECAP3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -50 0 0 {name=CDECAP4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/iopin.sym} -1500 -700 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1500 -680 0 0 {name=p2 lab=VDDA}
 C {devices/ipin.sym} -1500 -660 0 0 {name=p3 lab=STRESS}
@@ -148,3 +162,13 @@ C {devices/lab_pin.sym} -200 -230 0 0 {name=l80 lab=GATE}
 C {devices/lab_pin.sym} -200 -170 0 0 {name=l81 lab=VDDA}
 C {devices/lab_pin.sym} 100 -230 0 0 {name=l82 lab=VDDA}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 250 -230 0 0 {name=l84 lab=VDDA}
+C {devices/lab_pin.sym} 250 -170 0 0 {name=l85 lab=VSS}
+C {devices/lab_pin.sym} 100 -80 0 0 {name=l86 lab=VDDA}
+C {devices/lab_pin.sym} 100 -20 0 0 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 250 -80 0 0 {name=l88 lab=VDDA}
+C {devices/lab_pin.sym} 250 -20 0 0 {name=l89 lab=VSS}
+C {devices/lab_pin.sym} 1920 -470 0 0 {name=l90 lab=VDDA}
+C {devices/lab_pin.sym} 1880 -440 0 0 {name=l91 lab=BIAS}
+C {devices/lab_pin.sym} 1920 -410 0 0 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 1920 -440 0 0 {name=l93 lab=VSS}

@@ -63,17 +63,27 @@ def phase_margin(frequency, gain):
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        loop = read_table(os.path.join(directory, "loop_gain"), ["frequency", "loop_re", "loop_im"])
-        point = read_table(os.path.join(directory, "operating_point"), ["drop_mv"])
+        point = read_table(os.path.join(directory, "operating_point"), ["drop_mv", "mismatch_sample"])
         splits = [values[0] for name, values in point.items() if name.startswith("split_")]
         if not splits:
             raise MeasurementError("no cell states in the operating point")
         if min(splits) < CELL_SPLIT_MINIMUM_V:
             raise MeasurementError(f"array cells near their midpoint ({min(splits):.3f} V split)")
-        margin, crossing, positive = phase_margin(loop["frequency"], loop["loop_re"] + 1j * loop["loop_im"])
+        sample = point["mismatch_sample"][0]
+        if sample not in (0, 1):
+            raise MeasurementError(f"mismatch_sample is {sample:g}, not 0 or 1")
+        if not sample:
+            loop = read_table(os.path.join(directory, "loop_gain"), ["frequency", "loop_re", "loop_im"])
+            margin, crossing, positive = phase_margin(loop["frequency"], loop["loop_re"] + 1j * loop["loop_im"])
     except MeasurementError as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
+
+    # A mismatch sample skips the loop gain. Its operating point ends a transient, which cannot
+    # rest at the balanced point of a loop that feeds back positively.
+    if sample:
+        print(f"drop_mv = {point['drop_mv'][0]:.2f}")
+        return 0
 
     print(f"pm_deg = {margin:.2f}")
     print(f"crossing_mhz = {crossing / 1e6:.4g}")

@@ -90,11 +90,14 @@ def retention():
 
 
 def stress():
-    # STRESS rises with the clock stopped, the self-test's wait passes, and STRESS falls in the idle cycles.
-    cycles = [("write", 3, 0x5A5A, 4), ("write", 12, 0xA5A5, 13), ("read", 3, 4), ("read", 12, 13),
-              ("idle",), ("idle",), ("idle",), ("idle",),
-              ("read", 7, 8), ("read", 8, 9)]
-    return Sequence("stress", 4, 50e-9, 5.25e-6, cycles, stress=(50e-9, 5.475e-6))
+    # STRESS rises with the clock stopped and the self-test's wait passes. Rows 3 and 12 then take their
+    # inverse words and their own back, so all 16 cells of a row flip in each write, as in March C-.
+    # STRESS falls in the first idle cycle, and two untouched rows are read in normal mode.
+    cycles = []
+    for word in (inverse_word, checker_word):
+        cycles += [("write", 3, word(3), 4), ("write", 12, word(12), 13), ("read", 3, 4), ("read", 12, 13)]
+    cycles += [("idle",), ("idle",), ("read", 7, 8), ("read", 8, 9)]
+    return Sequence("stress", 4, 50e-9, 5.25e-6, cycles, stress=(50e-9, 5.675e-6))
 
 
 def power():

@@ -95,11 +95,26 @@ def test_first_of_two_crossings():
     assert figures["crossing_mhz"] < 1
 
 
+# MISMATCH SAMPLES
+def test_sample_gives_drop_without_loop_gain():
+    code, figures = run("loop_sample")
+    assert code == 0
+    assert figures == {"drop_mv": pytest.approx(139.8)}
+
+
+def test_nominal_run_needs_loop_gain():
+    # The same operating point as a nominal run must not stand in for a missing loop gain.
+    code, figures = run("loop_missing_gain")
+    assert code != 0
+    assert figures == {}
+
+
 # LOOPS THAT MUST FAIL
 @pytest.mark.parametrize("case", [
     "loop_no_crossing",
     "loop_low_gain",
     "loop_metastable_array",
+    "loop_sample_metastable",
 ])
 def test_bad_loop_fails(case):
     code, figures = run(case)
@@ -115,6 +130,8 @@ def test_bad_loop_fails(case):
     "loop_garbled",
     "loop_empty",
     "loop_no_such_case",
+    "loop_sample_flag_missing",
+    "loop_sample_flag_garbled",
 ])
 def test_bad_input_fails(case):
     code, figures = run(case)
