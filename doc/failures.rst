@@ -86,3 +86,9 @@ Wordline fault gave the model bench no figure
 
 Release run stopped after its first corner
   ``make pattern-all-rows`` stopped after tt, because signoff sim exits 1 when the write-pulse rows, stated at 1.0 V for their own corners, are judged at every corner and at 1.8 V in this run. The loop now goes on through every corner, and the tables say which rows each corner met.
+
+Stress drop judged only while the array idled
+  The stress bench took VDD - VDDA from the end of the wait to the first clock edge, and its writes flipped 8 of 16 cells. With inverse words written into two rows and back, so that all 16 cells of a row flip as in March C-, and the drop taken through every access, the worst run read 189.9 mV at ff 1.8 V against the specification's 190 mV. Each full-row write took about 30 mV more off VDDA within 2 ns of the edge, faster than the 2.3 MHz loop can follow, and the rail undershot by 7 mV as it recovered. The reference divider drew 13 uA through the bench's 1 kOhm source, which put 13 mV of the static drop on the bench rather than on the regulator. The header now has 7.2 pF of MIM decap instead of 1.8 pF, which holds a full-row write to about 12 mV, a 40 uA load on VDDA mirrored from the bias, which keeps the pass device's pole clear of the crossover (phase margin 67 to 70 deg) and damps the undershoot to about 2.5 mV, and a reference divider of ten times the resistance, which draws 1.7 uA. The same run reads 146.3 to 161.2 mV.
+
+Loop operating point lost the cells at the ff cold crossing
+  At ff 1.6 V 0 C Newton from the bench's fixed guesses failed, gmin stepping dropped the cell nodesets, and every cell settled at its midpoint, so the loop bench gave no figure. The drop is now taken from a 1 us transient of the same circuit that starts at the nodesets (ngspice's ``optran``), which cannot rest at a midpoint of the loop or of a cell. A nominal run takes its loop gain where Newton converges from the nodesets, with gmin stepping off, because that is the balanced point that the sign test needs for a loop with swapped inputs, and loop.py holds it within 0.2 mV of the settled point. Where Newton fails, as at this crossing, optran's transient stands in. With the 40 uA stress load Newton also failed at ss 1.6 V from the old gate nodeset of VDD - 0.7 V, so it is now VDD - 0.8 V. With a first step of 0.5 ns in the transient three of 30 mismatch samples left one cell at its midpoint, because the step was long against the cells' own time constants, so the first step is now 0.1 ns.

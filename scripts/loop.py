@@ -11,6 +11,7 @@ from wrdata import InputError, read_columns
 
 MINIMUM_POINTS = 20
 CELL_SPLIT_MINIMUM_V = 0.5
+AGREEMENT_MV = 0.2  # Newton against the settled operating point
 
 
 class MeasurementError(Exception):
@@ -60,21 +61,32 @@ def phase_margin(frequency, gain):
     return 180 + crossing_phase, crossing_frequency, positive
 
 
+def cell_splits(point):
+    splits = [values[0] for name, values in point.items() if name.startswith("split_")]
+    if not splits:
+        raise MeasurementError("no cell states in the operating point")
+    if min(splits) < CELL_SPLIT_MINIMUM_V:
+        raise MeasurementError(f"array cells near their midpoint ({min(splits):.3f} V split)")
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        point = read_table(os.path.join(directory, "operating_point"), ["drop_mv", "mismatch_sample"])
-        splits = [values[0] for name, values in point.items() if name.startswith("split_")]
-        if not splits:
-            raise MeasurementError("no cell states in the operating point")
-        if min(splits) < CELL_SPLIT_MINIMUM_V:
-            raise MeasurementError(f"array cells near their midpoint ({min(splits):.3f} V split)")
-        sample = point["mismatch_sample"][0]
+        settled = read_table(os.path.join(directory, "operating_point"), ["drop_mv", "mismatch_sample"])
+        sample = settled["mismatch_sample"][0]
         if sample not in (0, 1):
             raise MeasurementError(f"mismatch_sample is {sample:g}, not 0 or 1")
         if not sample:
+            newton = read_table(os.path.join(directory, "newton_point"), ["drop_mv"])
+            cell_splits(newton)
             loop = read_table(os.path.join(directory, "loop_gain"), ["frequency", "loop_re", "loop_im"])
             margin, crossing, positive = phase_margin(loop["frequency"], loop["loop_re"] + 1j * loop["loop_im"])
+        if sample or not positive:
+            cell_splits(settled)
+        if not sample and not positive:
+            apart = abs(newton["drop_mv"][0] - settled["drop_mv"][0])
+            if apart > AGREEMENT_MV:
+                raise MeasurementError(f"the loop gain's operating point is {apart:.2f} mV from the settled one")
     except MeasurementError as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
@@ -82,7 +94,7 @@ def main():
     # A mismatch sample skips the loop gain. Its operating point ends a transient, which cannot
     # rest at the balanced point of a loop that feeds back positively.
     if sample:
-        print(f"drop_mv = {point['drop_mv'][0]:.2f}")
+        print(f"drop_mv = {settled['drop_mv'][0]:.2f}")
         return 0
 
     print(f"pm_deg = {margin:.2f}")
@@ -91,7 +103,7 @@ def main():
     if positive:
         print("loop.py: positive feedback, so the operating point's drop is not given", file=sys.stderr)
     else:
-        print(f"drop_mv = {point['drop_mv'][0]:.2f}")
+        print(f"drop_mv = {settled['drop_mv'][0]:.2f}")
     return 0
 
 

@@ -71,6 +71,8 @@ def test_phase_past_180_reads_negative():
 
 
 def test_swapped_sign_reads_negative_without_drop():
+    # The settled point of a loop with the wrong sign has run to a rail and lost the cells, and the
+    # loop gain is taken at Newton's balanced point, so the margin reads negative.
     loop = numpy.loadtxt(CASES / "loop_swapped_sign" / "loop_gain", skiprows=1)
     gain = loop[:, 1] + 1j * loop[:, 2]
     index = numpy.argmax(numpy.abs(gain) < 1)
@@ -115,6 +117,8 @@ def test_nominal_run_needs_loop_gain():
     "loop_low_gain",
     "loop_metastable_array",
     "loop_sample_metastable",
+    "loop_settled_metastable",
+    "loop_newton_elsewhere",
 ])
 def test_bad_loop_fails(case):
     code, figures = run(case)
@@ -132,6 +136,7 @@ def test_bad_loop_fails(case):
     "loop_no_such_case",
     "loop_sample_flag_missing",
     "loop_sample_flag_garbled",
+    "loop_missing_newton_point",
 ])
 def test_bad_input_fails(case):
     code, figures = run(case)
