@@ -80,14 +80,14 @@ Results
      - ss, 1.6 V, 70 C
      - phase margin
      - at least 45 deg
-     - 68.7 deg
+     - 71.1 deg
      - ``signoff sim signoff/vesta_retain.toml stress_loop --corner ss --at vdd=1.6 --at temp=70 --samples 0``
    * - header
      - stress_loop
      - ss, 1.6 V, 70 C
      - rail drop, no mismatch
      - 110 to 190 mV
-     - 145.9 mV
+     - 148.6 mV
      - as above
    * - header
      - stress_loop
@@ -165,7 +165,7 @@ The commands on ``build/bitcell/crossings.toml`` used a working copy of the conf
 Misses
 ------
 
-- The loop bench at ff, 1.6 V, 0 C first gave no figure. Its operating point fell back on gmin stepping, which dropped the cell nodesets and left every cell near its midpoint, and the loop script refused the run as it should. Two more attempts, with nodesets on every real cell's inner nodes and without the header's bias nodesets, fell back in the same way. The loop bench now turns gmin stepping off and takes its operating point from a settled transient of the same circuit where Newton fails, and the run above is from the header with the 7.2 pF decap and the 40 uA stress load, with the extracted array as its load. The other header rows above are from the header before that change and were not run again, apart from ss, 1.6 V, 70 C, which is given below. Newton still fails at this crossing, so the loop gain is taken at the transient's point, which lies within 0.01 mV of the settled one. The run took 146 CPU-s against about 30 s at the sign-off corners, for the failed Newton attempts.
+- The loop bench at ff, 1.6 V, 0 C first gave no figure. Its operating point fell back on gmin stepping, which dropped the cell nodesets and left every cell near its midpoint, and the loop script refused the run as it should. Two more attempts, with nodesets on every real cell's inner nodes and without the header's bias nodesets, fell back in the same way. The loop bench now turns gmin stepping off and takes its operating point from a settled transient of the same circuit where Newton fails, and the run above is from the header with the 7.2 pF decap and the 40 uA stress load, with the extracted array as its load. The ss, 1.6 V, 70 C rows are from the same header. The two rows with skewed resistors and capacitors are from the header before that change (1.8 pF decap, no stress load, the reference divider at the VDDA divider's resistance) and were not run again. Newton still fails at this crossing, so the loop gain is taken at the transient's point, which lies within 0.01 mV of the settled one. The run took 146 CPU-s against about 30 s at the sign-off corners, for the failed Newton attempts.
 
 - The pattern bench at ss, 1.0 V, 70 C gave a least WWLEN pulse of 9.0 ns, under the 10 ns that the write-pulse rows state for ss, which they take at 0 C. At 70 C the slowest of 30 mismatched cells at ss flipped in 1.75 ns, so the cells still write with about five times margin, and the pattern run wrote and read every row without an error. We keep the rows as they stand and list the case here and in signoff/pending as crossing_write_pulse_ss_hot.
 
