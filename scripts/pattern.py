@@ -66,18 +66,18 @@ def clock_edges(table, sequence):
 
 def cycle_end(sequence, edges, index):
     """The next rising edge, or one period on for the last cycle."""
-    return edges[index + 1] if index + 1 < len(edges) else edges[index] + sequence.period
+    return edges[index + 1] if index + 1 < len(edges) else edges[index] + sequence.period_of(index)
 
 
-def read_checks(table, sequence, edges):
-    """Bit errors and the worst clock-to-output time over every read.
+def each_read(table, sequence, edges):
+    """Cycle index, wrong bits and clock-to-output time of every read, in the sequence's order.
 
     A bit that is wrong or unsettled at the sample point counts as an error, and its read as
     taking at least until the sample point, so a read that never completes shows as a slow one.
+    A read in which no output moves and none is wrong has no time.
     """
     time = table["time"]
-    errors = 0
-    worst_access = None
+    results = []
     for index, row, word in sequence.expected_reads():
         start = edges[index]
         end = cycle_end(sequence, edges, index)
@@ -86,20 +86,31 @@ def read_checks(table, sequence, edges):
             raise MeasureError(f"the run stops before the read of row {row} at {start * 1e9:.0f} ns settles")
         supply = np.interp(sample, time, table["v(vdd)"])
         window = (time > start) & (time <= sample)
+        errors = 0
+        slowest = None
         for bit in range(COLUMNS):
             output = table[f"v(q{bit})"]
             expected = (word >> bit) & 1
             value = np.interp(sample, time, output)
             if abs(value - expected * supply) > SETTLED * supply:
                 errors += 1
-                worst_access = sample - start if worst_access is None else max(worst_access, sample - start)
+                slowest = sample - start
                 continue
             passes = np.concatenate([crossings(time[window], output[window], HALF * supply, rising)
                                      for rising in (True, False)])
             if len(passes):
                 access = passes.max() - start
-                worst_access = access if worst_access is None else max(worst_access, access)
-    return errors, worst_access
+                slowest = access if slowest is None else max(slowest, access)
+        results.append((index, errors, slowest))
+    return results
+
+
+def read_checks(table, sequence, edges):
+    """Bit errors and the worst clock-to-output time over every read."""
+    results = each_read(table, sequence, edges)
+    errors = sum(wrong for _, wrong, _ in results)
+    times = [access for _, _, access in results if access is not None]
+    return errors, max(times) if times else None
 
 
 def smallest_split(folder, sequence, edges):
@@ -125,35 +136,44 @@ def smallest_split(folder, sequence, edges):
     return least
 
 
-def narrowest_write_pulse(folder, sequence, edges):
-    """Least width of any WWLEN pulse, taken at half the supply.
-
-    Every pulse counts, so a glitch in a read that reaches half the supply shows as a short pulse.
-    A write cycle with no pulse of its own counts as a width of zero.
-    """
+def write_enable_pulses(folder, sequence, edges):
+    """Rises and falls of WWLEN at half the supply over the accesses, in pairs."""
     table = read_table(folder / "wwlen.txt", ["time", "v(xmacro.wwlen)"])
     # The run starts from uic with the control's nodes at zero, so WWLEN settles in its first
     # nanoseconds. Only the accesses count, from half a period before the first edge.
-    accesses = table["time"] >= edges[0] - sequence.period / 2
+    accesses = table["time"] >= edges[0] - sequence.period_of(0) / 2
     if np.count_nonzero(accesses) < 2:
         raise MeasureError("wwlen.txt does not cover the accesses")
     time = table["time"][accesses]
     enable = table["v(xmacro.wwlen)"][accesses]
     level = HALF * np.interp(time, *_supply(folder))
-    writes = [index for index, cycle in enumerate(sequence.cycles) if cycle[0] == "write"]
-    if not writes:
-        raise MeasureError("the sequence has no write")
     if enable[0] > level[0] or enable[-1] > level[-1]:
         raise MeasureError("WWLEN is high before the first access or at the end of the run")
     rises = crossings(time, enable, level, rising=True)
     falls = crossings(time, enable, level, rising=False)
     if len(rises) != len(falls) or np.any(falls <= rises):
         raise MeasureError("WWLEN rises and falls out of turn")
+    return rises, falls
+
+
+def own_write_pulse(sequence, edges, index, rises):
+    """True when WWLEN rises within the write cycle index."""
+    return bool(np.any((rises > edges[index]) & (rises < cycle_end(sequence, edges, index))))
+
+
+def narrowest_write_pulse(folder, sequence, edges):
+    """Least width of any WWLEN pulse, taken at half the supply.
+
+    Every pulse counts, so a glitch in a read that reaches half the supply shows as a short pulse.
+    A write cycle with no pulse of its own counts as a width of zero.
+    """
+    writes = [index for index, cycle in enumerate(sequence.cycles) if cycle[0] == "write"]
+    if not writes:
+        raise MeasureError("the sequence has no write")
+    rises, falls = write_enable_pulses(folder, sequence, edges)
     widths = list(falls - rises)
     for index in writes:
-        start = edges[index]
-        end = cycle_end(sequence, edges, index)
-        if not np.any((rises > start) & (rises < end)):
+        if not own_write_pulse(sequence, edges, index, rises):
             widths.append(0.0)
     return min(widths)
 

@@ -15,7 +15,7 @@ def inverse_word(row):
 
 
 class Sequence:
-    def __init__(self, name, variant, period, first_edge, cycles, preload="checker", stress=None):
+    def __init__(self, name, variant, period, first_edge, cycles, preload="checker", stress=None, periods=None):
         self.name = name
         self.variant = variant  # written by the stimulus as v(variant), so a script knows what ran
         self.period = period
@@ -23,9 +23,20 @@ class Sequence:
         self.cycles = cycles  # ("idle",), ("write", row, word, disturb_row) or ("read", row, disturb_row)
         self.preload = preload
         self.stress = stress  # times at which STRESS rises and falls
+        self.periods = periods  # one a cycle where the period changes, else period throughout
+        if periods is not None and len(periods) != len(cycles):
+            raise ValueError(f"{len(periods)} periods for {len(cycles)} cycles")
+
+    def period_of(self, index):
+        """Time from the edge of cycle index to the next; the last period runs on past the end."""
+        if self.periods is None:
+            return self.period
+        return self.periods[min(index, len(self.periods) - 1)]
 
     def edge(self, index):
-        return self.first_edge + index * self.period
+        if self.periods is None:
+            return self.first_edge + index * self.period
+        return self.first_edge + sum(self.periods[:index])
 
     @property
     def stop(self):
@@ -115,5 +126,25 @@ def model():
     return Sequence("model", 7, 50e-9, 50e-9, cycles)
 
 
+# LEAST CYCLE
+# Each period gets one write and the read of that word, and the periods fall, so a failure at a
+# short period comes after every longer one has run. The rows pair with their complements so that
+# the address turns over most of its bits, and each written word is the inverse of the preload, so
+# a lost write reads back wrong in every bit. Row parity alternates, so every read turns every output.
+CYCLE_PERIODS = [50e-9, 45e-9, 40e-9, 38e-9, 36e-9, 34e-9, 32e-9, 30e-9,
+                 28e-9, 26e-9, 24e-9, 22e-9, 20e-9, 18e-9, 16e-9, 14e-9]
+CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12, 3, 14, 1]
+
+
+def cycle():
+    cycles = [("idle",), ("idle",)]
+    periods = [50e-9, 50e-9]
+    for number, (row, period) in enumerate(zip(CYCLE_ROWS, CYCLE_PERIODS)):
+        following = CYCLE_ROWS[(number + 1) % len(CYCLE_ROWS)]
+        cycles += [("write", row, inverse_word(row), following), ("read", row, following)]
+        periods += [period, period]
+    return Sequence("cycle", 8, 50e-9, 50e-9, cycles, periods=periods)
+
+
 SEQUENCES = {sequence.variant: sequence
-             for sequence in (full(), short(), retention(), stress(), power(), standby(), model())}
+             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(), cycle())}

@@ -56,15 +56,17 @@ def stimulus(sequence):
         for bit, pin in enumerate(data):
             pin.set(time, (word >> bit) & 1)
 
-    # INPUTS SET HALF A PERIOD AHEAD OF EACH EDGE
-    period = sequence.period
+    # INPUTS SET JUST AFTER THE FALLING EDGE BEFORE EACH RISING EDGE
     for index, cycle in enumerate(sequence.cycles):
         edge = sequence.edge(index)
-        drive(max(edge - period / 2 + 1e-9, 1e-9), cycle_inputs(cycle))
+        period = sequence.period_of(index)
+        ahead = sequence.period_of(max(index - 1, 0)) / 2
+        drive(max(edge - ahead + 1e-9, 1e-9), cycle_inputs(cycle))
         clock.set(edge - EDGE / 2, 1)
         drive(edge + period / 4, disturbed_inputs(cycle))
         clock.set(edge + period / 2 - EDGE / 2, 0)
-    drive(sequence.stop - period / 2 + 1e-9, (1, 1, 0, 0))
+    last = sequence.period_of(len(sequence.cycles) - 1)
+    drive(sequence.stop - last / 2 + 1e-9, (1, 1, 0, 0))
 
     pins = [clock, chip_enable, write_enable] + address + data
     if sequence.stress:
@@ -107,7 +109,7 @@ def main():
     out = Path(__file__).resolve().parent.parent / "benches"
     (out / "stimulus_pattern.inc").write_text(
         include([(SEQUENCES[1], "{vdd * full}"), (SEQUENCES[2], "{vdd * (1 - full)}")]))
-    for variant in (3, 4, 5, 6):
+    for variant in (3, 4, 5, 6, 8):
         sequence = SEQUENCES[variant]
         (out / f"stimulus_{sequence.name}.inc").write_text(include([(sequence, "{vdd}")]))
 
