@@ -17,17 +17,37 @@ def spice_time(text):
     return float(match.group(1)) * scale
 
 
-def read_supply(path):
-    """Time, supply voltage and current drawn by the circuit (positive)."""
+CURRENT = re.compile(r"^i\(v(\w+)\)$")
+
+
+def read_supplies(path):
+    """Time, supply voltage and the current drawn from each source (positive), by source name.
+
+    Every source of the file sits at the one supply voltage of its second column.
+    """
     columns = read_columns(path)
     names = list(columns)
-    if len(names) != 3 or names[0] != "time":
-        raise InputError(f"{path}: header {names}, expected time, supply voltage and supply current")
-    time, voltage, current = (columns[name] for name in names)
+    if len(names) < 3 or names[0] != "time" or not names[1].startswith("v("):
+        raise InputError(f"{path}: header {names}, expected time, supply voltage and supply currents")
+    currents = {}
+    for name in names[2:]:
+        match = CURRENT.match(name)
+        if not match:
+            raise InputError(f"{path}: column {name} is not the current of a source")
+        # ngspice counts a source's current into its positive node, so a delivering source reads negative
+        currents[match.group(1)] = [-value for value in columns[name]]
+    time = columns["time"]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise InputError(f"{path}: time goes backwards")
-    # ngspice counts a source's current into its positive node, so a delivering source reads negative
-    return time, voltage, [-value for value in current]
+    return time, columns[names[1]], currents
+
+
+def read_supply(path):
+    """Time, supply voltage and current drawn by the circuit (positive), from one source."""
+    time, voltage, currents = read_supplies(path)
+    if len(currents) != 1:
+        raise InputError(f"{path}: {len(currents)} supply currents, expected one")
+    return time, voltage, next(iter(currents.values()))
 
 
 def interpolate(time, values, instant):
@@ -63,14 +83,21 @@ def main():
         print("supply: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        time, voltage, current = read_supply(os.path.join(folder, "supply.txt"))
+        path = os.path.join(folder, "supply.txt")
         if arguments.mode == "standby":
+            time, voltage, current = read_supply(path)
             average = window_average(time, current, arguments.start, arguments.stop)
             print(f"i_standby_ua = {average * 1e6:.6g}")
         else:
-            power = [v * i for v, i in zip(voltage, current)]
-            average = window_average(time, power, arguments.start, arguments.stop)
-            print(f"p_uw = {average * 1e6:.6g}")
+            # With a source for each block, each block's power is printed beside the total.
+            time, voltage, currents = read_supplies(path)
+            blocks = {name: window_average(time, [v * i for v, i in zip(voltage, current)],
+                                           arguments.start, arguments.stop)
+                      for name, current in currents.items()}
+            print(f"p_uw = {sum(blocks.values()) * 1e6:.6g}")
+            if len(blocks) > 1:
+                for name, average in blocks.items():
+                    print(f"p_{name}_uw = {average * 1e6:.6g}")
     except InputError as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1

@@ -81,3 +81,22 @@ def test_garbled(tmp_path):
 ])
 def test_bad_arguments(tmp_path, arguments):
     assert run(tmp_path, "supply_sign", *arguments)[0] != 0
+
+
+# POWER OF EACH BLOCK
+# The control draws 2 uA for the first half of the window and 6 uA for the second.
+def test_power_of_each_block(tmp_path):
+    code, figures = run(tmp_path, "supply_blocks", "power", "--from", "0", "--to", "1u")
+    assert code == 0
+    assert figures == {"p_uw": pytest.approx(12.0, rel=1e-3), "p_header_uw": pytest.approx(1.2, rel=1e-3),
+                       "p_control_uw": pytest.approx(4.8, rel=1e-3), "p_columns_uw": pytest.approx(6.0, rel=1e-3)}
+
+
+def test_standby_refuses_several_sources(tmp_path):
+    assert run(tmp_path, "supply_blocks", "standby", "--from", "0", "--to", "1u")[0] != 0
+
+
+def test_column_that_is_not_a_current_fails(tmp_path):
+    text = open(os.path.join(CASES, "supply_blocks", "supply.txt")).read()
+    (tmp_path / "supply.txt").write_text(text.replace("i(vcontrol)", "v(control)", 1))
+    assert run(tmp_path, None, "power", "--from", "0", "--to", "1u")[0] != 0
