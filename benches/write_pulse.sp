@@ -3,26 +3,28 @@ VESTA-RETAIN bitcell write within the shortest WWLEN pulse
 
 * WRITE PULSES
 * The shortest WWLEN pulse that the pattern runs may give at the corner, 50% to 50%, in ns. The
-* rows state it (pulse), about twice the slowest flip over 30 samples at their corners.
+* rows state it (pulse), above the slowest flip over 30 samples at their corners.
 .param minimum_pulse={pulse * 1n}
 .param edge=0.3n
 .param preset_pulse=10n
 .param recover=20n
-.param release=6n
-.param lead=2n
+.param lead=5n
+.param capture=12n
+.param precharge_delay=6n
 .param first_start={preset_pulse + recover}
 .param second_start={first_start + minimum_pulse + edge + recover}
 .csparam tstop={second_start + minimum_pulse + edge + recover}
 
 * CELL
 * The preset write is already under way at the operating point, which leaves the cell a single
-* solution and needs no nodeset.
+* solution.
 xcell bl blb wl wwl vdda 0 bitcell
 vdda vdda 0 {vdd}
 
 * ROW PATH
-* WLEN and WWLEN pulse together through the row's own NAND3 and driver, with the gates of
-* fifteen more cells and 12 fF of wire on each wordline.
+* WLEN and WWLEN pulse together through the row's own NAND3 and driver. Each wordline carries the
+* gates of fifteen more cells (22 fF on WL, 45 fF on WWL) and its extracted wire (26.4 fF on WL7,
+* 21.1 fF on WWL7), the couplings between them grounded as in the macro benches.
 venable enable 0 pwl(0 {vdd} {preset_pulse} {vdd} {preset_pulse + edge} 0
 + {first_start} 0 {first_start + edge} {vdd} {first_start + minimum_pulse} {vdd} {first_start + minimum_pulse + edge} 0
 + {second_start} 0 {second_start + edge} {vdd} {second_start + minimum_pulse} {vdd} {second_start + minimum_pulse + edge} 0)
@@ -30,25 +32,36 @@ xwordgate enable vdda vdda wlb vdda 0 nand3
 xworddriver wlb wl vdda 0 wldrv
 xwritegate enable vdda vdda wwlb vdda 0 nand3
 xwritedriver wwlb wwl vdda 0 wldrv
-cwl wl 0 34f
-cwwl wwl 0 57f
+cwl wl 0 48.4f
+cwwl wwl 0 66.1f
 
-* WRITE DRIVERS
-* The write driver's output stage, 6 um pfet and 2 um nfet, on 40 fF of bitline. Both bitlines
-* are high between pulses, as the precharge leaves them, and one is pulled low just before WWLEN
-* rises. They are released only when the wordlines are low again, which takes about 5 ns at
-* sf 0 C. The preset writes zero into QB, the first pulse zero into Q and the second zero into
-* QB again.
-vbl_low bl_low 0 pwl(0 0 {first_start - lead} 0 {first_start - lead + edge} {vdd}
-+ {first_start + minimum_pulse + edge + release} {vdd} {first_start + minimum_pulse + 2 * edge + release} 0)
-vblb_low blb_low 0 pwl(0 {vdd} {preset_pulse + edge + release} {vdd} {preset_pulse + 2 * edge + release} 0
-+ {second_start - lead} 0 {second_start - lead + edge} {vdd})
-xblp bl bl_low vdda vdda sky130_fd_pr__pfet_01v8 l=0.18 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-xbln bl bl_low 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-xblbp blb blb_low vdda vdda sky130_fd_pr__pfet_01v8 l=0.18 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
-xblbn blb blb_low 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+* COLUMN
+* The column's own write driver and precharge on 40 fF of bitline. The driver's flop takes D at
+* CLOCK 12 ns ahead of WWLEN, since its clock-to-output takes several ns at sf 0 C. WE rises 5 ns
+* ahead of WWLEN, for the four gates from WE to WWLEN in the control, and falls with it, as both
+* come from ACTD2 through a NAND3 and a driver. The driver therefore lets go of both bitlines
+* while the wordlines are still falling. The precharge returns once they are low.
+* The preset writes zero into QB, the first pulse zero into Q and the second zero into QB again.
+xwrite clock data we bl blb vdda 0 wdrv
+xprecharge bl blb pchb vdda precharge
 cbl bl 0 40f
 cblb blb 0 40f
+vwe we 0 pwl(0 {vdd} {preset_pulse} {vdd} {preset_pulse + edge} 0
++ {first_start - lead} 0 {first_start - lead + edge} {vdd} {first_start + minimum_pulse} {vdd} {first_start + minimum_pulse + edge} 0
++ {second_start - lead} 0 {second_start - lead + edge} {vdd} {second_start + minimum_pulse} {vdd} {second_start + minimum_pulse + edge} 0)
+vpchb pchb 0 pwl(0 {vdd} {preset_pulse + precharge_delay} {vdd} {preset_pulse + precharge_delay + edge} 0
++ {first_start - lead - edge} 0 {first_start - lead} {vdd}
++ {first_start + minimum_pulse + precharge_delay} {vdd} {first_start + minimum_pulse + precharge_delay + edge} 0
++ {second_start - lead - edge} 0 {second_start - lead} {vdd}
++ {second_start + minimum_pulse + precharge_delay} {vdd} {second_start + minimum_pulse + precharge_delay + edge} 0)
+vdata data 0 pwl(0 {vdd} {first_start - capture - 4n} {vdd} {first_start - capture - 4n + edge} 0
++ {second_start - capture - 4n} 0 {second_start - capture - 4n + edge} {vdd})
+vclock clock 0 pwl(0 0 {first_start - capture} 0 {first_start - capture + edge} {vdd} {first_start} {vdd} {first_start + edge} 0
++ {second_start - capture} 0 {second_start - capture + edge} {vdd} {second_start} {vdd} {second_start + edge} 0)
+
+* PRESET DATA
+* The driver's flop holds a one at the operating point, as the preset needs.
+.nodeset v(xwrite.s1)=0 v(xwrite.data)={vdd}
 
 .control
 set wr_singlescale
