@@ -5,6 +5,11 @@ VESTA-RETAIN least cycle, one write and read at each of a falling list of period
 .include $ROOT/spice/array.spice
 .option klu bypass=1 trtol=3 num_threads=1
 
+* STEP
+* The largest step is 5 ns, which only the idle part of a cycle reaches. Every pin edge is a
+* breakpoint, after which ngspice starts again from a tenth of its last step, so the steps stay
+* fine around the clock edges, and the truncation error keeps them fine through the access.
+
 * SEQUENCE
 * Each of the sixteen rows is written and read back once, at periods from 50 ns down to 14 ns.
 .include $ROOT/benches/stimulus_cycle.inc
@@ -41,7 +46,7 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.wwlen)
-tran 0.1n $&tstop 0 1n uic
+tran 0.1n $&tstop 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

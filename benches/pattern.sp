@@ -5,6 +5,11 @@ VESTA-RETAIN checkerboard and inverse written and read through the pins
 .include $ROOT/spice/array.spice
 .option klu bypass=1 trtol=3 num_threads=1
 
+* STEP
+* The largest step is 5 ns, which only the idle part of a cycle reaches. Every pin edge is a
+* breakpoint, after which ngspice starts again from a tenth of its last step, so the steps stay
+* fine around the clock edges, and the truncation error keeps them fine through the access.
+
 * SEQUENCE
 * All sixteen rows at the typical supply, and rows 0, 5, 10 and 15 with their neighbours elsewhere.
 .include $ROOT/benches/stimulus_pattern.inc
@@ -41,7 +46,7 @@ cq15 q15 0 10f
 
 .control
 save v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.sae) v(xmacro.bl0) v(xmacro.blb0) v(xmacro.bl1) v(xmacro.blb1) v(xmacro.bl2) v(xmacro.blb2) v(xmacro.bl3) v(xmacro.blb3) v(xmacro.bl4) v(xmacro.blb4) v(xmacro.bl5) v(xmacro.blb5) v(xmacro.bl6) v(xmacro.blb6) v(xmacro.bl7) v(xmacro.blb7) v(xmacro.bl8) v(xmacro.blb8) v(xmacro.bl9) v(xmacro.blb9) v(xmacro.bl10) v(xmacro.blb10) v(xmacro.bl11) v(xmacro.blb11) v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14) v(xmacro.bl15) v(xmacro.blb15) v(xmacro.wwlen) v(xmacro.wl5) v(xmacro.wwl5)
-tran 0.1n $&tstop 0 1n uic
+tran 0.1n $&tstop 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

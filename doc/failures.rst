@@ -88,4 +88,4 @@ Release run stopped after its first corner
   ``make pattern-all-rows`` stopped after tt, because signoff sim exits 1 when the write-pulse rows, stated at 1.0 V for their own corners, are judged at every corner and at 1.8 V in this run. The loop now goes on through every corner, and the tables say which rows each corner met.
 
 Write bench with a faster column than the macro's
-  The write-pulse bench drove each bitline through an inverter that never floated and held it for 6 ns after WWLEN fell, while in the control WE falls with WWLEN and the write driver lets go of both bitlines as the wordlines start to fall. Its wordlines also carried the first cut's 12 fF of wire. The bench now drives the column's own write driver and precharge, with WE falling with WWLEN and the precharge returning 6 ns later, and the wordlines carry the extracted 26.4 fF (WL7) and 21.1 fF (WWL7). Its first version clocked the driver's flop 4 ns ahead of WWLEN and raised WE 2 ns ahead. At sf 0 C the flop's output then changed after WE rose and the bitlines were not split as WWLEN rose, in 20 to 40 of 30 samples a group. The flop now takes D 12 ns ahead and WE rises 5 ns ahead, for the four gates from WE to WWLEN in the control. The slowest flip over 30 samples became 5.7 ns at sf 0 C (5.1 ns before) and 2.9 ns at tt 0 C (2.6 ns before), and every write row was still met.
+  The write-pulse bench drove each bitline through an inverter that never floated and held it for 6 ns after WWLEN fell, while in the control WE falls with WWLEN and the write driver lets go of both bitlines as the wordlines start to fall. Its wordlines also carried the first cut's 12 fF of wire. The bench now drives the column's own write driver and precharge, with WE falling with WWLEN and the precharge returning 6 ns later, and the wordlines carry the extracted 26.4 fF (WL7) and 21.1 fF (WWL7). Its first version clocked the driver's flop 4 ns ahead of WWLEN and raised WE 2 ns ahead. At ss and sf 0 C the flop's output changed after WE rose, so that the bitlines were split the wrong way or not at all as WWLEN rose, and most of those runs gave failures or no figure. The flop now takes D 12 ns ahead and WE rises 5 ns ahead, for the four gates from WE to WWLEN in the control. The slowest flip over 30 samples became 5.7 ns at sf 0 C (5.1 ns before) and 2.9 ns at tt 0 C (2.6 ns before), and every write row was still met.

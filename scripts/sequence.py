@@ -15,7 +15,8 @@ def inverse_word(row):
 
 
 class Sequence:
-    def __init__(self, name, variant, period, first_edge, cycles, preload="checker", stress=None, periods=None):
+    def __init__(self, name, variant, period, first_edge, cycles, preload="checker", stress=None, periods=None,
+                 input_delay=1e-9):
         self.name = name
         self.variant = variant  # written by the stimulus as v(variant), so a script knows what ran
         self.period = period
@@ -24,6 +25,7 @@ class Sequence:
         self.preload = preload
         self.stress = stress  # times at which STRESS rises and falls
         self.periods = periods  # one a cycle where the period changes, else period throughout
+        self.input_delay = input_delay  # from the middle of the falling clock edge to the next inputs
         if periods is not None and len(periods) != len(cycles):
             raise ValueError(f"{len(periods)} periods for {len(cycles)} cycles")
 
@@ -62,6 +64,11 @@ class Sequence:
         return self.replay()[0]
 
 
+# The pattern and cycle benches move their inputs with the falling clock edge, which shares its
+# breakpoints and so saves the simulator a restart from short steps in every cycle.
+PATTERN_INPUT_DELAY = -0.25e-9
+
+
 def writes_then_reads(rows, word, readback):
     # The address moves mid high phase to the row written just before, which the reads then check.
     cycles = []
@@ -79,7 +86,7 @@ def full():
     cycles = [("idle",), ("idle",)]
     cycles += writes_then_reads(rows, inverse_word, rows)
     cycles += writes_then_reads(rows, checker_word, rows)
-    return Sequence("full", 1, 50e-9, 50e-9, cycles)
+    return Sequence("full", 1, 50e-9, 50e-9, cycles, input_delay=PATTERN_INPUT_DELAY)
 
 
 def short():
@@ -91,7 +98,7 @@ def short():
     cycles += [("read", row, (row + 1) % ROWS) for row in [0, 5, 1, 6, 10, 15, 11]]
     cycles += [("write", row, checker_word(row), (row + 1) % ROWS) for row in rows]
     cycles += [("read", row, (row + 1) % ROWS) for row in [1, 0, 5, 6, 11, 10, 15]]
-    return Sequence("short", 2, 50e-9, 50e-9, cycles)
+    return Sequence("short", 2, 50e-9, 50e-9, cycles, input_delay=PATTERN_INPUT_DELAY)
 
 
 def retention():
@@ -143,7 +150,7 @@ def cycle():
         following = CYCLE_ROWS[(number + 1) % len(CYCLE_ROWS)]
         cycles += [("write", row, inverse_word(row), following), ("read", row, following)]
         periods += [period, period]
-    return Sequence("cycle", 8, 50e-9, 50e-9, cycles, periods=periods)
+    return Sequence("cycle", 8, 50e-9, 50e-9, cycles, periods=periods, input_delay=PATTERN_INPUT_DELAY)
 
 
 SEQUENCES = {sequence.variant: sequence

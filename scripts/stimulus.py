@@ -56,17 +56,18 @@ def stimulus(sequence):
         for bit, pin in enumerate(data):
             pin.set(time, (word >> bit) & 1)
 
-    # INPUTS SET JUST AFTER THE FALLING EDGE BEFORE EACH RISING EDGE
+    # INPUTS SET AT THE FALLING EDGE BEFORE EACH RISING EDGE
+    delay = sequence.input_delay
     for index, cycle in enumerate(sequence.cycles):
         edge = sequence.edge(index)
         period = sequence.period_of(index)
         ahead = sequence.period_of(max(index - 1, 0)) / 2
-        drive(max(edge - ahead + 1e-9, 1e-9), cycle_inputs(cycle))
+        drive(max(edge - ahead + delay, 1e-9), cycle_inputs(cycle))
         clock.set(edge - EDGE / 2, 1)
         drive(edge + period / 4, disturbed_inputs(cycle))
         clock.set(edge + period / 2 - EDGE / 2, 0)
     last = sequence.period_of(len(sequence.cycles) - 1)
-    drive(sequence.stop - last / 2 + 1e-9, (1, 1, 0, 0))
+    drive(sequence.stop - last / 2 + delay, (1, 1, 0, 0))
 
     pins = [clock, chip_enable, write_enable] + address + data
     if sequence.stress:
