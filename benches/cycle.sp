@@ -11,7 +11,7 @@ VESTA-RETAIN least cycle, one write and read at each of a falling list of period
 * fine around the clock edges, and the truncation error keeps them fine through the access.
 
 * SEQUENCE
-* Each of the sixteen rows is written and read back once, at periods from 50 ns down to 14 ns.
+* Fifteen rows are each written and read back once, at periods from 50 ns down to 20 ns.
 .include $ROOT/benches/stimulus_cycle.inc
 .include $ROOT/spice/preload_checker.inc
 

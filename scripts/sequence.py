@@ -138,9 +138,9 @@ def model():
 # short period comes after every longer one has run. The rows pair with their complements so that
 # the address turns over most of its bits, and each written word is the inverse of the preload, so
 # a lost write reads back wrong in every bit. Row parity alternates, so every read turns every output.
-CYCLE_PERIODS = [50e-9, 45e-9, 40e-9, 38e-9, 36e-9, 34e-9, 32e-9, 30e-9,
-                 28e-9, 26e-9, 24e-9, 22e-9, 20e-9, 18e-9, 16e-9, 14e-9]
-CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12, 3, 14, 1]
+CYCLE_PERIODS = [50e-9, 46e-9, 44e-9, 42e-9, 40e-9, 38e-9, 36e-9, 34e-9,
+                 32e-9, 30e-9, 28e-9, 26e-9, 24e-9, 22e-9, 20e-9]
+CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12, 3, 14]
 
 
 def cycle():

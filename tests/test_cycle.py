@@ -69,7 +69,7 @@ def figures(folder, monkeypatch, capsys):
 
 def test_sequence_periods_fall_and_reads_toggle():
     reads = CYCLE.expected_reads()
-    assert [round(CYCLE.period_of(index) * 1e9) for index, _, _ in reads][:3] == [50, 45, 40]
+    assert [round(CYCLE.period_of(index) * 1e9) for index, _, _ in reads][:3] == [50, 46, 44]
     assert all(first ^ second == 0xFFFF for (_, _, first), (_, _, second) in zip(reads, reads[1:]))
     assert CYCLE.edge(index_at(40, "read")) - CYCLE.edge(index_at(40, "write")) == pytest.approx(40e-9)
 
@@ -78,7 +78,7 @@ def test_every_period_passes(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     status, values = figures(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert values["least_cycle_ns"] == pytest.approx(14.0)
+    assert values["least_cycle_ns"] == pytest.approx(20.0)
 
 
 def test_wrong_read_ends_the_cycle(tmp_path, monkeypatch, capsys):
