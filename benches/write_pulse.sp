@@ -63,10 +63,11 @@ vclock clock 0 pwl(0 0 {first_start - capture} 0 {first_start - capture + edge} 
 * The driver's flop holds a one at the operating point, as the preset needs.
 .nodeset v(xwrite.s1)=0 v(xwrite.data)={vdd}
 
+* A 250 ps largest step moved the slowest flip by 0.3% against 100 ps and saves a fifth of the run.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p $&tstop 0 100p
+tran 10p $&tstop 0 250p
 wrdata pulses v(enable) v(bl) v(blb) v(xcell.q) v(xcell.qb) v(vdda)
 rusage totalcputime
 .endc
