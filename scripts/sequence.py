@@ -15,7 +15,8 @@ def inverse_word(row):
 
 
 class Sequence:
-    def __init__(self, name, variant, period, first_edge, cycles, preload="checker", stress=None):
+    def __init__(self, name, variant, period, first_edge, cycles, preload="checker", stress=None, periods=None,
+                 input_delay=1e-9):
         self.name = name
         self.variant = variant  # written by the stimulus as v(variant), so a script knows what ran
         self.period = period
@@ -23,9 +24,21 @@ class Sequence:
         self.cycles = cycles  # ("idle",), ("write", row, word, disturb_row) or ("read", row, disturb_row)
         self.preload = preload
         self.stress = stress  # times at which STRESS rises and falls
+        self.periods = periods  # one a cycle where the period changes, else period throughout
+        self.input_delay = input_delay  # from the middle of the falling clock edge to the next inputs
+        if periods is not None and len(periods) != len(cycles):
+            raise ValueError(f"{len(periods)} periods for {len(cycles)} cycles")
+
+    def period_of(self, index):
+        """Time from the edge of cycle index to the next; the last period runs on past the end."""
+        if self.periods is None:
+            return self.period
+        return self.periods[min(index, len(self.periods) - 1)]
 
     def edge(self, index):
-        return self.first_edge + index * self.period
+        if self.periods is None:
+            return self.first_edge + index * self.period
+        return self.first_edge + sum(self.periods[:index])
 
     @property
     def stop(self):
@@ -51,6 +64,11 @@ class Sequence:
         return self.replay()[0]
 
 
+# The pattern and cycle benches move their inputs with the falling clock edge, which shares its
+# breakpoints and so saves the simulator a restart from short steps in every cycle.
+PATTERN_INPUT_DELAY = -0.25e-9
+
+
 def writes_then_reads(rows, word, readback):
     # The address moves mid high phase to the row written just before, which the reads then check.
     cycles = []
@@ -68,7 +86,7 @@ def full():
     cycles = [("idle",), ("idle",)]
     cycles += writes_then_reads(rows, inverse_word, rows)
     cycles += writes_then_reads(rows, checker_word, rows)
-    return Sequence("full", 1, 50e-9, 50e-9, cycles)
+    return Sequence("full", 1, 50e-9, 50e-9, cycles, input_delay=PATTERN_INPUT_DELAY)
 
 
 def short():
@@ -80,7 +98,7 @@ def short():
     cycles += [("read", row, (row + 1) % ROWS) for row in [0, 5, 1, 6, 10, 15, 11]]
     cycles += [("write", row, checker_word(row), (row + 1) % ROWS) for row in rows]
     cycles += [("read", row, (row + 1) % ROWS) for row in [1, 0, 5, 6, 11, 10, 15]]
-    return Sequence("short", 2, 50e-9, 50e-9, cycles)
+    return Sequence("short", 2, 50e-9, 50e-9, cycles, input_delay=PATTERN_INPUT_DELAY)
 
 
 def retention():
@@ -118,5 +136,25 @@ def model():
     return Sequence("model", 7, 50e-9, 50e-9, cycles)
 
 
+# LEAST CYCLE
+# Each period gets one write and the read of that word, and the periods fall, so a failure at a
+# short period comes after every longer one has run. The rows pair with their complements so that
+# the address turns over most of its bits, and each written word is the inverse of the preload, so
+# a lost write reads back wrong in every bit. Row parity alternates, so every read turns every output.
+CYCLE_PERIODS = [50e-9, 46e-9, 44e-9, 42e-9, 40e-9, 38e-9, 36e-9, 34e-9,
+                 32e-9, 30e-9, 28e-9, 26e-9, 24e-9, 22e-9, 20e-9]
+CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12, 3, 14]
+
+
+def cycle():
+    cycles = [("idle",), ("idle",)]
+    periods = [50e-9, 50e-9]
+    for number, (row, period) in enumerate(zip(CYCLE_ROWS, CYCLE_PERIODS)):
+        following = CYCLE_ROWS[(number + 1) % len(CYCLE_ROWS)]
+        cycles += [("write", row, inverse_word(row), following), ("read", row, following)]
+        periods += [period, period]
+    return Sequence("cycle", 8, 50e-9, 50e-9, cycles, periods=periods, input_delay=PATTERN_INPUT_DELAY)
+
+
 SEQUENCES = {sequence.variant: sequence
-             for sequence in (full(), short(), retention(), stress(), power(), standby(), model())}
+             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(), cycle())}
