@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {CLOCK INVERTERS} 0 -340 0 0 0.3 0.3 {}
-T {all pfets 0.18 long, since several are off in standby} 0 400 0 0 0.25 0.25 {}
+T {pfets 0.15 long for the supply's low end, except the holding pull-ups} 0 400 0 0 0.25 0.25 {}
 T {the clock inverters serve the master only} 0 430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 lab=CKB}
@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 220 -230 0 0 {name=l5 lab=CKB}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l8 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP2 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -50 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 20 -20 0 0 {name=l11 lab=CKI}
@@ -34,12 +34,12 @@ C {devices/lab_pin.sym} 420 -230 0 0 {name=l17 lab=D}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l19 lab=M1}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l20 lab=CKB}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP3 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MP3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l21 lab=D}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l23 lab=M1}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l24 lab=CKI}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -50 0 0 {name=MP4 L=0.18 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -50 0 0 {name=MP4 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -80 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 420 -20 0 0 {name=l27 lab=M2}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 620 -80 0 0 {name=l29 lab=M2}
 C {devices/lab_pin.sym} 620 -50 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 620 -20 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 580 -50 0 0 {name=l32 lab=M1}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MP5 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MP5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l35 lab=MF}
@@ -64,19 +64,19 @@ C {devices/lab_pin.sym} 420 220 0 0 {name=l41 lab=MF}
 C {devices/lab_pin.sym} 420 250 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} 420 280 0 0 {name=l43 lab=M1}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l44 lab=CKI}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MP6 L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MP6 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l45 lab=MF}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l47 lab=M1}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l48 lab=CKB}
 T {SLAVE SET AND RESET, open while CLK is high} 800 -340 0 0 0.3 0.3 {}
 T {stacks 1 wide, near minimum pull-ups} 800 400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPSC L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPSC L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l51 lab=SETB}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l52 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPSM L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MPSM L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l55 lab=SETB}
@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 1020 -80 0 0 {name=l61 lab=SETS}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1020 -20 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 980 -50 0 0 {name=l64 lab=MF}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MPRC L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MPRC L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l66 lab=VDD}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l67 lab=RSTB}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l68 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MPRM L=0.18 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MPRM L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 70 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l71 lab=RSTB}
@@ -112,10 +112,10 @@ C {devices/lab_pin.sym} 1020 250 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l80 lab=M2}
 T {SLAVE LATCH} 1200 -340 0 0 0.3 0.3 {}
-T {set and reset pull-ups 3 wide, Q drives the decoder's address inputs} 1200 400 0 0 0.25 0.25 {}
+T {set and reset pull-ups 2 wide, about 60 nA off at ff 1.8 V 70 C} 1200 400 0 0 0.25 0.25 {}
 T {stacks 2 wide, so Q falls one gate after QB rises} 1200 430 0 0 0.25 0.25 {}
-T {holding pull-ups 1 wide} 1200 460 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPQS L=0.18 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {holding pull-ups 1 wide and 0.18 long, one of them off in standby} 1200 460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPQS L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l82 lab=VDD}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l83 lab=Q}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 1420 -80 0 0 {name=l93 lab=QN}
 C {devices/lab_pin.sym} 1420 -50 0 0 {name=l94 lab=VSS}
 C {devices/lab_pin.sym} 1420 -20 0 0 {name=l95 lab=VSS}
 C {devices/lab_pin.sym} 1380 -50 0 0 {name=l96 lab=QB}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MPBR L=0.18 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MPBR L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 70 0 0 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l98 lab=VDD}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l99 lab=QB}

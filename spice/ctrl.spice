@@ -2,14 +2,16 @@
 
 * COLUMN CLOCK
 * CLOCK clocks the sixteen data flops in the write drivers. The flops below take the pin itself,
-* so ACT rises two gates after the edge.
-xclockin CLK CLKB VDD VSS predriver
+* so ACT rises two gates after the edge. CLOCK pulses only while WEN is low, which saves the data
+* flops' clock power in reads. A WEN that falls in a high phase gives an extra CLOCK edge there,
+* which the next write's edge overwrites, and WE stays low in the cycle that it falls in.
+xchipenable CEN CENB VDD VSS inv
+xwriteenable WEN WENB VDD VSS inv
+xclockin CLK WENB CLKB VDD VSS nand2
 xclockout CLKB CLOCK VDD VSS driver
 
 * INPUT FLOPS
-xchipenable CEN CENB VDD VSS inv
 xactive CENB CLK CLEAR ACT VDD VSS dffr
-xwriteenable WEN WENB VDD VSS inv
 xwrite WENB CLK WRITE VDD VSS dff
 xread WRITE READ VDD VSS inv
 xaddress0 A0 CLK ADDR0 VDD VSS dff
@@ -23,19 +25,16 @@ xpchdelay1 RWL RWLP1 VDD VSS inv
 xpchdelay2 RWLP1 RWLP2 VDD VSS inv
 xpchdelay3 RWLP2 RWLP3 VDD VSS inv
 xpchdelay4 RWLP3 RWLP4 VDD VSS inv
-xbusy0 ACT RWLP4 IDLE VDD VSS nor2
-xbusy1 ACT RWLP4 IDLE VDD VSS nor2
+xbusy ACT RWLP4 IDLE VDD VSS nor2
 xprecharge0 IDLE PCHB VDD VSS driver
 xprecharge1 IDLE PCHB VDD VSS driver
 
 * WRITE ENABLE
-* WE waits for the data flops in the write drivers, which take the slower CLOCK.
+* WE follows ACT by four gates, while the data flops in the write drivers settle two gates after
+* CLOCK. WWLEN waits two gates more for WEON, so the bitlines carry the new data before it rises.
 xwedelay1 ACT ACTD1 VDD VSS predriver
 xwedelay2 ACTD1 ACTD2 VDD VSS predriver
-xwedelay3 ACTD2 ACTD3 VDD VSS inv
-xwedelay4 ACTD3 ACTD4 VDD VSS inv
-xwegate0 ACTD4 WRITE ACTD2 WEB VDD VSS nand3
-xwegate1 ACTD4 WRITE ACTD2 WEB VDD VSS nand3
+xwegate WRITE ACTD2 WEB VDD VSS nand2
 xwedriver0 WEB WE VDD VSS driver
 
 * WORDLINE ENABLE
@@ -45,14 +44,13 @@ xwedriver0 WEB WE VDD VSS driver
 xwesense WE WEINV VDD VSS inv
 xgo0 WRITE WEINV GO VDD VSS nand2
 xgo1 WRITE WEINV GO VDD VSS nand2
-xweon WEINV WEON VDD VSS inv
-xwlgate0 PCHB GO ACT WLENB VDD VSS nand3
-xwlgate1 PCHB GO ACT WLENB VDD VSS nand3
-xwldriver0 WLENB WLEN VDD VSS driver
-xwldriver1 WLENB WLEN VDD VSS driver
-xwwlgate0 PCHB WEON ACTD2 WWLENB VDD VSS nand3
-xwwlgate1 PCHB WEON ACTD2 WWLENB VDD VSS nand3
-xwwldriver WWLENB WWLEN VDD VSS driver
+xweon WEINV WEON VDD VSS predriver
+* WLEN and WWLEN reach only the four low predecode gates and the replica's gate, so a
+* predriver serves each.
+xwlgate PCHB GO ACT WLENB VDD VSS nand3
+xwldriver WLENB WLEN VDD VSS predriver
+xwwlgate PCHB WEON ACTD2 WWLENB VDD VSS nand3
+xwwldriver WWLENB WWLEN VDD VSS predriver
 
 * SENSE ENABLE
 * Timed from the replica wordline, so a slow row driver also delays SAE. The gate waits for
@@ -60,23 +58,27 @@ xwwldriver WWLENB WWLEN VDD VSS driver
 * cells' read current does. Every later stage is tapered for a sharp SAE.
 xsaegate RWL READ SAEB1 VDD VSS nand2
 xsaedelay SAEB1 VSS moscap
-xsaebuffer SAEB1 SAEP VDD VSS driver
+xsaebuffer SAEB1 SAEP VDD VSS predriver
 xsaepredriver0 SAEP SAEB VDD VSS predriver
 xsaepredriver1 SAEP SAEB VDD VSS predriver
-xsaepredriver2 SAEP SAEB VDD VSS predriver
 xsaedriver0 SAEB SAE VDD VSS driver
 xsaedriver1 SAEB SAE VDD VSS driver
-xsaedriver2 SAEB SAE VDD VSS driver
 
 * CYCLE END
 * CLEAR resets ACT, which drops WLEN and the replica, which in turn releases CLEAR. The chain
-* sets the write wordline pulse, so it must not get shorter.
-xenddelay1 RWL RWLE1 VDD VSS inv
+* sets the write wordline pulse, so it must not get shorter. A read ends as soon as SAE fires,
+* which stops the bitline's fall and shortens the cycle. SAE stays high until the replica is low.
+* The chain runs in writes only. Its first stage is timed by an nfet stack into two MOS loads,
+* which the slow-pfet corners barely stretch, so the write pulse keeps its 4 ns at ff 1.0 V
+* without the pfet stages lengthening it at sf and ss.
+xenddelay1 RWL WRITE RWLE1 VDD VSS nand2
+xenddelayload0 RWLE1 VSS moscap
+xenddelayload1 RWLE1 VSS moscap
 xenddelay2 RWLE1 RWLE2 VDD VSS inv
 xenddelay3 RWLE2 RWLE3 VDD VSS inv
 xenddelay4 RWLE3 RWLE4 VDD VSS inv
 xenddelay5 RWLE4 RWLE5 VDD VSS inv
 xenddelay6 RWLE5 RWLE6 VDD VSS inv
 xenddelay7 RWLE6 RWLE7 VDD VSS inv
-xenddelay8 RWLE7 CLEAR VDD VSS inv
+xendgate RWLE7 SAEB CLEAR VDD VSS nand2
 .ends ctrl

@@ -18,27 +18,32 @@ def netlist():
     for bit in range(4):
         lines.append(f"xaddress{bit} ADDR{bit} ADDRB{bit} VDD VSS predriver")
 
-    lines += ["", "* PREDECODERS", "* Each line drives eight nand3 inputs, two per row, through two predrivers."]
+    lines += ["", "* PREDECODERS",
+              "* WLEN and WWLEN enter the low predecode, so they drive four gates each rather than sixteen",
+              "* rows, and only the selected low line of the four moves in a cycle."]
     for line in range(4):
         low = f"{select(0, line & 1)} {select(1, line & 2)}"
         high = f"{select(2, line & 1)} {select(3, line & 2)}"
         lines.append(f"xlow{line} {low} LOWB{line} VDD VSS nand2")
-        lines.append(f"xlowbuffer{line}a LOWB{line} LOW{line} VDD VSS predriver")
-        lines.append(f"xlowbuffer{line}b LOWB{line} LOW{line} VDD VSS predriver")
+        lines.append(f"xlowbuffer{line} LOWB{line} LOW{line} VDD VSS predriver")
+        lines.append(f"xwordenable{line} WLEN LOW{line} WORDLOWB{line} VDD VSS nand2")
+        lines.append(f"xwordbuffer{line} WORDLOWB{line} WORDLOW{line} VDD VSS predriver")
+        lines.append(f"xwriteenable{line} WWLEN LOW{line} WRITELOWB{line} VDD VSS nand2")
+        lines.append(f"xwritebuffer{line} WRITELOWB{line} WRITELOW{line} VDD VSS predriver")
         lines.append(f"xhigh{line} {high} HIGHB{line} VDD VSS nand2")
-        lines.append(f"xhighbuffer{line}a HIGHB{line} HIGH{line} VDD VSS predriver")
-        lines.append(f"xhighbuffer{line}b HIGHB{line} HIGH{line} VDD VSS predriver")
+        lines.append(f"xhighbuffer{line} HIGHB{line} HIGH{line} VDD VSS predriver")
 
-    lines += ["", "* ROW DRIVERS", "* The enable arrives last, so it takes the input next to the output."]
+    lines += ["", "* ROW DRIVERS", "* The enabled low line arrives last, so it takes the input next to the output."]
     for row in range(ROWS):
-        decode = f"LOW{row % 4} HIGH{row // 4}"
-        lines.append(f"xwordgate{row} WLEN {decode} WLB{row} VDD VSS nand3")
+        lines.append(f"xwordgate{row} WORDLOW{row % 4} HIGH{row // 4} WLB{row} VDD VSS nand2")
         lines.append(f"xworddriver{row} WLB{row} WL{row} VDD VSS wldrv")
-        lines.append(f"xwritegate{row} WWLEN {decode} WWLB{row} VDD VSS nand3")
+        lines.append(f"xwritegate{row} WRITELOW{row % 4} HIGH{row // 4} WWLB{row} VDD VSS nand2")
         lines.append(f"xwritedriver{row} WWLB{row} WWL{row} VDD VSS wldrv")
 
-    lines += ["", "* REPLICA DRIVER", "* Same gate and driver as a row, always selected."]
-    lines.append("xreplicagate WLEN VDD VDD RWLB VDD VSS nand3")
+    lines += ["", "* REPLICA DRIVER", "* Same gates, buffer and driver as a row, always selected."]
+    lines.append("xreplicaenable WLEN VDD RENB VDD VSS nand2")
+    lines.append("xreplicabuffer RENB REN VDD VSS predriver")
+    lines.append("xreplicagate REN VDD RWLB VDD VSS nand2")
     lines.append("xreplicadriver RWLB RWL VDD VSS wldrv")
     lines += [".ends rowdec", ""]
     return "\n".join(lines)
