@@ -88,10 +88,10 @@ Release run stopped after its first corner
   ``make pattern-all-rows`` stopped after tt, because signoff sim exits 1 when the write-pulse rows, stated at 1.0 V for their own corners, are judged at every corner and at 1.8 V in this run. The loop now goes on through every corner, and the tables say which rows each corner met.
 
 Write cycles lost below 1.0 V at the slow-pfet corners
-  At sf and ss 0.95 V 0 C with the 50 ns cycle, write cycles went without a WWLEN pulse of their own and 96 bits read wrong. A 0.18 um pfet is near threshold there: at sf 0 C it carries 3.26 uA/um at 1.0 V, 1.66 at 0.95 V and 0.75 at 0.9 V, against 8.9, 5.4 and 2.9 uA/um at 0.15 um. The write cycle runs through about twenty pfet pull-ups, and in a single run at sf 0.9 V it took 195 ns from the edge to the precharge, so CLEAR was still high at the next three edges. The flops' masters, with 0.42 um pull-ups, also needed about 25 ns of setup. Every pfet that is on in standby, or narrow, is now 0.15 um long (the flops, NAND2 and NAND3), the cycle flop's output pull-up is 4 um at 0.15 um, WE follows ACT by four gates instead of six, a read ends when SAE fires, and the write chain runs in writes only. The same run then took 115 ns, which is still longer than the 50 ns cycle (signoff/pending).
+  At sf and ss 0.95 V 0 C with the 50 ns cycle, write cycles went without a WWLEN pulse of their own and 96 bits read wrong. A 0.18 um pfet is near threshold there: at sf 0 C it carries 3.26 uA/um at 1.0 V, 1.66 at 0.95 V and 0.75 at 0.9 V, against 8.9, 5.4 and 2.9 uA/um at 0.15 um. The write cycle runs through about twenty pfet pull-ups, and in a single run at sf 0.9 V it took 195 ns from the edge to the precharge, so CLEAR was still high at the next three edges. The flops' masters, with 0.42 um pull-ups, also needed about 25 ns of setup. Every pfet that is on in standby, or narrow, is now 0.15 um long (the flops, NAND2 and NAND3), the cycle flop's output pull-up is 4 um at 0.15 um, WE follows ACT by four gates instead of six, a read ends when SAE fires, and the write chain runs in writes only. With the final control the same span is 125 ns, still longer than the 50 ns cycle, so the 0.9 V rows stand in signoff/pending.
 
 Write pulse under 4 ns at ff after the faster cycle end
-  With the faster cycle flop the least WWLEN pulse at ff 1.0 V fell from 4.77 to 3.78 ns. The end chain's first stage is now a NAND2 into two MOS loads, so its delay follows the nfet, which is as fast at sf as at ff. The pulse at ff 1.0 V is 4.65 ns.
+  With the faster cycle flop the least WWLEN pulse at ff 1.0 V fell from 4.77 to 3.78 ns. The end chain's first stage is now a NAND2 into two MOS loads, so its delay follows the nfet, which is as fast at sf as at ff. The least pulse at ff 1.0 V is 4.45 ns with the final control.
 
 WLEN raced GO in a write at 0.9 V
   Once the cycle flop was faster, PCHB rose at sf 0.9 V while the write flop, still with 0.18 um pull-ups, had not yet lowered GO, and WL and RWL pulsed before WE. The write and address flops now have 0.15 um pfets as well. A set-only cycle flop cell was tried for WRITE first and never cleared, so no read sensed.
@@ -100,4 +100,4 @@ Data flops clocked in reads
   The sixteen data flops in the write drivers were clocked every cycle, although only a write uses them. CLOCK now pulses only while WEN is low, which took 1.5 uW off the power at tt 1.2 V.
 
 WLEN drove every row gate
-  WLEN and WWLEN each drove sixteen row NAND3s from two 16 um drivers, 3.4 uW at tt 1.2 V with the gates that fed them. They now enter the four low predecode lines, only the selected line moves, and a predriver serves each, which took the control's share to 1.2 uW and the macro to 34.7 uW before the SAE drivers were trimmed.
+  WLEN and WWLEN each drove sixteen row NAND3s from two 16 um drivers, 3.4 uW at tt 1.2 V with the gates that fed them. They now enter the four low predecode lines, only the selected line moves, and a predriver serves each, which took that part of the control to 1.2 uW and the macro to 34.7 uW. One SAE driver and predriver came off, the SAE buffer is a predriver and IDLE comes from one NOR2, which gives 33.6 uW.
