@@ -67,7 +67,7 @@ xsaedriver1 SAEB SAE VDD VSS driver
 * CYCLE END
 * CLEAR resets ACT, which drops WLEN and the replica, which in turn releases CLEAR. The chain
 * sets the write wordline pulse, so it must not get shorter. A read ends as soon as SAE fires,
-* which stops the bitline's fall and shortens the cycle. SAE stays high until the replica is low.
+* which shortens the read cycle. SAE stays high until the replica is low.
 * The chain runs in writes only. Its first stage is timed by an nfet stack into two MOS loads,
 * which the slow-pfet corners barely stretch, so the write pulse keeps its 4 ns at ff 1.0 V
 * without the pfet stages lengthening it at sf and ss.
