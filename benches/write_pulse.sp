@@ -22,15 +22,15 @@ xcell bl blb wl wwl vdda 0 bitcell
 vdda vdda 0 {vdd}
 
 * ROW PATH
-* WLEN and WWLEN pulse together through the row's own NAND3 and driver. Each wordline carries the
+* The enabled low lines pulse together through the row's own NAND2 and driver. Each wordline carries the
 * gates of fifteen more cells (22 fF on WL, 45 fF on WWL) and its extracted wire (26.4 fF on WL7,
 * 21.1 fF on WWL7), the couplings between them grounded as in the macro benches.
 venable enable 0 pwl(0 {vdd} {preset_pulse} {vdd} {preset_pulse + edge} 0
 + {first_start} 0 {first_start + edge} {vdd} {first_start + minimum_pulse} {vdd} {first_start + minimum_pulse + edge} 0
 + {second_start} 0 {second_start + edge} {vdd} {second_start + minimum_pulse} {vdd} {second_start + minimum_pulse + edge} 0)
-xwordgate enable vdda vdda wlb vdda 0 nand3
+xwordgate enable vdda wlb vdda 0 nand2
 xworddriver wlb wl vdda 0 wldrv
-xwritegate enable vdda vdda wwlb vdda 0 nand3
+xwritegate enable vdda wwlb vdda 0 nand2
 xwritedriver wwlb wwl vdda 0 wldrv
 cwl wl 0 48.4f
 cwwl wwl 0 66.1f
@@ -38,8 +38,8 @@ cwwl wwl 0 66.1f
 * COLUMN
 * The column's own write driver and precharge on 40 fF of bitline. The driver's flop takes D at
 * CLOCK 12 ns ahead of WWLEN, since its clock-to-output takes several ns at sf 0 C. WE rises 5 ns
-* ahead of WWLEN, for the four gates from WE to WWLEN in the control, and falls with it, as both
-* come from ACTD2 through a NAND3 and a driver. The driver therefore lets go of both bitlines
+* ahead of WWLEN, fewer than the gates from WE to WWLEN in the control, and falls with it, as both
+* follow ACTD2. The driver therefore lets go of both bitlines
 * while the wordlines are still falling. The precharge returns once they are low.
 * The preset writes zero into QB, the first pulse zero into Q and the second zero into QB again.
 xwrite clock data we bl blb vdda 0 wdrv
