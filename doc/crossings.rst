@@ -57,10 +57,10 @@ Results
    * - bitcell
      - write_pulse
      - ss, 1.0 V, 70 C
-     - cells not written by a 9 ns WWLEN pulse, bitlines released as in the macro, any sample
+     - cells not written by an 8.4 ns WWLEN pulse, bitlines released as in the macro, any sample
      - 0
-     - 0 (slowest flip 1.92 ns)
-     - ``signoff sim signoff/vesta_retain.toml write_pulse --corner ss --at vdd=1.0 --at temp=70 --at pulse=9 --samples 30 -j 1``
+     - 0 (slowest flip 1.84 ns)
+     - ``signoff sim signoff/vesta_retain.toml write_pulse --corner ss --at vdd=1.0 --at temp=70 --at pulse=8.4 --samples 30 -j 2``
    * - bitcell
      - write_pulse
      - ff, 1.0 V, 0 C
@@ -143,14 +143,14 @@ Results
      - ss, 1.0 V, 70 C
      - bit errors, read access time, least split at SAE
      - 0, at most 30 ns, at least 40 mV
-     - 0, 8.0 ns, 418 mV
+     - 0, 8.27 ns, 439 mV
      - ``signoff sim signoff/vesta_retain.toml pattern --corner ss --at vdd=1.0 --at temp=70 --samples 0``
    * - control, decoder, write driver, precharge
      - pattern
      - ss, 1.0 V, 70 C
      - least WWLEN pulse
      - at least the pulse every cell writes within
-     - 9.05 ns (cells write within 9 ns, see below)
+     - 8.50 ns (cells write within 8.4 ns, see below)
      - as above
    * - control, decoder, write driver, precharge
      - pattern
@@ -172,7 +172,7 @@ The commands on ``build/bitcell/crossings.toml`` used a working copy of the conf
 Write pulse at ss, 70 C
 -----------------------
 
-The pattern bench at ss, 1.0 V, 70 C gives a least WWLEN pulse of 9.05 ns, under the 10 ns that the write-pulse rows state for ss, which they take at 0 C where the cells are slowest. We judged the crossing at the pulse it has. The write-pulse bench, with the column's own write driver releasing the bitlines as WE falls with WWLEN and the extracted wire on both wordlines, wrote all 30 mismatched cells at ss, 1.0 V, 70 C within a 9 ns pulse, the slowest in 1.92 ns, and the pattern run wrote and read every row without an error. The case is therefore no longer open. The pattern figures above are from a run on the control of commit 90477d0, with the pattern bench at its 5 ns largest step.
+The pattern bench at ss, 1.0 V, 70 C gives a least WWLEN pulse of 8.50 ns, under the 10 ns that the write-pulse rows state for ss, which they take at 0 C where the cells are slowest. We judged the crossing at the pulse it has. The write-pulse bench, with the column's own write driver releasing the bitlines as WE falls with WWLEN, the row's own NAND2 and driver, and the extracted wire on both wordlines, wrote all 30 mismatched cells at ss, 1.0 V, 70 C within an 8.4 ns pulse, the slowest in 1.84 ns, and the pattern run wrote and read every row without an error. The case is therefore no longer open. Both runs are from the control with reads that end at SAE and the write chain's nfet first stage, the pattern bench at its 5 ns largest step. On the control before that change the same runs gave 9.05 ns and a slowest flip of 1.92 ns within 9 ns.
 
 Misses
 ------

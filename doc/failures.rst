@@ -97,7 +97,7 @@ Write bench with a faster column than the macro's
   The write-pulse bench drove each bitline through an inverter that never floated and held it for 6 ns after WWLEN fell, while in the control WE falls with WWLEN and the write driver lets go of both bitlines as the wordlines start to fall. Its wordlines also carried the first cut's 12 fF of wire. The bench now drives the column's own write driver and precharge, with WE falling with WWLEN and the precharge returning 6 ns later, and the wordlines carry the extracted 26.4 fF (WL7) and 21.1 fF (WWL7). Its first version clocked the driver's flop 4 ns ahead of WWLEN and raised WE 2 ns ahead. At ss and sf 0 C the flop's output changed after WE rose, so that the bitlines were split the wrong way or not at all as WWLEN rose, and most of those runs gave failures or no figure. The flop now takes D 12 ns ahead and WE rises 5 ns ahead, for the four gates from WE to WWLEN in the control. The slowest flip over 30 samples became 5.7 ns at sf 0 C (5.1 ns before) and 2.9 ns at tt 0 C (2.6 ns before), and every write row was still met.
 
 Least cycle over its row at sf
-  The first least-cycle runs, one a corner at 1.0 V 0 C on the control of commit 90477d0, gave 38 ns at ss and 44 ns at sf, against the project's 40 ns row that keeps 20% of margin to the datasheet's 50 ns cycle. At sf a write's WWLEN rises 16.8 ns after the clock edge and falls 32.5 ns after it, so the edge of the read 42 ns after the write's edge is lost and all sixteen bits of that read are wrong. The read after a write also slows as the period shortens, from 16.8 ns at 50 ns to 19.3 ns at 44 ns. The cure is a shorter write cycle in the control, and the row stands in signoff/pending until it is met.
+  The first least-cycle runs, one a corner at 1.0 V 0 C on the control of commit 90477d0, gave 38 ns at ss and 44 ns at sf, against the project's 40 ns row that keeps 20% of margin to the datasheet's 50 ns cycle. At sf a write's WWLEN rises 16.8 ns after the clock edge and falls 32.5 ns after it, so the edge of the read 42 ns after the write's edge is lost and all sixteen bits of that read are wrong. The read after a write also slows as the period shortens, from 16.8 ns at 50 ns to 19.3 ns at 44 ns. The cure was a shorter write cycle in the control. With the control that ends reads at SAE, drops two gates from the WE path and times the write chain's first stage by an nfet stack, the same bench gave 34 ns at sf and 32 ns at ss, and the row is met.
 
 Write cycles lost below 1.0 V at the slow-pfet corners
   At sf and ss 0.95 V 0 C with the 50 ns cycle, write cycles went without a WWLEN pulse of their own and 96 bits read wrong. A 0.18 um pfet is near threshold there: at sf 0 C it carries 3.26 uA/um at 1.0 V, 1.66 at 0.95 V and 0.75 at 0.9 V, against 8.9, 5.4 and 2.9 uA/um at 0.15 um. The write cycle runs through about twenty pfet pull-ups, and in a single run at sf 0.9 V it took 195 ns from the edge to the precharge, so CLEAR was still high at the next three edges. The flops' masters, with 0.42 um pull-ups, also needed about 25 ns of setup. Every pfet that is on in standby, or narrow, is now 0.15 um long (the flops, NAND2 and NAND3), the cycle flop's output pull-up is 4 um at 0.15 um, WE follows ACT by four gates instead of six, a read ends when SAE fires, and the write chain runs in writes only. With the final control the same span is 125 ns, still longer than the 50 ns cycle, so the 0.9 V rows stand in signoff/pending.
