@@ -132,3 +132,53 @@ The landed first cut was read as netlists and as waveforms of pattern runs at ss
      - minor
      - It says what it runs and about how long it takes, and ends with the table of its figures.
      - ``make pattern``
+
+Margin review
+-------------
+
+The macro met every row when its periphery netlists, benches, scripts, model, self-test and layout were read again with our own runs beside them. This reading looked for rows held only under the conditions that the benches happened to make. Figures below are from single ``signoff sim`` runs outside CI on the extracted array with the schematic periphery, unless the test column names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The stress drop was judged only in the 80 ns in which the array idled, and the stress writes flipped 8 of 16 cells. With whole rows flipping and the drop taken through every access, ff 1.8 V read 189.9 mV against 190 mV.
+     - serious
+     - The stress sequence writes inverse words into rows 3 and 12 and back and reads them, all in stress mode, and stress.py takes the least and greatest drop from the end of the wait to STRESS falling. The header has 7.2 pF of MIM decap in place of 1.8 pF and a 40 uA load on VDDA in stress mode, which keeps the pass device's pole clear of the crossover and damps the rail after a write.
+     - stress_drop and the project row stress_drop_aim (125 to 175 mV) at every corner at 1.6 and 1.8 V, stress_drop_mismatch_aim with 30 samples, tests/test_stress.py
+   * - The reference divider drew 13 uA through the stress bench's 1 kOhm source, so 13 mV of the drop belonged to the bench, while the loop bench drove VREF from an ideal source.
+     - minor
+     - The reference divider has ten times the resistance, so VREF's input resistance is about 1.25 MOhm, and both benches drive VREF through 1 kOhm.
+     - stress and stress_loop benches; the datasheet gives the input resistance and the tester's source resistance
+   * - The loop bench gave no figure at the ff 1.6 V 0 C crossing, since its operating point fell back on gmin stepping and lost the cells' nodesets.
+     - minor
+     - The drop comes from a settled transient of the same circuit, and the loop gain is taken at Newton's point, which loop.py holds within 0.2 mV of the settled one. The loop's mismatch samples run the transient alone.
+     - crossing run in doc/crossings.rst (68.1 deg), tests/test_loop.py
+   * - The rail's settling after STRESS rises was stated from runs at 1.0 and 1.2 V, where stress mode is not specified.
+     - minor
+     - stress.py measures the time until the drop stays within 10 mV of its value at the first access.
+     - project row stress_settling, at most 5.12 us, every corner at 1.6 and 1.8 V
+   * - With the 50 ns cycle at ss and sf 0.95 V a write had no WWLEN pulse of its own and 96 of 224 bits read wrong, since a write cycle ran through about twenty pull-ups of 0.18 um pfets near threshold.
+     - serious
+     - The flops and NAND gates have 0.15 um pfets, the WE path lost two gates, reads end when SAE fires, and the write chain's first stage is an nfet stack into MOS loads. At sf 0.9 V the span from the edge to the precharge fell from 195 to 125 ns, which is not yet enough.
+     - project row pattern_errors_0v9 at ss and sf 0.9 V, open in signoff/pending with its best figure
+   * - The datasheet offered a 50 ns cycle that no run had measured.
+     - serious
+     - A cycle bench writes a word and reads it back at each of a falling list of periods, and the least cycle is the shortest period down to which every write had its own WWLEN pulse and every read was right.
+     - project row least_cycle, at most 40 ns at ss and sf 1.0 V 0 C, tests/test_cycle.py
+   * - Power had 4% of margin before the periphery's wires are drawn.
+     - serious
+     - CLOCK pulses only in writes, WLEN and WWLEN enter the four low predecode lines instead of sixteen row gates, and the SAE and IDLE drivers are trimmed. The power bench drives each block from its own supply source and prints each block's power beside the total.
+     - project row active_power_margin, at most 34 uW at tt 1.2 V, tests/test_supply.py and tests/test_top.py
+   * - The faster cycle end took the least WWLEN pulse at ff 1.0 V to 3.78 ns against 4 ns.
+     - serious
+     - The end chain runs in writes only, and its first stage is a NAND2 into two MOS loads, so its delay follows the nfet.
+     - write_pulse_width_fast row
+   * - The write-pulse bench held its bitlines 6 ns after the enable fell and loaded the wordlines with 12 fF of wire, while in the macro WE falls with WWLEN and WL7 carries 26.4 fF.
+     - minor
+     - The bench drives the column's own write driver and precharge with WE falling with WWLEN, the row's own NAND2 and driver, and the extracted wire on both wordlines.
+     - write_pulse rows at every corner with 30 samples, and the ss 1.0 V 70 C crossing in doc/crossings.rst

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from ncurve import NCURVES, WRITES, ncurve_margins, supply_of, write_flip  # noqa: E402
 from pattern import MeasureError, clock_edges  # noqa: E402
 from sequence import SEQUENCES, STRESS_WAIT  # noqa: E402
-from stress import rail_drop  # noqa: E402
+from stress import rail_drop, read_rails  # noqa: E402
 from wrdata import InputError, read_columns  # noqa: E402
 
 # FIGURES
@@ -207,7 +207,7 @@ def plot_stress(runs, out):
     if int(round(float(np.median(pins["v(variant)"])))) != sequence.variant:
         raise PlotError(f"{folder}: pattern.txt is not from the stress sequence")
     try:
-        least, greatest = rail_drop(folder, sequence)
+        least, greatest = rail_drop(*read_rails(folder, sequence), sequence)
     except MeasureError as error:
         raise PlotError(f"{folder}: {error}") from None
     drop = f"{least * 1e3:.1f} mV" if round(least, 4) == round(greatest, 4) else \
@@ -237,7 +237,7 @@ def plot_stress(runs, out):
             panel.grid(alpha=0.3)
     # drop window of stress.py
     accesses, clock = axes[0][1], axes[1][1]
-    accesses.axvspan((rise + STRESS_WAIT) * MICRO, sequence.first_edge * MICRO, color="tab:blue", alpha=0.15)
+    accesses.axvspan((rise + STRESS_WAIT) * MICRO, fall * MICRO, color="tab:blue", alpha=0.15)
     accesses.text(0.03, 0.55, f"VDD - VDDA in the\nshaded span, {drop}", transform=accesses.transAxes, fontsize=7)
     accesses.legend(fontsize=7, loc="center right")
     # cycle kinds over CLK
