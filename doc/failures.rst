@@ -117,9 +117,10 @@ WLEN drove every row gate
 Write cycle still longer than the period at 0.9 V
   In a single pattern run at sf 0.9 V 0 C on the committed control, with the control's nodes saved in a copy of the deck, the first write took 126 ns from the clock edge to the precharge. The edge to WE took 19.6 ns, 8.2 ns of it in the WE driver's rise. WE to WLEN took 16.2 ns, WLEN to the replica wordline 20.2 ns through the replica's buffer and driver, and the replica to CLEAR 23.9 ns, 9.3 ns of it in the end chain's loaded NAND2. CLEAR to the replica's fall took 17.4 ns and the replica's fall to the precharge 29.0 ns, of which 12.2 ns is the rise of IDLE, the NOR2 that drives both PCHB drivers. CLEAR fell 121.8 ns after the edge. The address and data flops take every edge, also those that the cycle flop loses, so the write in progress moved to the next row part way through.
 
-  We tried two changes, each in one pattern run at sf 0.9 V, and neither went in.
+  We tried three changes, each in one pattern run at sf 0.9 V, and none went in.
 
   - A 0.15 um pull-up in the nine stages whose output is high in standby (the odd inverters of the precharge and end delays, the first WE delay, the WE sense inverter and the SAE predrivers). 112 bits read wrong, and WWLEN fell 91 ns after the edge instead of 95 ns.
   - The same, and a 0.15 um pull-up also in the forward stages, which are off in standby (the second WE delay, the WE, WEON, WLEN and WWLEN drivers, the replica's buffer and driver, the word and write predecode buffers and the end chain's even inverters). WWLEN rose 16.3 ns after the edge instead of 38.0 ns and the span to the precharge fell to 74.5 ns, but 104 bits still read wrong. The standby current at ff 1.8 V 70 C rose to 1.96 uA against the specification's 2 uA.
+  - The second change with a second IDLE NOR2 and a 4 um pull-down in the replica's driver. 104 bits still read wrong, and the write's edge 50 ns later was still lost.
 
   Of the 74.5 ns, the edge to the replica took 23.1 ns, the replica to CLEAR 10.3 ns, CLEAR to the replica's fall 17.2 ns and the replica's fall to the precharge 23.9 ns, with 11.9 ns in the rise of IDLE. CLEAR fell 66.8 ns after the edge, as the end chain recovered stage by stage. Shorter pull-ups have used the standby budget and leave about 20 ns to find, so the next attempt has to take stages out of the cycle's return: CLEAR released without the end chain's recovery, a lighter load on IDLE and a faster fall of the replica wordline.
