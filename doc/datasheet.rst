@@ -40,7 +40,7 @@ Pins
      - high regulates the array rail to VREF
    * - VREF
      - analog input
-     - stress reference from the tester, VDD - 150 mV
+     - stress reference from the tester, VDD - 150 mV, about 1.25 MOhm to VSS in stress mode
 
 The self-test (rtl/bist.sv) sits beside the macro and drives CEN, WEN, A, D and STRESS while it runs. Its clock is the macro's CLK.
 
@@ -143,18 +143,38 @@ Access time runs from the rising edge of CLK at half supply to the last output c
 
 The extracted figures come from the release run ``make pattern-all-rows``, all sixteen rows written and read at each corner and supply (see the README). The model figures come from the model bench in CI. The model is fast by 5 to 10% at 1.0 V at every corner. Its control-path block drives the array's loads lumped, and its sense block has a bench's SAE edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.022 ns and the model gave 2.969 ns.
 
-Cycle time. The pattern and model benches run at a 50 ns period (20 MHz) at every corner and supply, the power bench at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. We have not looked for a shorter cycle. At ss 1.0 V the write wordline pulse alone lasts 17.5 ns and the read ends some 16 ns after the edge, so a period much under 50 ns is not offered there.
+Cycle time. The datasheet offers a 50 ns cycle (20 MHz) at every corner and supply, at which the pattern and model benches run. The power bench runs at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. The cycle bench writes a word and reads it back at each of a falling list of periods, 50, 46, 44 and on in 2 ns steps to 20 ns, and the least cycle is the shortest period down to which every write had its own WWLEN pulse and every read was right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1.0 V 0 C
+     - Least cycle, extracted
+     - Offered cycle
+     - Margin
+   * - ss
+     - 32 ns
+     - 50 ns
+     - 36%
+   * - sf
+     - 34 ns
+     - 50 ns
+     - 32%
+
+The project row holds the least cycle at 40 ns or less at both corners, 20% under the offered cycle. The address and data flops take every rising edge of CLK, also one that comes before the cycle in progress has ended, so a period under the least cycle can move a write to another row. Below 1.0 V the cycle lengthens steeply at the slow-pfet corners, and at 0.9 V the 50 ns cycle does not yet hold (open in signoff/pending, with our two attempts in doc/failures.rst).
 
 Tester procedure
 ----------------
 
 Stress mode screens weak cells at a rail 150 mV under the test supply.
 
-#. Power VDD at the test supply, 1.6 to 1.8 V, and drive VREF at VDD - 150 mV.
+#. Power VDD at the test supply, 1.6 to 1.8 V, and drive VREF at VDD - 150 mV from a source of 10 kOhm or less (see VREF below).
 #. Hold reset high, set stress_mode (high for stress, low for normal), then release reset.
 #. Raise start. A few clocks later the self-test raises STRESS (in stress mode) and waits 256 clocks, 5.1 us at a 20 ns clock, for the array rail to settle. The model bench's header runs put the settling within 10% of the step at 0.84 us at tt 1.2 V and 2.7 us at ss 1.0 V (CI).
 #. The test writes and reads March C- over five word backgrounds and their inverses: 800 accesses, one every five clocks, 4,000 clocks in all. A read that returns X counts as a failure.
 #. done rises at the end and STRESS falls with it. Read pass or fail, and on a failure fail_address and fail_background, which hold the first failing read.
+
+VREF feeds a divider of res_high_po that matches the divider on the array rail, and draws nothing out of stress mode. In stress mode its input resistance is 1.25 MOhm at tt 1.8 V, 1.12 MOhm at ff 1.8 V 70 C and 1.37 MOhm at ss 1.6 V 0 C (single operating points of the stress_loop bench). Each kOhm of the tester's source resistance therefore lowers the array rail by a further 1.3 to 1.5 mV. The benches drive VREF through 1 kOhm, which takes 1.3 mV of the drop in their figures. A 10 kOhm source would add at most 15 mV more, which we worked out from the input resistance and did not simulate.
 
 Stress mode is specified at the test supply only. At 1.0 V the header's OTA has too little headroom at some corners: the model bench's header run at sf 1.0 V gave a drop of 3.6 mV, so the rail stays at VDD there.
 
@@ -306,13 +326,13 @@ Area
      - 80.96 um x 63.26 um, 5,121.5 um2
      - drawn (layout/array.tcl), signoff/array.toml
    * - Periphery: header, control, row decoder, 16 write drivers, 16 sense amplifiers
-     - about 15,200 um2
+     - about 16,900 um2
      - estimated by scripts/area.py
    * - Header's MIM capacitors, over the devices
-     - 1,350 um2
+     - 4,141 um2
      - estimated by scripts/area.py
 
-The periphery is not drawn. scripts/area.py sums each transistor's box, its fingers side by side with a contact strip between them, and multiplies it by 2.5 for wells, taps and wiring. It adds the poly resistors with their heads, and counts the MIM capacitors apart, since they sit in metal above the devices. The estimate of the whole macro is about 20,300 um2, three quarters of it periphery.
+The periphery is not drawn. scripts/area.py sums each transistor's box, its fingers side by side with a contact strip between them, and multiplies it by 2.5 for wells, taps and wiring. It adds the poly resistors with their heads, and counts the MIM capacitors apart, since they sit in metal above the devices. The estimate of the whole macro is about 22,000 um2, three quarters of it periphery. The header's 7.2 pF of decap and 0.8 pF of Miller capacitance fit over its own devices.
 
 Main curves
 -----------

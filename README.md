@@ -4,29 +4,35 @@ VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bit
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7b45bcf, which ended with SIGNOFF PASS for both configurations, signoff/array.toml and signoff/vesta_retain.toml. An earlier run on commit 5613bfe, before the model's rail was simplified, gave the same figures. The commits after 7b45bcf change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7be6e16, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/vesta_retain.toml. The one row that failed there is our own 0.9 V pattern row, which stands in signoff/pending (Open items, below). The commits after 7be6e16 change only documents. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, bit errors, typical | 0 | 0 | tt 1.2 V, all 16 rows | extracted |
 | Pattern bit errors, every corner at 1.0 and 1.8 V | 0 | 0 | rows 0, 5, 10, 15 and their next rows | extracted |
-| Read access time, 1.0 V slow 0 C | at most 30 ns | 16.0 ns | ss 1.0 V | extracted |
-| Read access time, every corner at 1.0 V | at most 30 ns | 18.0 ns | sf 1.0 V 0 C | extracted |
-| Least bitline split at SAE | at least 40 mV | 277 mV | fs 1.0 V 70 C | extracted |
+| Read access time, 1.0 V slow 0 C | at most 30 ns | 17.25 ns | ss 1.0 V | extracted |
+| Read access time, every corner at 1.0 V | at most 30 ns | 19.91 ns | sf 1.0 V 0 C | extracted |
+| Least bitline split at SAE | at least 40 mV | 285.6 mV | fs 1.0 V 70 C | extracted |
 | Read SVNM, mean minus 3 sigma, 1.0 V | at least 60 mV | 439.6 mV | sf 70 C, 30 samples | schematic |
 | Write margin, mean minus 3 sigma, 1.0 V | at least 100 mV | 173.1 mV | fs 0 C, 30 samples | schematic |
-| Array rail drop in stress mode | 110 to 190 mV | 156.9 to 160.6 mV | every corner at 1.6 and 1.8 V | extracted |
+| Array rail drop in stress mode, through every access | 110 to 190 mV | 145.7 to 161.1 mV | every corner at 1.6 and 1.8 V | extracted |
+| The same, against our aim | 125 to 175 mV | 145.7 to 161.1 mV | every corner at 1.6 and 1.8 V | extracted |
 | Stored data through stress entry, hold and exit | 0 errors | 0 | every corner at 1.6 and 1.8 V | extracted |
-| Stress regulator phase margin | at least 45 deg | 63.5 deg | ff 1.8 V | schematic, extracted array as load |
-| Stress drop under mismatch, array as load | 110 to 190 mV | 133.4 mV | tt 1.8 V, 30 samples | schematic, extracted array as load |
-| Standby current, 1.8 V fast 70 C | at most 2 uA | 0.147 uA | ff, VREF at 0 V and at VDD - 150 mV | extracted |
+| Stress settling, drop within 10 mV of its settled value | at most 5.12 us | 0.886 us | fs 1.6 V | extracted |
+| Stress regulator phase margin | at least 45 deg | 67.4 deg | sf 1.8 V | schematic, extracted array as load |
+| Stress drop under mismatch, array as load | 110 to 190 mV | 136.2 to 161.2 mV | tt 1.8 V, 30 samples | schematic, extracted array as load |
+| The same, against our aim | 125 to 175 mV | 136.2 to 161.2 mV | tt 1.8 V, 30 samples | schematic, extracted array as load |
+| Standby current, 1.8 V fast 70 C | at most 2 uA | 0.804 uA | ff, VREF at 0 V and at VDD - 150 mV | extracted |
 | Standby current of the drawn array alone | at most 2 uA | 0.0165 uA | ff 1.8 V 70 C | extracted |
-| Power, alternating reads and writes at 10 MHz | at most 40 uW | 38.5 uW | tt 1.2 V | extracted |
-| Model access against the transistors | at most 15% | 1.75% | tt 1.2 V, model 2.969 ns, macro 3.022 ns | model and extracted |
-| Model access, every corner at 1.0 V | at most 30 ns | 16.2 ns | sf 1.0 V | model |
+| Power, alternating reads and writes at 10 MHz | at most 40 uW | 33.6 uW | tt 1.2 V | extracted |
+| The same, against our 15% margin | at most 34 uW | 33.6 uW | tt 1.2 V | extracted |
+| Least cycle, slow-pfet corners | at most 40 ns | 34 ns | sf 1.0 V 0 C (ss 32 ns) | extracted |
+| Pattern bit errors with the 50 ns cycle at 0.9 V | 0 | 128, open | sf 0.9 V 0 C (ss 112) | extracted |
+| Model access against the transistors | at most 15% | 2.23% | tt 1.2 V, model 3.125 ns, macro 3.196 ns | model and extracted |
+| Model access, every corner at 1.0 V | at most 30 ns | 17.6 ns | sf 1.0 V | model |
 | Self-test bench failures, normal and stress mode | 0 | 0 of 145 checks | five faulty memories and a clean one | logic, Icarus |
 | Unknown self-test outputs after reset | 0 | 0 | | logic, Icarus |
-| Self-test route violations | 0 | 0 | sky130_fd_sc_hd, 534 cells | OpenROAD flow |
+| Self-test route violations | 0 | 0 | sky130_fd_sc_hd | OpenROAD flow |
 | Self-test setup slack, 20 ns clock, 5% derate | at least 0 ns | 13.03 ns | ss_n40C_1v60 | OpenROAD flow |
 | Self-test hold slack, 5% derate | at least 0 ns | 0.208 ns | ff_n40C_1v95 | OpenROAD flow |
 | Read SVNM, mean minus 3 sigma, 0.9 V (stretch) | at least 30 mV | 380.4 mV | sf, 30 samples | schematic |
@@ -35,22 +41,43 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | Sense amplifier offset, mean plus 3 sigma, 1.0 V | at most 40 mV | 34.6 mV | sf 70 C, 30 samples | schematic |
 | Cells not written by a 10 ns WWLEN pulse, ss and sf | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each | schematic |
 | Cells not written by a 4 ns WWLEN pulse, tt, ff and fs | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each | schematic |
-| Least WWLEN pulse in the pattern runs, ss and sf | at least 10 ns | 17.0 ns | sf 1.0 V | extracted |
-| Least WWLEN pulse in the pattern runs, tt, ff and fs | at least 4 ns | 4.77 ns | ff 1.0 V | extracted |
+| Least WWLEN pulse in the pattern runs, ss and sf | at least 10 ns | 15.35 ns | ss 1.0 V | extracted |
+| Least WWLEN pulse in the pattern runs, tt, ff and fs | at least 4 ns | 4.45 ns | ff 1.0 V | extracted |
 
-signoff/array.toml had no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match of 3,288 devices and 69 ports. The power has 4% of margin left. The release run `make pattern-all-rows` wrote and read all sixteen rows at every corner at 1.0 and 1.8 V with no bit error (Release run, below).
+signoff/array.toml had no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match of 3,288 devices and 69 ports. The rows marked "our aim", "our 15% margin", the least cycle and the 0.9 V row are the project's own rows, which hold margin inside the specification's limits.
+
+The stress drop is taken from the end of the self-test's wait through every access to STRESS falling. In that interval the bench writes inverse words into two rows and back, so that every cell of a row flips as in March C-, and reads them. VREF is driven through 1 kOhm in the stress and the loop bench alike. Its input resistance is about 1.25 MOhm, so the source takes 1.3 mV of the drop, and the rest is the regulator's (datasheet, Tester procedure).
+
+The power bench drives each block from its own supply source and prints each block's power beside the total.
+
+| Block at tt 1.2 V, 10 MHz | Power |
+|---|---|
+| Control | 10.28 uW |
+| Row decoder and row drivers | 3.58 uW |
+| Columns, 16 write drivers and 16 sense amplifiers | 11.31 uW |
+| Precharge, with the bitlines' recharge | 8.03 uW |
+| Header, with the array rail it feeds | 0.42 uW |
+| Total | 33.63 uW |
 
 Every planted fault was caught in the same run.
 
 | Fault | Caught by | Figure |
 |---|---|---|
 | Row driver's pull-up drawn 1.8 um long | access_time | 49.5 ns at ss 1.0 V, reads that never complete counting until the sample point |
-| The same, against the model | model_access_corners | 1,053 ns at ss 1.0 V, 35.4 ns at best over the five corners |
-| OTA inputs swapped in the header | stress_phase_margin | -113.6 to -116.7 deg over the ten loop runs |
+| The same, against the model | model_access_corners | 578.8 ns at sf 1.0 V, 35.5 ns at best over the five corners |
+| OTA inputs swapped in the header | stress_phase_margin | -109.9 to -113.0 deg over the ten loop runs |
 | Missing bitline contact in the array script | LVS | no match |
 | March C- descending elements run upwards | bist_bench | 6 failed checks, all in the coupling case |
 
-The macro as a whole is still a schematic periphery around a drawn array, and three of our own items stay open in signoff/pending: CI's CPU time against its budget (Run time, below), and two crossing runs outside CI.
+## Open items
+
+The macro as a whole is still a schematic periphery around a drawn array. signoff/pending, which CI prints, holds three items.
+
+| Item | State |
+|---|---|
+| pattern_errors_0v9 | With the 50 ns cycle at 0.9 V a write cycle still outlasts the period at ss and sf 0 C. Two attempts are recorded in doc/failures.rst, and the best single run read 104 bits wrong at sf 0.9 V. |
+| pattern_all_rows_corners | The release run below predates the new header and control and has not been run on them. |
+| ci_cpu_budget | CI's CPU time against its budget (Run time, below). |
 
 ## Block diagram
 
@@ -89,7 +116,7 @@ The macro as a whole is still a schematic periphery around a drawn array, and th
 
 ## Release run
 
-`make pattern-all-rows` wrote and read the checkerboard and its inverse in all sixteen rows at every corner at 1.0 and 1.8 V, on the extracted array, once and outside CI, on the circuits and pattern deck that commit 7b45bcf holds. The tt runs started before the pattern deck saved WL5 and WWL5 for the datasheet's curves, which moves no figure. Every run had zero bit errors, so pattern_all_rows_corners is off signoff/pending.
+`make pattern-all-rows` wrote and read the checkerboard and its inverse in all sixteen rows at every corner at 1.0 and 1.8 V, on the extracted array, once and outside CI, on the circuits and pattern deck that commit 7b45bcf holds. Every run had zero bit errors. The header and the control have changed since then (Margin review in doc/design_review.rst), and we have not run it again, so it stands in signoff/pending as pattern_all_rows_corners. The table keeps the figures of that run.
 
 | Corner | Bit errors, 1.0 and 1.8 V | Access, 1.0 V | Access, 1.8 V | Least split, 1.0 V | Least WWLEN pulse, 1.0 V | CPU s, 1.0 and 1.8 V |
 |---|---|---|---|---|---|---|
@@ -103,27 +130,28 @@ signoff sim exits 1 in each corner of this run, because it judges the write-puls
 
 ## Run time
 
-A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run`. For a deck it takes the time that ngspice prints at its end, which ngspice calls elapsed time and which for a one-thread run is close to its CPU time. The command benches (model, bist and flow) print the CPU time of the tools that they ran.
+A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run`. For a deck it takes the time that ngspice prints at its end, which ngspice calls elapsed time and which for a one-thread run is close to its CPU time. The command benches (model, bist and flow) print the CPU time of the tools that they ran. The figures are from the CI run on commit 7be6e16.
 
 | Configuration | Bench | Runs | CPU minutes | Seconds a run |
 |---|---|---|---|---|
-| array | array_standby | 1 | 0.3 | 18.0 |
-| vesta_retain | bist | 1 | 0.1 | 4.5 |
-| vesta_retain | flow | 1 | 2.5 | 151.0 |
-| vesta_retain | margins | 450 | 13.7 | 1.8 |
-| vesta_retain | model | 6 | 6.4 | 63.7 |
-| vesta_retain | pattern | 11 | 78.1 | 426.0 |
-| vesta_retain | power | 1 | 4.5 | 270.6 |
-| vesta_retain | retention | 1 | 4.3 | 258.5 |
-| vesta_retain | sa_offset | 300 | 6.3 | 1.3 |
-| vesta_retain | standby | 1 | 1.8 | 107.7 |
-| vesta_retain | stress | 10 | 23.0 | 138.2 |
-| vesta_retain | stress_loop | 70 | 40.2 | 34.5 |
-| vesta_retain | write_pulse | 300 | 2.0 | 0.4 |
-| vesta_retain | faults | 17 | 11.7 | 41.1 |
-| all | | 1170 | 194.9 | |
+| array | array_standby | 1 | 0.3 | 16.3 |
+| vesta_retain | bist | 1 | 0.1 | 4.2 |
+| vesta_retain | cycle | 2 | 9.9 | 298.0 |
+| vesta_retain | flow | 1 | 2.1 | 128.4 |
+| vesta_retain | margins | 450 | 10.7 | 1.4 |
+| vesta_retain | model | 6 | 5.6 | 55.7 |
+| vesta_retain | pattern | 13 | 62.5 | 288.6 |
+| vesta_retain | power | 1 | 3.8 | 226.0 |
+| vesta_retain | retention | 1 | 3.6 | 214.1 |
+| vesta_retain | sa_offset | 300 | 5.1 | 1.0 |
+| vesta_retain | standby | 1 | 1.5 | 90.7 |
+| vesta_retain | stress | 10 | 27.0 | 162.3 |
+| vesta_retain | stress_loop | 70 | 16.6 | 14.2 |
+| vesta_retain | write_pulse | 300 | 2.1 | 0.4 |
+| vesta_retain | faults | 17 | 10.8 | 38.2 |
+| all | | 1174 | 161.8 | |
 
-The sign-off of commit 7b45bcf took 11,536 s of user and 457 s of system time for signoff/vesta_retain.toml, 200 CPU-minutes, and 42.9 min of wall time with five simulations at once, and 40 s of CPU and 31 s of wall time for signoff/array.toml. The run on commit 5613bfe, with the same decks, took 216 CPU-minutes and 46.3 min, and the runs on commits 91b2daf and 5ae464c, before the model, self-test and flow benches came in, 207 and 171. The same work varies by about a fifth from run to run on this machine. The model, self-test and flow benches with their two faults take about 15 CPU-minutes. The pattern run with all sixteen rows at tt 1.2 V took 17 to 19 min, and each four-row pattern run 6 to 8 min.
+The sign-off of commit 7be6e16 took 9,525 s of user and 434 s of system time for signoff/vesta_retain.toml, 166 CPU-minutes, and 38.4 min of wall time with five simulations at once, and 34 s of CPU and 28 s of wall time for signoff/array.toml. The sign-off of commit 7b45bcf took 200 CPU-minutes and 42.9 min, and earlier runs 171 to 216 CPU-minutes. The same work varies by about a fifth from run to run on this machine. The new runs of this revision (the two cycle runs, the two 0.9 V pattern runs and the longer stress sequence) cost about 27 CPU-minutes, and two cheaper benches paid for them.
 
 We made the benches cheaper without dropping a row. Each change was compared once with the bench it replaced, at one corner, in single runs outside CI.
 
@@ -139,10 +167,13 @@ We made the benches cheaper without dropping a row. Each change was compared onc
 | pattern, ss 1.0 V, schematic array | trtol 1 to 3 | access 26.02 ns, split 902 mV, 296 CPU-s | 26.68 ns, 891 mV, 208 CPU-s | 3%, both towards the limit |
 | stress_loop, tt 1.8 V, schematic array | KLU and 10 points a decade | 65.57 deg, 2.332 MHz, 146.21 mV, 24 CPU-s | 65.49 deg, 2.331 MHz, 146.21 mV, 19 CPU-s | 0.5 deg |
 | every macro bench | coupling capacitors grounded | see Array layout | 32% less time on pattern | 2% |
+| pattern, ss 1.0 V, extracted array | largest step 1 ns to 5 ns, inputs moved at the falling clock edge | access 16.021 ns, split 665.5 mV, least WWLEN pulse 17.484 ns, 297 CPU-s | 16.021 ns, 666 mV, 17.566 ns, 284 CPU-s | 2% |
+| pattern, ff 1.8 V and tt 1.2 V (16 rows), extracted array | the same | access 0.903 and 3.044 ns, 380 and 909 CPU-s | 0.903 and 3.044 ns, 312 and 749 CPU-s | 2% |
+| stress_loop mismatch samples, tt 1.8 V | operating point alone, from a settled transient, no loop gain | 28 to 30 CPU-s a sample | 12.2 CPU-s a sample | 0.2 mV on the drop |
 
 The power bench took Gear's method for its correctness, not its speed. With a 10 ns step the trapezoidal rule left the supply current ringing by about 79 uA from one point to the next (doc/failures.rst). The loop bench on the extracted array needs KLU in any case, since the default solver took 127 CPU-s a run there.
 
-The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 200 to 220 CPU-minutes with the build and tests it should take 100 to 110 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
+The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At about 170 CPU-minutes with the build and tests it should take about 90 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
 
 ## Array layout
 
