@@ -3,7 +3,7 @@ VESTA-RETAIN datasheet
 
 VESTA-RETAIN is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on rail of a PMIC on SKY130. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells. A March C- self-test runs the macro from two tester pins.
 
-Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. CI means the `signoff run` of `.ci/run` on a clean clone of commit 7b45bcf, whose figures equal those of the earlier run on 5613bfe.
+Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. CI means the `signoff run` of `.ci/run` on a clean clone of commit 7be6e16.
 
 Pins
 ----
@@ -116,32 +116,32 @@ Access time runs from the rising edge of CLK at half supply to the last output c
      - Access, 1.0 V, model
      - Least WWLEN pulse, 1.0 V, extracted
    * - tt 25 C
-     - 7.83 ns
-     - 1.02 ns
-     - 7.39 ns
-     - 8.79 ns
+     - 8.36 ns
+     - 1.07 ns
+     - 7.76 ns
+     - 7.59 ns
    * - ss 0 C
-     - 16.02 ns
-     - 1.14 ns
-     - 14.78 ns
-     - 17.51 ns
+     - 17.25 ns
+     - 1.21 ns
+     - 15.70 ns
+     - 15.35 ns
    * - ff 70 C
-     - 4.65 ns
-     - 0.90 ns
-     - 4.41 ns
-     - 4.69 ns
+     - 4.78 ns
+     - 0.96 ns
+     - 4.56 ns
+     - 4.45 ns
    * - sf 0 C
-     - 17.95 ns
-     - 0.98 ns
-     - 16.24 ns
-     - 17.02 ns
+     - 19.91 ns
+     - 1.06 ns
+     - 17.63 ns
+     - 15.81 ns
    * - fs 70 C
-     - 6.50 ns
-     - 1.09 ns
-     - 6.04 ns
-     - 6.68 ns
+     - 6.34 ns
+     - 1.14 ns
+     - 6.09 ns
+     - 6.64 ns
 
-The extracted figures come from the release run ``make pattern-all-rows``, all sixteen rows written and read at each corner and supply (see the README). The model figures come from the model bench in CI. The model is fast by 5 to 10% at 1.0 V at every corner. Its control-path block drives the array's loads lumped, and its sense block has a bench's SAE edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.022 ns and the model gave 2.969 ns.
+The extracted figures come from the pattern runs in CI, which write and read rows 0, 5, 10 and 15 and their next rows at each corner and supply. The model figures come from the model bench in CI. The model is fast by 4 to 11% at 1.0 V, most at sf. Its control-path block drives the array's loads lumped, and its sense block has a bench's SAE edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.196 ns and the model gave 3.125 ns.
 
 Cycle time. The datasheet offers a 50 ns cycle (20 MHz) at every corner and supply, at which the pattern and model benches run. The power bench runs at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. The cycle bench writes a word and reads it back at each of a falling list of periods, 50, 46, 44 and on in 2 ns steps to 20 ns, and the least cycle is the shortest period down to which every write had its own WWLEN pulse and every read was right.
 
@@ -170,13 +170,13 @@ Stress mode screens weak cells at a rail 150 mV under the test supply.
 
 #. Power VDD at the test supply, 1.6 to 1.8 V, and drive VREF at VDD - 150 mV from a source of 10 kOhm or less (see VREF below).
 #. Hold reset high, set stress_mode (high for stress, low for normal), then release reset.
-#. Raise start. A few clocks later the self-test raises STRESS (in stress mode) and waits 256 clocks, 5.1 us at a 20 ns clock, for the array rail to settle. The model bench's header runs put the settling within 10% of the step at 0.84 us at tt 1.2 V and 2.7 us at ss 1.0 V (CI).
+#. Raise start. A few clocks later the self-test raises STRESS (in stress mode) and waits 256 clocks, 5.1 us at a 20 ns clock, for the array rail to settle. The stress runs in CI put the drop within 10 mV of its settled value 0.49 to 0.89 us after STRESS rises, at every corner at 1.6 and 1.8 V.
 #. The test writes and reads March C- over five word backgrounds and their inverses: 800 accesses, one every five clocks, 4,000 clocks in all. A read that returns X counts as a failure.
 #. done rises at the end and STRESS falls with it. Read pass or fail, and on a failure fail_address and fail_background, which hold the first failing read.
 
 VREF feeds a divider of res_high_po that matches the divider on the array rail, and draws nothing out of stress mode. In stress mode its input resistance is 1.25 MOhm at tt 1.8 V, 1.12 MOhm at ff 1.8 V 70 C and 1.37 MOhm at ss 1.6 V 0 C (single operating points of the stress_loop bench). Each kOhm of the tester's source resistance therefore lowers the array rail by a further 1.3 to 1.5 mV. The benches drive VREF through 1 kOhm, which takes 1.3 mV of the drop in their figures. A 10 kOhm source would add at most 15 mV more, which we worked out from the input resistance and did not simulate.
 
-Stress mode is specified at the test supply only. At 1.0 V the header's OTA has too little headroom at some corners: the model bench's header run at sf 1.0 V gave a drop of 3.6 mV, so the rail stays at VDD there.
+Stress mode is specified at the test supply only. At 1.0 V the header's OTA has too little headroom at some corners: the model bench's header run at sf 1.0 V gave a drop of 10.9 mV, so the rail stays near VDD there.
 
 The background index tells the kind of fault apart. A failure first seen with background 1 (5555) or later, and not with 0000, points at two bits of one word that interact, such as a short between neighbouring columns.
 
@@ -204,15 +204,15 @@ Figures of the specification
      - extracted, ``make pattern-all-rows`` (release run below)
    * - Read access time, ss 1.0 V 0 C
      - at most 30 ns
-     - 16.02 ns
+     - 17.25 ns
      - extracted, CI
    * - Read access time, every corner at 1.0 V
      - at most 30 ns
-     - 17.97 ns at sf
+     - 19.91 ns at sf
      - extracted, CI
    * - Least bitline split at SAE
      - at least 40 mV
-     - 277 mV at fs 1.0 V 70 C
+     - 285.6 mV at fs 1.0 V 70 C
      - extracted, CI
    * - Read SVNM, mean minus 3 sigma, 1.0 V, worst corner
      - at least 60 mV
@@ -226,9 +226,13 @@ Figures of the specification
      - measured
      - -2.19 uA at tt 0 C
      - schematic, CI, 30 samples
-   * - Array rail below VDD in stress mode, every corner at 1.6 and 1.8 V
-     - 110 to 190 mV
-     - 156.9 to 160.6 mV
+   * - Array rail below VDD in stress mode, every corner at 1.6 and 1.8 V, through every access
+     - 110 to 190 mV, and our aim of 125 to 175 mV
+     - 145.7 to 161.1 mV
+     - extracted, CI
+   * - Stress settling, drop within 10 mV of its settled value after STRESS rises
+     - at most 5.12 us
+     - 0.49 to 0.89 us
      - extracted, CI
    * - Stored data through stress entry, hold and exit
      - 0 errors
@@ -236,31 +240,39 @@ Figures of the specification
      - extracted, CI
    * - Stress regulator phase margin
      - at least 45 deg
-     - 63.5 deg at ff 1.8 V
+     - 67.4 deg at sf 1.8 V
      - schematic header, extracted array as load, CI
    * - Stress drop under mismatch, 3 sigma band
-     - 110 to 190 mV
-     - 133.4 to 159.0 mV at tt 1.8 V
+     - 110 to 190 mV, and our aim of 125 to 175 mV
+     - 136.2 to 161.2 mV at tt 1.8 V
      - schematic header, extracted array as load, CI, 30 samples
    * - Macro standby current, 1.8 V ff 70 C
      - at most 2 uA
-     - 0.147 uA
+     - 0.804 uA
      - extracted, CI
    * - Standby current of the drawn array alone, 1.8 V ff 70 C
      - at most 2 uA
      - 0.0165 uA
      - extracted, CI (signoff/array.toml)
    * - Power, alternating reads and writes at 10 MHz, tt 1.2 V
-     - at most 40 uW
-     - 38.47 uW
+     - at most 40 uW, and our 34 uW
+     - 33.63 uW
+     - extracted, CI
+   * - Least cycle, ss and sf 1.0 V 0 C
+     - at most 40 ns
+     - 34 ns at sf, 32 ns at ss
+     - extracted, CI
+   * - Bit errors with the 50 ns cycle at 0.9 V, ss and sf 0 C
+     - 0
+     - 128 at sf, 112 at ss (open)
      - extracted, CI
    * - Model access against the extracted macro, tt 1.2 V
      - at most 15%
-     - 1.75%, model 2.969 ns, macro 3.022 ns
+     - 2.23%, model 3.125 ns, macro 3.196 ns
      - model and extracted, CI
    * - Model read access, every corner at 1.0 V
      - at most 30 ns
-     - 16.24 ns at sf
+     - 17.63 ns at sf
      - model, CI
    * - Self-test bench failures, normal and stress mode, five faults and none
      - 0
@@ -296,11 +308,11 @@ Figures of the specification
      - schematic, CI, 30 samples
    * - Least WWLEN pulse in the pattern runs, ss and sf, 1.0 V
      - at least 10 ns
-     - 17.03 ns at sf
+     - 15.35 ns at ss
      - extracted, CI
    * - Least WWLEN pulse in the pattern runs, tt, ff and fs, 1.0 V
      - at least 4 ns
-     - 4.77 ns at ff
+     - 4.45 ns at ff
      - extracted, CI
    * - Read SVNM, mean minus 3 sigma, 0.9 V (stretch)
      - at least 30 mV
@@ -311,7 +323,39 @@ Figures of the specification
      - 0
      - extracted, CI
 
-Sense-amplifier offset is untrimmed. Its mean plus three sigma is 34.6 mV under mismatch over all five corners at 0 and 70 C, and the least bitline split at SAE in the pattern runs is 277 mV, so every read has at least eight times the offset.
+Sense-amplifier offset is untrimmed. Its mean plus three sigma is 34.6 mV under mismatch over all five corners at 0 and 70 C, and the least bitline split at SAE in the pattern runs is 285.6 mV, so every read has at least eight times the offset.
+
+Power
+-----
+
+The power bench alternates writes and reads at 10 MHz at tt 1.2 V and drives each block from its own supply source, so each block's power comes from the current of its own branch. The product netlist has one VDD, and the bench's twin of it differs only in those ports (tests/test_top.py). The figures are from the power run in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+     - Share
+   * - Control, its flops, clock and timing chains
+     - 10.28 uW
+     - 31%
+   * - Columns, 16 write drivers and 16 sense amplifiers
+     - 11.31 uW
+     - 34%
+   * - Precharge, with the bitlines' recharge
+     - 8.03 uW
+     - 24%
+   * - Row decoder and row drivers
+     - 3.58 uW
+     - 11%
+   * - Header, with the array rail it feeds
+     - 0.42 uW
+     - 1%
+   * - Total
+     - 33.63 uW
+     - 
+
+The data flops in the write drivers are clocked in writes only, and WLEN and WWLEN reach four predecode gates rather than sixteen row gates, which took the total from 38.5 uW to 33.6 uW. The standby current at ff 1.8 V 70 C rose from 0.147 uA to 0.80 uA, because the flops and NAND gates now have 0.15 um pfets for the slow-pfet corners at low supply.
 
 Area
 ----
@@ -385,33 +429,33 @@ The block figures and the model's results from the model bench in CI, one run fo
      - sf 1.0 V
      - fs 1.0 V
    * - Clock to wordline (ns)
-     - 1.35
-     - 3.50
-     - 7.54
-     - 1.96
-     - 8.70
-     - 2.60
+     - 1.56
+     - 3.99
+     - 8.58
+     - 2.21
+     - 9.98
+     - 2.83
    * - Wordline to replica wordline (ns)
-     - 0.026
-     - 0.082
-     - 0.200
-     - 0.036
-     - 0.316
-     - 0.034
+     - -0.062
+     - -0.200
+     - -0.488
+     - -0.096
+     - -0.598
+     - -0.093
    * - Replica wordline to SAE (ns)
-     - 0.818
-     - 2.14
-     - 4.34
-     - 1.25
-     - 4.65
-     - 1.82
+     - 0.855
+     - 2.29
+     - 4.90
+     - 1.28
+     - 5.68
+     - 1.75
    * - Cell read current, bitline at VDD (uA)
      - 44.9
      - 17.1
      - 9.22
      - 27.3
      - 30.0
-     - 8.80
+     - 8.81
    * - Cell read current, bitline at VDD / 2 (uA)
      - 39.1
      - 14.5
@@ -431,7 +475,7 @@ The block figures and the model's results from the model bench in CI, one run fo
      - 35.9
      - 37.0
      - 34.6
-     - 34.0
+     - 34.1
      - 37.6
    * - Wordline load (fF)
      - 37.9
@@ -453,7 +497,7 @@ The block figures and the model's results from the model bench in CI, one run fo
      - 2.71
      - 1.16
      - 2.57
-     - 1.58
+     - 1.59
    * - Latch time constant (ns)
      - 0.089
      - 0.154
@@ -462,39 +506,39 @@ The block figures and the model's results from the model bench in CI, one run fo
      - 0.155
      - 0.149
    * - Stress drop, header block (mV)
-     - 154
-     - 150
-     - 149
-     - 151
-     - 3.64
-     - 151
+     - 148
+     - 145
+     - 142
+     - 146
+     - 10.9
+     - 145
    * - Stress settling to 10% (ns)
-     - 840
-     - 1595
-     - 2708
-     - 1141
-     - 357
-     - 1689
+     - 891
+     - 1524
+     - 2398
+     - 1149
+     - 662
+     - 1691
    * - Model split at SAE (mV)
-     - 880
-     - 792
-     - 806
-     - 774
+     - 849
+     - 770
+     - 796
+     - 743
      - 1000
-     - 402
+     - 361
    * - Model split at SAE, stress mode (mV)
-     - 784
-     - 530
-     - 514
-     - 552
-     - 1000
-     - 218
+     - 749
+     - 500
+     - 502
+     - 512
+     - 999
+     - 195
    * - Model access (ns)
-     - 2.97
-     - 7.39
-     - 14.8
-     - 4.41
-     - 16.2
-     - 6.04
+     - 3.13
+     - 7.76
+     - 15.7
+     - 4.56
+     - 17.6
+     - 6.09
 
-At tt 1.2 V the same command read the extracted macro: access 3.022 ns and split 779 mV at SAE, against the model's 2.969 ns and 881 mV, an access error of 1.75%. The model's split runs 13% high there. It takes the cell's full current from the wordline's half-supply point, and we have not checked how much of the difference that explains. Above about 400 mV the latch's time no longer falls, so the access does not see it. At fs 1.0 V the model's split is 402 mV, while the least split over every read and column of the pattern runs there is 277 mV (CI). The model holds one cell without mismatch and one column, so its X for a small split is a coarse screen, not a yield figure. In stress mode at 1.0 V the lower rail takes the model's split down to 218 mV at fs, still five times the offset limit. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.
+At tt 1.2 V the same command read the extracted macro: access 3.196 ns and split 728 mV at SAE, against the model's 3.125 ns and 849 mV, an access error of 2.23%. The model's split runs 17% high there. It takes the cell's full current from the wordline's half-supply point, and we have not checked how much of the difference that explains. Above about 400 mV the latch's time no longer falls, so the access does not see it. At fs 1.0 V the model's split is 361 mV, while the least split over every read and column of the pattern runs there is 285.6 mV (CI). The model holds one cell without mismatch and one column, so its X for a small split is a coarse screen, not a yield figure. In stress mode at 1.0 V the lower rail takes the model's split down to 195 mV at fs, still about five times the offset limit. The replica path has the same gates as a row but no decode to wait for, so the replica wordline now rises 0.06 to 0.6 ns before the addressed one, and SAE is timed from it. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.
