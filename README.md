@@ -4,7 +4,7 @@ VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bit
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7be6e16, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/vesta_retain.toml. The one row that failed there is our own 0.9 V pattern row, which stands in signoff/pending (Open items, below). The commits after 7be6e16 change only documents. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7be6e16, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/vesta_retain.toml. The one row that failed there is our own 0.9 V pattern row, which stands in signoff/pending (Open items, below). The commits after 7be6e16 change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ The macro as a whole is still a schematic periphery around a drawn array. signof
 | D[15:0] | input | write data, sampled at the rising edge |
 | Q[15:0] | output | read data, held until the next read |
 | STRESS | input | high regulates the array rail to VREF |
-| VREF | analog input | stress reference from the tester, VDD - 150 mV |
+| VREF | analog input | stress reference from the tester, VDD - 150 mV, about 1.25 MOhm in stress mode |
 
 ## Release run
 
