@@ -27,4 +27,9 @@ let i_standby_ua = -(i_vdd + i_vdda) * 1e6
 echo "i_standby_ua = $&i_standby_ua"
 rusage totalcputime
 .endc
+
+* PRELOAD CHECK
+* No clock runs here, so the stored levels are read at the end of the run.
+.csparam tbefore=2u
+.include $ROOT/spice/array_preload_check.inc
 .end

@@ -2,14 +2,17 @@
 """Bit errors, access time, the bitline split at SAE and the WWLEN pulse width from a whole-macro run."""
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sequence import COLUMNS, HALF, SEQUENCES
+from sequence import COLUMNS, HALF, ROWS, SEQUENCES
 from wrdata import InputError, read_columns
 
+NODE = re.compile(r"xmacro\.xarray\.xr(\d+)c(\d+)_(q|qb)$")
+STORED = 0.5  # least q - qb split of a cell at the end, share of the supply
 SAMPLE_BEFORE_EDGE = 0.5e-9
 SETTLED = 0.1  # largest distance from the expected rail, share of the supply
 EDGE_TOLERANCE = 2e-9
@@ -178,6 +181,43 @@ def narrowest_write_pulse(folder, sequence, edges):
     return min(widths)
 
 
+def cell_errors(folder, memory, supply):
+    """Cells whose stored nodes at the end differ from the preload and the writes."""
+    path = folder / "cells.txt"
+    if not path.is_file():
+        raise MeasureError("cells.txt is missing")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["node", "voltage"]:
+        raise MeasureError("cells.txt has no header")
+    voltages = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        match = NODE.match(fields[0]) if len(fields) == 2 else None
+        if not match:
+            raise MeasureError(f"cells.txt line {number} is not a stored node")
+        try:
+            voltage = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"cells.txt line {number} is not a number")
+        key = (int(match.group(1)), int(match.group(2)), match.group(3))
+        if key[0] >= ROWS or key[1] >= COLUMNS or key in voltages:
+            raise MeasureError(f"cells.txt line {number} names a node twice or outside the array")
+        voltages[key] = voltage
+    if len(voltages) != 2 * ROWS * COLUMNS:
+        raise MeasureError(f"cells.txt holds {len(voltages)} nodes, not {2 * ROWS * COLUMNS}")
+    errors = 0
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            split = voltages[(row, column, "q")] - voltages[(row, column, "qb")]
+            if not (memory[row] >> column) & 1:
+                split = -split
+            if split < STORED * supply:
+                errors += 1
+    return errors
+
+
 def _supply(folder):
     table = read_table(folder / "pattern.txt", ["time", "v(vdd)"])
     return table["time"], table["v(vdd)"]
@@ -187,6 +227,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--split", action="store_true", help="also the bitline split at SAE")
     parser.add_argument("--wwl", action="store_true", help="also the narrowest WWLEN pulse")
+    parser.add_argument("--cells", action="store_true",
+                        help="also count every cell whose stored nodes at the end differ from the preload and the writes")
     options = parser.parse_args(arguments)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = ["time", "v(vdd)", "v(clk)", "v(variant)"] + [f"v(q{c})" for c in range(COLUMNS)]
@@ -198,6 +240,7 @@ def main(arguments=None):
         sequence = SEQUENCES[variant]
         edges = clock_edges(table, sequence)
         errors, access = read_checks(table, sequence, edges)
+        stored = cell_errors(folder, sequence.replay()[1], float(table["v(vdd)"][-1])) if options.cells else 0
         split = None
         if options.split:
             # A read that SAE missed has no split, so the split row goes unmeasured and fails,
@@ -210,9 +253,12 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
-    print(f"bit_errors = {errors}")
+    print(f"bit_errors = {errors + stored}")
     if errors:
         print(f"pattern: {errors} wrong bits, whose reads count as lasting until the sample point", file=sys.stderr)
+    if stored:
+        print(f"pattern: {stored} cells hold a value at the end that the preload and the writes did not leave",
+              file=sys.stderr)
     if access is not None:
         print(f"t_access_ns = {access * 1e9:.3f}")
     if split is not None:

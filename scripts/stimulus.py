@@ -6,6 +6,7 @@ from sequence import COLUMNS, SEQUENCES
 
 EDGE = 0.5e-9
 SOURCE_RESISTANCE = "1k"
+BEFORE_EDGE = 1e-9  # where the preload check reads the stored levels, ahead of the first clock edge
 
 
 class Pin:
@@ -79,6 +80,10 @@ def stimulus(sequence):
     return pins
 
 
+def before(sequence):
+    return sequence.first_edge - EDGE / 2 - BEFORE_EDGE
+
+
 def include(sequences):
     """Sources of one or two sequences; with two, the parameter full picks the first.
 
@@ -90,10 +95,12 @@ def include(sequences):
         (first, _), (second, _) = sequences
         lines += [".param full={max(abs(vdd - 1.2) < 0.001 ? 1 : 0, allrows)}",
                   f".csparam tstop={{full * {first.stop:.4e} + (1 - full) * {second.stop:.4e}}}",
+                  f".csparam tbefore={{full * {before(first):.4e} + (1 - full) * {before(second):.4e}}}",
                   f"vvariant variant 0 {{full * {first.variant} + (1 - full) * {second.variant}}}"]
     else:
         (sequence, _), = sequences
-        lines += [f".csparam tstop={sequence.stop:.4e}", f"vvariant variant 0 {sequence.variant}"]
+        lines += [f".csparam tstop={sequence.stop:.4e}", f".csparam tbefore={before(sequence):.4e}",
+                  f"vvariant variant 0 {sequence.variant}"]
     # Two sequences sit in series on each pin, and the one not chosen stays at zero.
     pins = [stimulus(sequence) for sequence, _ in sequences]
     for index, pin in enumerate(pins[0]):

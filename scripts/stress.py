@@ -1,17 +1,14 @@
 #!/usr/bin/env python3
 """Array rail drop through the stress accesses, its settling after entry, and bit errors through entry and exit."""
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from pattern import COLUMNS, MeasureError, clock_edges, read_checks, read_table
-from sequence import ROWS, SEQUENCES, STRESS_WAIT
+from pattern import COLUMNS, MeasureError, cell_errors, clock_edges, read_checks, read_table
+from sequence import SEQUENCES, STRESS_WAIT
 
-NODE = re.compile(r"xmacro\.xarray\.xr(\d+)c(\d+)_(q|qb)$")
-SETTLED = 0.5  # least q - qb split, share of the supply
 SETTLE_BAND = 0.010  # settled drop, volts from its value at the first edge
 
 
@@ -53,43 +50,6 @@ def settling_time(time, drop, sequence):
         return times[last] - rise
     share = (offsets[last] - SETTLE_BAND) / (offsets[last] - offsets[last + 1])
     return times[last] + share * (times[last + 1] - times[last]) - rise
-
-
-def cell_errors(folder, memory, supply):
-    """Cells whose stored nodes at the end differ from the preload and the writes."""
-    path = folder / "cells.txt"
-    if not path.is_file():
-        raise MeasureError("cells.txt is missing")
-    lines = path.read_text().split("\n")
-    if lines[0].split() != ["node", "voltage"]:
-        raise MeasureError("cells.txt has no header")
-    voltages = {}
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        match = NODE.match(fields[0]) if len(fields) == 2 else None
-        if not match:
-            raise MeasureError(f"cells.txt line {number} is not a stored node")
-        try:
-            voltage = float(fields[1])
-        except ValueError:
-            raise MeasureError(f"cells.txt line {number} is not a number")
-        key = (int(match.group(1)), int(match.group(2)), match.group(3))
-        if key[0] >= ROWS or key[1] >= COLUMNS or key in voltages:
-            raise MeasureError(f"cells.txt line {number} names a node twice or outside the array")
-        voltages[key] = voltage
-    if len(voltages) != 2 * ROWS * COLUMNS:
-        raise MeasureError(f"cells.txt holds {len(voltages)} nodes, not {2 * ROWS * COLUMNS}")
-    errors = 0
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            split = voltages[(row, column, "q")] - voltages[(row, column, "qb")]
-            if not (memory[row] >> column) & 1:
-                split = -split
-            if split < SETTLED * supply:
-                errors += 1
-    return errors
 
 
 def main():

@@ -270,3 +270,92 @@ def test_garbled_enable_file_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "wwlen.txt").write_text("\n".join(text))
     status, values = figures(tmp_path, monkeypatch, capsys, "--wwl")
     assert status != 0 and not values
+
+
+# CELLS AT THE END
+def write_cells(folder, memory, flips=(), middle=None, drop=None):
+    """A cells.txt holding the given words, with some cells flipped, one at its midpoint, or one node left out."""
+    lines = ["node voltage"]
+    for row in range(16):
+        for column in range(COLUMNS):
+            bit = ((memory[row] >> column) & 1) ^ ((row, column) in flips)
+            high, low = (bit * SUPPLY, (1 - bit) * SUPPLY) if middle != (row, column) else (0.55, 0.65)
+            for side, level in (("q", high), ("qb", low)):
+                if drop != (row, column, side):
+                    lines.append(f"xmacro.xarray.xr{row}c{column}_{side} {level:.4f}")
+    (folder / "cells.txt").write_text("\n".join(lines) + "\n")
+
+
+def final_words():
+    return SHORT.replay()[1]
+
+
+def test_cells_as_written(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_cells(tmp_path, final_words())
+    status, values = figures(tmp_path, monkeypatch, capsys, "--cells")
+    assert status == 0
+    assert values["bit_errors"] == 0
+
+
+@pytest.mark.parametrize("flips", [((3, 0),), ((3, 1),), ((3, 0), (8, 7), (14, 15))])
+def test_flipped_cells_in_rows_never_read_count(tmp_path, monkeypatch, capsys, flips):
+    # Row 3 holds 1 in column 0 and 0 in column 1, so both directions of a flip are seen.
+    write_run(tmp_path)
+    write_cells(tmp_path, final_words(), flips=flips)
+    status, values = figures(tmp_path, monkeypatch, capsys, "--cells")
+    assert status == 0
+    assert values["bit_errors"] == len(flips)
+
+
+def test_cells_without_option_are_not_read(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_cells(tmp_path, final_words(), flips=((3, 0),))
+    _, values = figures(tmp_path, monkeypatch, capsys)
+    assert values["bit_errors"] == 0
+
+
+def test_row_left_at_its_written_inverse_counts(tmp_path, monkeypatch, capsys):
+    # Row 15 takes its inverse and then its checkerboard again; a lost second write leaves 16 wrong cells.
+    words = list(final_words())
+    words[15] ^= 0xFFFF
+    write_run(tmp_path)
+    write_cells(tmp_path, words)
+    _, values = figures(tmp_path, monkeypatch, capsys, "--cells")
+    assert values["bit_errors"] == 16
+
+
+def test_cell_at_its_midpoint_counts(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_cells(tmp_path, final_words(), middle=(9, 4))
+    _, values = figures(tmp_path, monkeypatch, capsys, "--cells")
+    assert values["bit_errors"] == 1
+
+
+def test_read_and_cell_errors_add(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, wrong=2)
+    write_cells(tmp_path, final_words(), flips=((3, 0),))
+    _, values = figures(tmp_path, monkeypatch, capsys, "--cells")
+    assert values["bit_errors"] == 2
+
+
+def test_missing_cells_fail(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    status, _ = figures(tmp_path, monkeypatch, capsys, "--cells")
+    assert status == 1
+
+
+def test_cell_node_left_out_fails(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path)
+    write_cells(tmp_path, final_words(), drop=(12, 3, "qb"))
+    status, _ = figures(tmp_path, monkeypatch, capsys, "--cells")
+    assert status == 1
+
+
+@pytest.mark.parametrize("text", ["", "node voltage\nxmacro.xarray.xr0c0_q high\n",
+                                  "voltage node\n", "node voltage\nxmacro.xarray.xr16c0_q 1.2\n"])
+def test_garbled_cells_fail(tmp_path, monkeypatch, capsys, text):
+    write_run(tmp_path)
+    (tmp_path / "cells.txt").write_text(text)
+    status, _ = figures(tmp_path, monkeypatch, capsys, "--cells")
+    assert status == 1
