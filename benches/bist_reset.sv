@@ -28,9 +28,9 @@ module bist_reset;
 
   int unknown_outputs = 0;
 
-  // Every output bit, 34 in all
+  // Every output bit, 33 in all
   function automatic int unknown_bits();
-    logic [33:0] outputs;
+    logic [32:0] outputs;
     int count;
     outputs = {done, pass, fail, fail_address, fail_background, macro_cen, macro_wen,
                macro_address, macro_data, macro_stress};

@@ -33,6 +33,26 @@ def test_good_reset_log():
     assert bist.read_log(CASES / "bist_good" / "bist_reset.log", bist.parse_reset) == 33
 
 
+# LINE SHAPES
+# The longest case names and the exact stress wait, as the bench prints them
+NEW_SHAPES = (
+    "fall_clears_from_below stress stress to first access got 258 expected 258     ok\n"
+    "rise_clears_from_above normal fail_background        got 3 expected 0     FAILED\n"
+    "short_0_8 stress             stress to first access got 257 expected 258     FAILED\n"
+    "decoder normal               fail_address           got 3 expected 3     ok\n"
+)
+
+
+def test_new_line_shapes_count_their_failures():
+    assert bist.parse_bench(NEW_SHAPES + "failures = 2\n") == 2
+
+
+@pytest.mark.parametrize("failures", [0, 1, 4])
+def test_new_line_shapes_with_a_wrong_total_fail(failures):
+    with pytest.raises(bist.BenchError, match="2 checks FAILED"):
+        bist.parse_bench(NEW_SHAPES + f"failures = {failures}\n")
+
+
 # GARBLED AND MISSING LOGS
 def test_cut_off_bench_log():
     with pytest.raises(bist.BenchError, match="last line"):
@@ -110,5 +130,6 @@ def test_benches(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout.startswith("failures = 0\nunknown_outputs = 0\ncpu_s = ")
+    # 21 cases in two modes: 14 checks each in normal mode, one more in stress mode
     log = (tmp_path / "bist_bench.log").read_text()
-    assert log.count(" ok\n") > 100
+    assert log.count(" ok\n") == 21 * 14 + 21 * 15
