@@ -17,6 +17,18 @@ NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", re.M)
 ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.\s*$", re.M)
 SLACK = re.compile(rf"^worst slack (max|min) ({NUMBER})\s*$")
+
+# ANTENNA CHECK
+# The checker logs its counts after every check, and the report holds only the violating nets.
+ANTENNA_COUNT = re.compile(r"^\[INFO ANT-000[12]\] Found (\d+) (net|pin) violations\.\s*$", re.M)
+ANTENNA_LINES = [
+    ("net", re.compile(r"^Net: \S+$")),
+    ("pin", re.compile(r"^Pin: +\S+/\S+ \(\S+\)$")),
+    ("layer", re.compile(r"^Layer: \S+$")),
+    ("ratio", re.compile(rf"^(Partial|Cumulative) area ratio: +{NUMBER}$")),
+    ("required", re.compile(rf"^Required ratio: +{NUMBER} \((Gate|Side|Cumulative|Cumulative side) area\)"
+                            r"( \(VIOLATED\))?$")),
+]
 PROBLEM = re.compile(r"warning|error", re.I)
 
 
@@ -51,6 +63,50 @@ def route_violations(log, report):
     if entries != logged:
         raise FlowError(f"{report} lists {entries} violations, {log} {logged}")
     return logged
+
+
+def antenna_report(report):
+    """Violating nets of an antenna report, each as the list of its pins, True where a pin violates."""
+    nets = []
+    for line in read(report).splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        kind = next((kind for kind, pattern in ANTENNA_LINES if pattern.match(line)), None)
+        if kind == "net":
+            nets.append([])
+        elif kind == "pin" and nets:
+            nets[-1].append(False)
+        elif kind in ("layer", "ratio", "required") and nets and nets[-1]:
+            nets[-1][-1] |= line.endswith("(VIOLATED)")
+        else:
+            raise FlowError(f"{report}: unreadable: {line[:80]}")
+    if not all(any(pins) for pins in nets):
+        raise FlowError(f"{report}: a net is listed without a violation")
+    return nets
+
+
+def antenna_violations(log, report):
+    """Nets that still break an antenna rule after the repair that follows detailed routing.
+
+    The counts that the last check logs, after the last detailed route, must agree with its report.
+    """
+    log_text = read(log)
+    routes = list(ROUTE_DONE.finditer(log_text))
+    if not routes:
+        raise FlowError(f"{log}: detailed routing did not complete")
+    counts = {}
+    for match in ANTENNA_COUNT.finditer(log_text, routes[-1].end()):
+        counts[match.group(2)] = int(match.group(1))
+    if set(counts) != {"net", "pin"}:
+        raise FlowError(f"{log}: no antenna check after the last detailed route")
+
+    nets = antenna_report(report)
+    pins = sum(sum(net) for net in nets)
+    if (len(nets), pins) != (counts["net"], counts["pin"]):
+        raise FlowError(f"{report} lists {len(nets)} nets and {pins} pins with violations, "
+                        f"{log} {counts['net']} and {counts['pin']}")
+    return len(nets)
 
 
 def corner_slacks(report):
@@ -173,6 +229,8 @@ def main(arguments=None):
         results = Path(values["RESULTS_DIR"])
         violations = route_violations(Path(values["LOG_DIR"]) / "5_2_route.log",
                                       Path(values["REPORTS_DIR"]) / "5_route_drc.rpt")
+        antennas = antenna_violations(Path(values["LOG_DIR"]) / "5_2_route.log",
+                                      Path(values["REPORTS_DIR"]) / "drt_antennas.log")
         for name in ["6_final.odb", "6_final.spef", "6_final.gds"]:
             if not (results / name).is_file():
                 raise FlowError(f"{results / name}: missing")
@@ -188,6 +246,7 @@ def main(arguments=None):
         return 1
 
     print(f"route_violations = {violations}")
+    print(f"antenna_violations = {antennas}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print_child_cpu()

@@ -55,6 +55,90 @@ def test_log_without_count_fails(tmp_path):
         flow.route_violations(tmp_path / "5_2_route.log", CASES / "flow_route_clean" / "5_route_drc.rpt")
 
 
+# ANTENNAS
+def antennas(case):
+    folder = CASES / case
+    return flow.antenna_violations(folder / "5_2_route.log", folder / "drt_antennas.log")
+
+
+def test_clean_antenna_check_counts_zero():
+    assert antennas("flow_antenna_clean") == 0
+
+
+def test_antenna_report_counts_nets_after_the_last_route():
+    assert antennas("flow_antenna_two") == 2
+
+
+def test_antenna_report_counts_each_violating_pin():
+    nets = flow.antenna_report(CASES / "flow_antenna_two" / "drt_antennas.log")
+    assert [sum(pins) for pins in nets] == [2, 1]
+    assert [len(pins) for pins in nets] == [3, 1]
+
+
+def test_garbled_antenna_report_fails():
+    with pytest.raises(flow.FlowError, match="unreadable"):
+        antennas("flow_antenna_garbled")
+
+
+def test_missing_antenna_report_fails():
+    folder = CASES / "flow_antenna_clean"
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.antenna_violations(folder / "5_2_route.log", folder / "absent.log")
+
+
+@pytest.mark.parametrize("counts", [(2, 4), (3, 3), (3, 2), (0, 0)])
+def test_antenna_report_and_log_disagreeing_fails(tmp_path, counts):
+    log = (CASES / "flow_antenna_two" / "5_2_route.log").read_text()
+    log = log.replace("Found 2 net", f"Found {counts[0]} net").replace("Found 3 pin", f"Found {counts[1]} pin")
+    (tmp_path / "5_2_route.log").write_text(log)
+    with pytest.raises(flow.FlowError, match="lists 2 nets and 3 pins"):
+        flow.antenna_violations(tmp_path / "5_2_route.log", CASES / "flow_antenna_two" / "drt_antennas.log")
+
+
+def test_violations_left_off_an_empty_report_fail(tmp_path):
+    (tmp_path / "5_2_route.log").write_text((CASES / "flow_antenna_two" / "5_2_route.log").read_text())
+    with pytest.raises(flow.FlowError, match="lists 0 nets and 0 pins"):
+        flow.antenna_violations(tmp_path / "5_2_route.log", CASES / "flow_antenna_clean" / "drt_antennas.log")
+
+
+def test_antenna_check_before_the_last_route_only_fails(tmp_path):
+    log = (CASES / "flow_antenna_clean" / "5_2_route.log").read_text()
+    route_end = "[INFO DRT-0198] Complete detail routing.\n"
+    (tmp_path / "5_2_route.log").write_text(log.replace(route_end, "") + route_end)
+    with pytest.raises(flow.FlowError, match="no antenna check"):
+        flow.antenna_violations(tmp_path / "5_2_route.log", CASES / "flow_antenna_clean" / "drt_antennas.log")
+
+
+@pytest.mark.parametrize("line", ["[INFO ANT-0002] Found 0 net violations.\n",
+                                  "[INFO ANT-0001] Found 0 pin violations.\n"])
+def test_antenna_log_without_one_count_fails(tmp_path, line):
+    log = (CASES / "flow_antenna_clean" / "5_2_route.log").read_text()
+    (tmp_path / "5_2_route.log").write_text(log.replace(line, ""))
+    with pytest.raises(flow.FlowError, match="no antenna check"):
+        flow.antenna_violations(tmp_path / "5_2_route.log", CASES / "flow_antenna_clean" / "drt_antennas.log")
+
+
+def test_unfinished_route_has_no_antenna_figure():
+    folder = CASES / "flow_route_unfinished"
+    with pytest.raises(flow.FlowError, match="did not complete"):
+        flow.antenna_violations(folder / "5_2_route.log", CASES / "flow_antenna_clean" / "drt_antennas.log")
+
+
+@pytest.mark.parametrize("text", [
+    "  Pin:   _0977_/A (sky130_fd_sc_hd__nand2_1)\n",
+    "Net: _0412_\n    Layer: met1\n",
+    "Net: _0412_\n  Pin:   _0977_/A (sky130_fd_sc_hd__nand2_1)\n    Layer: met1\n"
+    "      Partial area ratio:  120.50\n      Required ratio:  400.00 (Gate area) \n",
+    "Net: _0412_\n  Pin:   _0977_/A (sky130_fd_sc_hd__nand2_1)\n    Layer: met1\n"
+    "      Partial area ratio:     inf\n      Required ratio:  400.00 (Gate area) (VIOLATED)\n",
+    "[ERROR ANT-0008] No detailed or global routing found.\n",
+])
+def test_unreadable_antenna_reports_fail(tmp_path, text):
+    (tmp_path / "drt_antennas.log").write_text(text)
+    with pytest.raises(flow.FlowError):
+        flow.antenna_report(tmp_path / "drt_antennas.log")
+
+
 # SLACK
 def test_corner_reports_give_setup_and_hold():
     assert flow.corner_slacks(CASES / "flow_slack" / "slow.rpt") == (13.0275, 0.5083)
