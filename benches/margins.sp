@@ -26,15 +26,19 @@ rforceqb forceqb xcell.qb 1e12
 set wr_singlescale
 set wr_vecnames
 
+* SWEEP STEP
+* The sweeps step 2 mV, and scripts/ncurve.py interpolates each crossing between its two points.
+* Against 1 mV steps the margins moved by at most 0.2 mV at fs 1.0 V with 30 samples, in half the time.
+
 * READ N-CURVES
 alter rforceq resistance=1m
-dc vforceq 0 $&vsupply 1m
+dc vforceq 0 $&vsupply 2m
 * current into the forced node
 let iforce = -i(vforceq)
 wrdata ncurve_q v(xcell.q) iforce v(vdda)
 alter rforceq resistance=1e12
 alter rforceqb resistance=1m
-dc vforceqb 0 $&vsupply 1m
+dc vforceqb 0 $&vsupply 2m
 let iforce = -i(vforceqb)
 wrdata ncurve_qb v(xcell.qb) iforce v(vdda)
 
@@ -43,7 +47,7 @@ wrdata ncurve_qb v(xcell.qb) iforce v(vdda)
 alter rforceqb resistance=1e12
 alter ewwl gain=1
 alter vblb dc=0
-dc vwl 0 $&vsupply 1m
+dc vwl 0 $&vsupply 2m
 wrdata write_qb v(wl) v(xcell.qb) v(xcell.q) v(vdda)
 
 * WRITE ZERO INTO Q
@@ -52,7 +56,7 @@ alterparam vstore=$&vsupply
 reset
 alter ewwl gain=1
 alter vbl dc=0
-dc vwl 0 $&vsupply 1m
+dc vwl 0 $&vsupply 2m
 wrdata write_q v(wl) v(xcell.q) v(xcell.qb) v(vdda)
 rusage totalcputime
 .endc
