@@ -1,4 +1,5 @@
-// Reads the model as the model bench's transistor run reads the macro, then again in stress mode.
+// Reads the model as the model bench's transistor run reads the macro, then again in stress mode,
+// then checks what an unknown enable and a rail below retention leave behind.
 `timescale 1ns / 1ps
 
 module model_bench;
@@ -45,6 +46,15 @@ module model_bench;
     if (q !== expected) errors++;
   endtask
 
+  // CHECKS
+  // Each check prints one line that scripts/model.py requires, pass or fail.
+  task automatic check_read(input string name, input logic [3:0] row, input logic [15:0] expected);
+    cycle(0, 1, row, 0);
+    @(posedge clock);
+    #(PERIOD - 0.5);
+    $display("model_check %s %s", name, q === expected ? "pass" : "fail");
+  endtask
+
   real access;
   real split;
   real stress_access;
@@ -72,6 +82,26 @@ module model_bench;
     checked_read(7, 16'hF0F0);
     stress_access = macro.last_access_ns;
     stress_split = macro.last_split_mv;
+    stress = 0;
+    cycle(1, 1, 0, 0);
+    // WRITE WITH AN UNKNOWN ENABLE
+    cycle(1'bx, 0, 6, 16'h1234);
+    check_read("unknown_enable_word", 6, 16'hxxxx);
+    check_read("unknown_enable_other_word", 7, 16'hF0F0);
+    cycle(1'bx, 0, 4'bxxxx, 16'h1234);
+    check_read("unknown_enable_and_address", 7, 16'hxxxx);
+    // RAIL BELOW RETENTION IN STRESS MODE
+    // The rail falls towards VREF between pin events, while the clock runs with the chip disabled,
+    // and comes back to VDD as STRESS falls.
+    cycle(0, 0, 7, 16'h3C3C);
+    check_read("retention_before", 7, 16'h3C3C);
+    cycle(1, 1, 0, 0);
+    reference = 0.5;
+    stress = 1;
+    #(STRESS_WAIT);
+    stress = 0;
+    cycle(1, 1, 0, 0);
+    check_read("stress_rail_retention", 7, 16'hxxxx);
     $display("model_access_ns = %.4f", access);
     $display("model_split_mv = %.2f", split);
     $display("model_stress_access_ns = %.4f", stress_access);

@@ -21,7 +21,9 @@ READ_INDEX = 2  # the read of row 7, which turns every output
 ROW = 7
 COLUMN = 7
 STRESS_STEP = 0.15  # VREF below VDD, as the tester sets it
-SPLITS_MV = (50.0, 400.0)
+# Splits of the sense runs, from the offset limit up to the supply, as the deck writes them
+SPLITS = (("40_mv", "0.04"), ("80_mv", "0.08"), ("160_mv", "0.16"), ("320_mv", "0.32"),
+          ("half_supply", "vdd / 2"), ("supply", "vdd"))
 PATH_TAIL = 1e-6
 SAMPLE_POINT_NS = 49.5  # where the model bench and the pattern bench judge a read, 0.5 ns before the next edge
 STRESS_EDGE = 100e-9
@@ -118,13 +120,23 @@ def macro_deck(header, netlist):
 # charge that the source gives over the step is the net's load. The windows run in turn.
 LOADS = (  # name, node, resting level, stepped level
     ("pchb", "pchb", "{vdd}", "0"),
-    ("bl", f"bl{COLUMN}", "{vdd}", f"{{vdd - {STRESS_STEP}}}"),
+    ("bl", f"bl{COLUMN}", "{vdd}", "{vdd / 2}"),
     ("wl", f"wl{ROW}", "0", "{vdd}"),
     ("wwl", f"wwl{ROW}", "0", "{vdd}"),
     ("rwl", "rwl", "0", "{vdd}"),
     ("vdda", "vdda", "{vdd}", f"{{vdd - {STRESS_STEP}}}"))
 WINDOW = 10e-9
 RAMP = 1e-9
+CURRENT_WINDOW = "wl"  # the window whose wordline high reads the cell of row 7 and column 7
+
+
+def load_step(name, supply):
+    """Each net's step in volts: the bitline swings to half supply as in a read, the rail by the stress drop."""
+    if name == "bl":
+        return supply / 2
+    if name == "vdda":
+        return STRESS_STEP
+    return supply
 
 
 def loads_deck(header, netlist):
@@ -149,6 +161,10 @@ def loads_deck(header, netlist):
         lines.append(f"v{name} {node} 0 pwl(0 {rest} {start + ramp:g}n {rest} {start + 2 * ramp:g}n {stepped} "
                      f"{half:g}n {stepped} {half + ramp:g}n {rest})")
         measures.append(f"meas tran charge_{name} integ i(v{name}) from={start:g}n to={half:g}n")
+        if name == CURRENT_WINDOW:
+            # The bitline's source holds it at VDD while this wordline is high, and carries the
+            # extracted cell's read current.
+            measures.append(f"meas tran array_current find i(vbl) at={half - 0.1:g}n")
     preload = (ROOT / "spice" / "preload_checker.inc").read_text().replace("xmacro.xarray.", "xarray.")
     lines += [line for line in preload.split("\n") if line.startswith(".ic")]
     lines += [".control", "save v(vdd) " + " ".join(f"i(v{name})" for name, _, _, _ in LOADS),
@@ -156,21 +172,39 @@ def loads_deck(header, netlist):
     lines += ["let supply = v(vdd)[0]",
               "echo \"supply_v $&supply\" > loads.txt"]
     lines += [f"echo \"charge_{name} $&charge_{name}\" >> loads.txt" for name, _, _, _ in LOADS]
+    lines += ["echo \"array_current $&array_current\" >> loads.txt"]
     lines += ["rusage totalcputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def cell_deck(header, netlist):
-    """Read current of a cell storing 0 on its BL side, rail at VDD and at the stress drop."""
+def pwl_lines(name, plus, minus, points):
+    """A PWL source over (time in s, volts) points, continued four points a line."""
+    pairs = [f"{time * 1e9:.5g}n {volts:.5g}" for time, volts in points]
+    lines = [f"{name} {plus} {minus} pwl("]
+    for first in range(0, len(pairs), 4):
+        lines.append("+ " + " ".join(pairs[first:first + 4]))
+    lines.append("+ )")
+    return lines
+
+
+def cell_deck(header, netlist, rise, sense_s):
+    """Read current of a cell storing 0 on its BL side, rail at VDD and at the stress drop, and the
+    charges that a cell takes from its bitlines, held at VDD, as the path run's wordline rises to SAE."""
     lines = deck_head("VESTA-RETAIN model block: cell read current", header, netlist)
     lines += ["vvdd vdd 0 {vdd}", f"vstressed stressed 0 {{vdd - {STRESS_STEP}}}",
               "vbl bl 0 {vdd}", "vblb blb 0 {vdd}", "vbls bls 0 {vdd}", "vblbs blbs 0 {vdd}",
-              "vblh blh 0 {vdd / 2}", "vblbh blbh 0 {vdd}",
+              "vblh blh 0 {vdd / 2}", "vblbh blbh 0 {vdd}", "vblr blr 0 {vdd}", "vblbr blbr 0 {vdd}",
               "xcell bl blb vdd 0 vdd 0 bitcell",
               "xstressed bls blbs vdd 0 stressed 0 bitcell",
               "xhalf blh blbh vdd 0 vdd 0 bitcell",
-              ".nodeset v(xcell.q)=0 v(xcell.qb)={vdd} v(xstressed.q)=0 v(xstressed.qb)={vdd}",
-              ".nodeset v(xhalf.q)=0 v(xhalf.qb)={vdd}",
+              "xrise blr blbr wlr 0 vdd 0 bitcell"]
+    lines += pwl_lines("vwlr", "wlr", "0", rise)
+    # A wordline too slow for the cycle runs this transient to a microsecond, so the largest step
+    # follows the run's length.
+    step = max(20e-12, sense_s / 500)
+    # The inner nodes start where the hold leaves them, as in the macro between reads.
+    lines += [".nodeset v(xcell.q)=0 v(xcell.qb)={vdd} v(xstressed.q)=0 v(xstressed.qb)={vdd}",
+              ".nodeset v(xhalf.q)=0 v(xhalf.qb)={vdd} v(xrise.q)=0 v(xrise.qb)={vdd}",
               ".control", "op",
               "let nominal = -i(vbl) * 1e6", "let stressed = -i(vbls) * 1e6", "let half = -i(vblh) * 1e6",
               "let bump = v(xcell.q)", "let bump_stressed = v(xstressed.q)",
@@ -179,18 +213,25 @@ def cell_deck(header, netlist):
               "echo \"read_current_half_ua $&half\" >> cell.txt",
               "echo \"read_bump_v $&bump\" >> cell.txt",
               "echo \"read_bump_stress_v $&bump_stressed\" >> cell.txt",
+              "save i(vblr) i(vblbr) v(wlr)",
+              f"tran 5p {sense_s:.5e} 0 {step:.3e}",
+              f"meas tran rise_bl integ i(vblr) from=0 to={sense_s:.5e}",
+              f"meas tran rise_blb integ i(vblbr) from=0 to={sense_s:.5e}",
+              "let bitline_fc = -rise_bl * 1e15", "let other_fc = -rise_blb * 1e15",
+              "echo \"rise_charge_fc $&bitline_fc\" >> cell.txt",
+              "echo \"other_half_charge_fc $&other_fc\" >> cell.txt",
               "rusage totalcputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def sense_deck(header, netlist, bitline_farad):
-    """Sense amplifiers resolving a small and a large split from bitlines of the measured capacitance."""
+    """Sense amplifiers side by side, each resolving one split from bitlines of the measured capacitance."""
     lines = deck_head("VESTA-RETAIN model block: sense time against split", header, netlist)
     lines += ["vvdd vdd 0 {vdd}", "vsae sae_source 0 pwl(0 0 5n 0 5.5n {vdd})",
               "rsae sae_source sae 1k"]
-    for index, split in enumerate(SPLITS_MV):
+    for index, (_, split) in enumerate(SPLITS):
         lines += [f"vbl{index} bl{index}_source 0 {{vdd}}",
-                  f"vblb{index} blb{index}_source 0 pwl(0 {{vdd}} 1n {{vdd}} 3n {{vdd - {split / 1000:g}}})",
+                  f"vblb{index} blb{index}_source 0 pwl(0 {{vdd}} 1n {{vdd}} 3n {{vdd - {split}}})",
                   f"rbl{index} bl{index}_source bl{index} 1k",
                   f"rblb{index} blb{index}_source blb{index} 1k",
                   f"cbl{index} bl{index} 0 {bitline_farad:.4e}",
@@ -198,7 +239,7 @@ def sense_deck(header, netlist, bitline_farad):
                   f"xsense{index} bl{index} blb{index} sae q{index} vdd 0 sa",
                   f"cq{index} q{index} 0 10f",
                   f".ic v(xsense{index}.lq)=0 v(xsense{index}.lqb)={{vdd}}"]
-    signals = "v(vdd) v(sae) " + " ".join(f"v(q{index})" for index in range(len(SPLITS_MV)))
+    signals = "v(vdd) v(sae) " + " ".join(f"v(q{index})" for index in range(len(SPLITS)))
     lines += [".control", f"save {signals}", "tran 10p 15n 0 50p", "set wr_singlescale", "set wr_vecnames",
               f"wrdata sense.txt {signals}", "rusage totalcputime", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -253,29 +294,72 @@ def path_figures(table):
             "sae_ns": (sense - replica) * 1e9}
 
 
+def wordline_rise(table, path):
+    """The read of row 7's wordline from its clock edge to SAE, as (time after the edge, volts)."""
+    edge = clock_edges(table, SEQUENCE)[READ_INDEX]
+    sense = edge + (path["wordline_ns"] + path["replica_ns"] + path["sae_ns"]) * 1e-9
+    time = table["time"]
+    wordline = table[f"v(xmacro.wl{ROW})"]
+    inside = (time > edge) & (time < sense)
+    points = [(0.0, float(np.interp(edge, time, wordline)))]
+    points += [(float(moment - edge), float(volts)) for moment, volts in zip(time[inside], wordline[inside])]
+    points.append((sense - edge, float(np.interp(sense, time, wordline))))
+    return points, sense - edge
+
+
+def cell_figures(cell, array_current, path):
+    """The model's read currents, its current start and the other half's charge.
+
+    The extracted cell's current at VDD sets the scale, and the schematic cell the fall of the
+    current with the bitline and the rail. The charge that the rising wordline lets the schematic
+    cell take from BL by SAE equals its full current from CURRENT_START_NS after the wordline's
+    half-supply point.
+    """
+    schematic = cell["read_current_ua"]
+    if schematic <= 0 or array_current <= 0:
+        raise MeasureError("a read current is not positive")
+    # Far from the schematic cell's current, the extracted cell is not reading a zero on BL.
+    if not 0.5 < array_current / schematic < 2:
+        raise MeasureError(f"the extracted cell reads {array_current:.3g} uA against {schematic:.3g} uA")
+    develop_ns = path["replica_ns"] + path["sae_ns"]
+    return {"schematic_read_current_ua": schematic,
+            "read_current_ua": array_current,
+            "read_current_half_ua": array_current * cell["read_current_half_ua"] / schematic,
+            "read_current_stress_ua": array_current * cell["read_current_stress_ua"] / schematic,
+            "current_start_ns": develop_ns - cell["rise_charge_fc"] / schematic,  # fC / uA is ns
+            "other_half_charge_fc": cell["other_half_charge_fc"]}
+
+
 def load_capacitances(values):
     """Each net's charge over its step, in farads."""
     loads = {}
     for name, _, _, _ in LOADS:
-        step = STRESS_STEP if name in ("bl", "vdda") else values["supply_v"]
-        capacitance = abs(values[f"charge_{name}"]) / step
+        capacitance = abs(values[f"charge_{name}"]) / load_step(name, values["supply_v"])
         if not 1e-16 < capacitance < 1e-9:
             raise MeasureError(f"the {name} load of {capacitance:.3g} F is out of range")
         loads[name] = capacitance
     return loads
 
 
+SENSE_RISE_SHARE = 0.01  # how much slower a larger split may sense than the one below it
+
+
 def sense_figures(table):
-    """SAE to Q at the small and the large split, and the latch's time constant."""
+    """SAE to Q at each split, in ns.
+
+    A larger split senses at least as fast, within a share for the simulator's step, and the
+    offset limit's split strictly slower than the supply's.
+    """
     level = HALF * table["v(vdd)"][-1]
     enable = first_crossing(table, "v(sae)", level, True, 0.0)
     times = [first_crossing(table, f"v(q{index})", level, True, enable) - enable
-             for index in range(len(SPLITS_MV))]
-    small, large = times
-    if small <= large:
-        raise MeasureError("the small split does not sense slower than the large one")
-    tau = (small - large) / math.log(SPLITS_MV[1] / SPLITS_MV[0])
-    return {"sense_large_ns": large * 1e9, "sense_tau_ns": tau * 1e9}
+             for index in range(len(SPLITS))]
+    for (name, _), smaller, larger in zip(SPLITS[1:], times, times[1:]):
+        if larger > smaller * (1 + SENSE_RISE_SHARE):
+            raise MeasureError(f"the {name.replace('_', ' ')} split senses slower than the split below it")
+    if times[0] <= times[-1]:
+        raise MeasureError("the offset limit's split does not sense slower than the supply's")
+    return {f"sense_{name}_ns": time * 1e9 for (name, _), time in zip(SPLITS, times)}
 
 
 def rail_figures(table):
@@ -348,10 +432,11 @@ def agreement_pct(model_ns, transistors_ns):
 # MODEL RUN
 PARAMETERS = {
     "CLOCK_TO_WORDLINE_NS": "wordline_ns", "WORDLINE_TO_REPLICA_NS": "replica_ns",
-    "REPLICA_TO_SAE_NS": "sae_ns", "READ_CURRENT_UA": "read_current_ua",
-    "READ_CURRENT_STRESS_UA": "read_current_stress_ua", "READ_CURRENT_HALF_UA": "read_current_half_ua",
+    "REPLICA_TO_SAE_NS": "sae_ns", "CURRENT_START_NS": "current_start_ns",
+    "READ_CURRENT_UA": "read_current_ua", "READ_CURRENT_STRESS_UA": "read_current_stress_ua",
+    "READ_CURRENT_HALF_UA": "read_current_half_ua", "OTHER_HALF_CHARGE_FC": "other_half_charge_fc",
     "BITLINE_FF": "bitline_ff",
-    "SENSE_LARGE_NS": "sense_large_ns", "SENSE_TAU_NS": "sense_tau_ns",
+    **{f"SENSE_{name.upper()}_NS": f"sense_{name}_ns" for name, _ in SPLITS},
     "REGULATION_ERROR_V": "regulation_error_mv", "STRESS_SETTLE_NS": "stress_settle_ns"}
 
 
@@ -360,12 +445,49 @@ def figures_include(figures):
     for parameter, name in PARAMETERS.items():
         value = figures[name] / 1000 if parameter == "REGULATION_ERROR_V" else figures[name]
         values.append(f"  .{parameter}({value:.6g})")
-    values.append(f"  .SENSE_LARGE_MV({SPLITS_MV[1]:g})")
     return "// Written by scripts/model.py from the block runs of this corner.\n" + ",\n".join(values) + "\n"
 
 
 MODEL_FIGURES = ("model_access_ns", "model_split_mv", "model_stress_access_ns", "model_stress_split_mv",
                  "model_errors")
+MODEL_CHECKS = ("unknown_enable_word", "unknown_enable_other_word", "unknown_enable_and_address",
+                "retention_before", "stress_rail_retention")
+
+
+def model_output(text):
+    """The model bench's figures, and its failed checks as model_check_failures.
+
+    Every figure and every check must be printed once, and a check says pass or fail.
+    """
+    values, checks = {}, {}
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.replace("=", " ").split()
+        if not words:
+            continue
+        if words[0] == "model_check":
+            if len(words) != 3 or words[1] not in MODEL_CHECKS or words[2] not in ("pass", "fail"):
+                raise MeasureError(f"model bench line {number} is not a known check and pass or fail")
+            if words[1] in checks:
+                raise MeasureError(f"the model bench printed check {words[1]} twice")
+            checks[words[1]] = words[2]
+        elif words[0] in MODEL_FIGURES:
+            try:
+                value = float(words[1]) if len(words) == 2 else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise MeasureError(f"model bench line {number} is not a figure and a number")
+            if words[0] in values:
+                raise MeasureError(f"the model bench printed {words[0]} twice")
+            values[words[0]] = value
+    missing = sorted(set(MODEL_FIGURES) - set(values)) + sorted(set(MODEL_CHECKS) - set(checks))
+    if missing:
+        raise MeasureError(f"the model bench printed no {', '.join(missing)}")
+    failed = [name for name in MODEL_CHECKS if checks[name] == "fail"]
+    for name in failed:
+        print(f"model: check {name} failed", file=sys.stderr)
+    values["model_check_failures"] = len(failed)
+    return values
 
 
 def run_model(folder, figures, supply):
@@ -386,22 +508,20 @@ def run_model(folder, figures, supply):
     (folder / "model_run.log").write_text(model_run.stdout + model_run.stderr)
     if model_run.returncode != 0:
         raise MeasureError("the model bench failed; see model_run.log")
-    values = {}
-    for line in model_run.stdout.split("\n"):
-        words = line.replace("=", " ").split()
-        if len(words) == 2 and words[0] in MODEL_FIGURES:
-            values[words[0]] = float(words[1])
-    missing = set(MODEL_FIGURES) - set(values)
-    if missing:
-        raise MeasureError(f"the model bench printed no {', '.join(sorted(missing))}")
-    return values
+    return model_output(model_run.stdout)
 
 
 def model_access(values):
-    """The model's access, or at least the bench's sample point where a read went wrong."""
-    if values["model_errors"]:
+    """The model's access, or at least the bench's sample point where a read or a check went wrong."""
+    if values["model_errors"] or values["model_check_failures"]:
         return max(values["model_access_ns"], values["model_stress_access_ns"], SAMPLE_POINT_NS)
     return values["model_access_ns"]
+
+
+def split_error_pct(model_mv, macro_mv):
+    if macro_mv <= 0:
+        raise MeasureError("the macro's split at SAE is not positive")
+    return 100.0 * abs(model_mv - macro_mv) / macro_mv
 
 
 # NGSPICE
@@ -444,24 +564,27 @@ def main(arguments=None):
         folder, header, netlist, supply = environment()
         figures = {}
         simulate(folder, "loads", loads_deck(header, netlist))
-        loads = load_capacitances(read_values(folder / "loads.txt"))
+        load_values = read_values(folder / "loads.txt")
+        loads = load_capacitances(load_values)
         figures.update({f"{name}_ff": value * 1e15 for name, value in loads.items()})
         figures["bitline_ff"] = figures.pop("bl_ff")
         simulate(folder, "path", path_deck(header, netlist, loads))
-        figures.update(path_figures(read_table(folder / "path.txt",
-                                               ["time", "v(vdd)", "v(clk)", f"v(xmacro.wl{ROW})",
-                                                "v(xmacro.rwl)", "v(xmacro.sae)"])))
-        simulate(folder, "cell", cell_deck(header, netlist))
+        path_table = read_table(folder / "path.txt", ["time", "v(vdd)", "v(clk)", f"v(xmacro.wl{ROW})",
+                                                      "v(xmacro.rwl)", "v(xmacro.sae)"])
+        path = path_figures(path_table)
+        figures.update(path)
+        rise, sense_s = wordline_rise(path_table, path)
+        simulate(folder, "cell", cell_deck(header, netlist, rise, sense_s))
         cell = read_values(folder / "cell.txt")
         # The node that stores zero rises only by the read bump, far below its trip point.
         if max(cell["read_bump_v"], cell["read_bump_stress_v"]) > 0.3 * supply:
             raise MeasureError("the read-current cell did not hold its zero")
-        figures["read_current_ua"] = cell["read_current_ua"]
-        figures["read_current_stress_ua"] = cell["read_current_stress_ua"]
-        figures["read_current_half_ua"] = cell["read_current_half_ua"]
+        # The bitline's source gives the current, so it reads negative.
+        figures.update(cell_figures(cell, -load_values["array_current"] * 1e6, path))
         simulate(folder, "sense", sense_deck(header, netlist, loads["bl"]))
         figures.update(sense_figures(read_table(folder / "sense.txt",
-                                                ["time", "v(vdd)", "v(sae)", "v(q0)", "v(q1)"])))
+                                                ["time", "v(vdd)", "v(sae)"]
+                                                + [f"v(q{index})" for index in range(len(SPLITS))])))
         simulate(folder, "header", header_deck(header, netlist, loads["vdda"]))
         figures.update(rail_figures(read_table(folder / "header.txt",
                                                ["time", "v(vdd)", "v(stress)", "v(vref)", "v(vdda)"])))
@@ -482,6 +605,7 @@ def main(arguments=None):
     print(f"access_ns = {access:.4g}")
     if "macro_access_ns" in figures:
         print(f"access_error_pct = {agreement_pct(access, figures['macro_access_ns']):.3g}")
+        print(f"split_error_pct = {split_error_pct(figures['model_split_mv'], figures['macro_split_mv']):.3g}")
     print_child_cpu()
     return 0
 
