@@ -156,5 +156,18 @@ def cycle():
     return Sequence("cycle", 8, 50e-9, 50e-9, cycles, periods=periods, input_delay=PATTERN_INPUT_DELAY)
 
 
+# SOLID WORDS
+# A word of zeros makes every BL fall together, and one of ones every BLB, so the floating line of
+# each column sits beside the falling line of the next. The checkerboard never reads that case.
+SOLID_ROWS = (5, 10)
+
+
+def solid():
+    zeros, ones = SOLID_ROWS
+    cycles = [("idle",), ("idle",), ("write", zeros, 0x0000, ones), ("write", ones, 0xFFFF, zeros),
+              ("read", zeros, ones), ("read", ones, zeros)]
+    return Sequence("solid", 9, 50e-9, 50e-9, cycles, input_delay=PATTERN_INPUT_DELAY)
+
+
 SEQUENCES = {sequence.variant: sequence
-             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(), cycle())}
+             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(), cycle(), solid())}

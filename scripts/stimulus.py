@@ -117,7 +117,7 @@ def main():
     out = Path(__file__).resolve().parent.parent / "benches"
     (out / "stimulus_pattern.inc").write_text(
         include([(SEQUENCES[1], "{vdd * full}"), (SEQUENCES[2], "{vdd * (1 - full)}")]))
-    for variant in (3, 4, 5, 6, 8):
+    for variant in (3, 4, 5, 6, 8, 9):
         sequence = SEQUENCES[variant]
         (out / f"stimulus_{sequence.name}.inc").write_text(include([(sequence, "{vdd}")]))
 
