@@ -38,14 +38,17 @@ cq13 q13 0 10f
 cq14 q14 0 10f
 cq15 q15 0 10f
 
+* STEP
+* The largest step is 100 ns, which only the wait after the rail has settled reaches. The accesses
+* and the rail's settling keep short steps through the truncation error.
+
 .control
 save v(vdd) v(clk) v(variant) v(xmacro.vdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 0.1n $&tstop 0 25n uic
+tran 0.1n $&tstop 0 100n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 wrdata rails.txt v(vdd) v(xmacro.vdda)
-
 rusage totalcputime
 .endc
 

@@ -16,7 +16,7 @@ def inverse_word(row):
 
 class Sequence:
     def __init__(self, name, variant, period, first_edge, cycles, preload="checker", stress=None, periods=None,
-                 input_delay=1e-9):
+                 input_delay=1e-9, disturb=True):
         self.name = name
         self.variant = variant  # written by the stimulus as v(variant), so a script knows what ran
         self.period = period
@@ -26,6 +26,7 @@ class Sequence:
         self.stress = stress  # times at which STRESS rises and falls
         self.periods = periods  # one a cycle where the period changes, else period throughout
         self.input_delay = input_delay  # from the middle of the falling clock edge to the next inputs
+        self.disturb = disturb  # address and data moved in the middle of the high phase
         if periods is not None and len(periods) != len(cycles):
             raise ValueError(f"{len(periods)} periods for {len(cycles)} cycles")
 
@@ -68,6 +69,11 @@ class Sequence:
 # breakpoints and so saves the simulator a restart from short steps in every cycle.
 PATTERN_INPUT_DELAY = -0.25e-9
 
+# The stress, retention and standby benches judge the array rail and the stored data, which the
+# input flops on VDD do not load, so their inputs move once a cycle, with the falling clock edge.
+# The pattern, cycle and power benches keep the move in the high phase.
+STEADY_INPUTS = {"input_delay": PATTERN_INPUT_DELAY, "disturb": False}
+
 
 def writes_then_reads(rows, word, readback):
     # The address moves mid high phase to the row written just before, which the reads then check.
@@ -104,7 +110,7 @@ def short():
 def retention():
     # The bench steps VDD down and back before the first edge.
     cycles = [("idle",)] + [("read", row, (row + 1) % ROWS) for row in range(ROWS)]
-    return Sequence("retention", 3, 50e-9, 1.8e-6, cycles)
+    return Sequence("retention", 3, 50e-9, 1.8e-6, cycles, **STEADY_INPUTS)
 
 
 def stress():
@@ -115,7 +121,7 @@ def stress():
     for word in (inverse_word, checker_word):
         cycles += [("write", 3, word(3), 4), ("write", 12, word(12), 13), ("read", 3, 4), ("read", 12, 13)]
     cycles += [("idle",), ("idle",), ("read", 7, 8), ("read", 8, 9)]
-    return Sequence("stress", 4, 50e-9, 5.25e-6, cycles, stress=(50e-9, 5.675e-6))
+    return Sequence("stress", 4, 50e-9, 5.25e-6, cycles, stress=(50e-9, 5.675e-6), **STEADY_INPUTS)
 
 
 def power():
@@ -127,7 +133,7 @@ def power():
 
 def standby():
     cycles = [("write", 2, inverse_word(2), 2), ("read", 2, 2), ("idle",)]
-    return Sequence("standby", 6, 50e-9, 50e-9, cycles)
+    return Sequence("standby", 6, 50e-9, 50e-9, cycles, **STEADY_INPUTS)
 
 
 def model():
@@ -141,9 +147,10 @@ def model():
 # short period comes after every longer one has run. The rows pair with their complements so that
 # the address turns over most of its bits, and each written word is the inverse of the preload, so
 # a lost write reads back wrong in every bit. Row parity alternates, so every read turns every output.
+# The list stops at 24 ns, well under the least cycle of every corner so far (32 ns at ss 1.0 V 0 C).
 CYCLE_PERIODS = [50e-9, 46e-9, 44e-9, 42e-9, 40e-9, 38e-9, 36e-9, 34e-9,
-                 32e-9, 30e-9, 28e-9, 26e-9, 24e-9, 22e-9, 20e-9]
-CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12, 3, 14]
+                 32e-9, 30e-9, 28e-9, 26e-9, 24e-9]
+CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12]
 
 
 def cycle():

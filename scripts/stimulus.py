@@ -65,7 +65,8 @@ def stimulus(sequence):
         ahead = sequence.period_of(max(index - 1, 0)) / 2
         drive(max(edge - ahead + delay, 1e-9), cycle_inputs(cycle))
         clock.set(edge - EDGE / 2, 1)
-        drive(edge + period / 4, disturbed_inputs(cycle))
+        if sequence.disturb:
+            drive(edge + period / 4, disturbed_inputs(cycle))
         clock.set(edge + period / 2 - EDGE / 2, 0)
     last = sequence.period_of(len(sequence.cycles) - 1)
     drive(sequence.stop - last / 2 + delay, (1, 1, 0, 0))

@@ -78,7 +78,7 @@ def test_every_period_passes(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     status, values = figures(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert values["least_cycle_ns"] == pytest.approx(20.0)
+    assert values["least_cycle_ns"] == pytest.approx(24.0)
 
 
 def test_wrong_read_ends_the_cycle(tmp_path, monkeypatch, capsys):
@@ -93,7 +93,7 @@ def test_write_without_pulse_ends_the_cycle(tmp_path, monkeypatch, capsys):
     assert values["least_cycle_ns"] == pytest.approx(28.0)
 
 
-@pytest.mark.parametrize("read, write, least", [(36, 20, 38), (20, 36, 38)])
+@pytest.mark.parametrize("read, write, least", [(36, 24, 38), (24, 36, 38)])
 def test_longest_failing_period_wins(tmp_path, monkeypatch, capsys, read, write, least):
     write_run(tmp_path, wrong={read}, missing={write})
     status, values = figures(tmp_path, monkeypatch, capsys)
@@ -101,16 +101,16 @@ def test_longest_failing_period_wins(tmp_path, monkeypatch, capsys, read, write,
 
 
 def test_pass_after_a_failure_does_not_count(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, wrong={24})
+    write_run(tmp_path, wrong={28})
     status, values = figures(tmp_path, monkeypatch, capsys)
-    assert values["least_cycle_ns"] == pytest.approx(26.0)
+    assert values["least_cycle_ns"] == pytest.approx(30.0)
 
 
 def test_read_settling_after_the_next_edge_fails(tmp_path, monkeypatch, capsys):
-    # At 22 ns the read's outputs move 21.8 ns after its edge, past the sample 0.5 ns before the next.
-    write_run(tmp_path, delays={22: 21.8e-9})
+    # At 26 ns the read's outputs move 25.8 ns after its edge, past the sample 0.5 ns before the next.
+    write_run(tmp_path, delays={26: 25.8e-9})
     status, values = figures(tmp_path, monkeypatch, capsys)
-    assert values["least_cycle_ns"] == pytest.approx(24.0)
+    assert values["least_cycle_ns"] == pytest.approx(28.0)
 
 
 def test_longest_period_failing_gives_no_figure(tmp_path, monkeypatch, capsys):
