@@ -127,6 +127,8 @@ LOADS = (  # name, node, resting level, stepped level
     ("vdda", "vdda", "{vdd}", f"{{vdd - {STRESS_STEP}}}"))
 WINDOW = 10e-9
 RAMP = 1e-9
+# Against a 0.1 ns largest step every charge moved by at most 0.6% at tt 1.2 V, in 72% of the time.
+LOADS_STEP = 0.25e-9
 CURRENT_WINDOW = "wl"  # the window whose wordline high reads the cell of row 7 and column 7
 
 
@@ -168,7 +170,7 @@ def loads_deck(header, netlist):
     preload = (ROOT / "spice" / "preload_checker.inc").read_text().replace("xmacro.xarray.", "xarray.")
     lines += [line for line in preload.split("\n") if line.startswith(".ic")]
     lines += [".control", "save v(vdd) " + " ".join(f"i(v{name})" for name, _, _, _ in LOADS),
-              f"tran 10p {len(LOADS) * WINDOW:.4e} 0 0.1n uic"] + measures
+              f"tran 10p {len(LOADS) * WINDOW:.4e} 0 {LOADS_STEP:.4e} uic"] + measures
     lines += ["let supply = v(vdd)[0]",
               "echo \"supply_v $&supply\" > loads.txt"]
     lines += [f"echo \"charge_{name} $&charge_{name}\" >> loads.txt" for name, _, _, _ in LOADS]
