@@ -3,7 +3,7 @@ VESTA-RETAIN datasheet
 
 VESTA-RETAIN is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on rail of a PMIC on SKY130. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells. A March C- self-test runs the macro from two tester pins.
 
-Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. CI means the `signoff run` of `.ci/run` on a clean clone of commit 7be6e16.
+Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. The extraction is nominal at every corner. A corner's cap setting selects the kit's device models, not the wiring, so the wire capacitance is the same at every corner. CI means the `signoff run` of `.ci/run` on a clean clone of commit 7be6e16.
 
 Pins
 ----
@@ -323,7 +323,12 @@ Figures of the specification
      - 0
      - extracted, CI
 
-Sense-amplifier offset is untrimmed. Its mean plus three sigma is 34.6 mV under mismatch over all five corners at 0 and 70 C, and the least bitline split at SAE in the pattern runs is 285.6 mV, so every read has at least eight times the offset.
+Sense-amplifier offset is untrimmed. Its mean plus three sigma is 34.6 mV under mismatch over all five corners at 0 and 70 C. The least bitline split at SAE in the pattern runs is 285.6 mV at fs 1.0 V 70 C, about eight times the offset, but those cells carry no mismatch and the bitline coupling is grounded. Two runs outside CI at that corner show less:
+
+- A word of all zeros and one of all ones, read on the coupled extraction, put each floating bitline beside a falling one and split 283.4 mV at least, against 298.0 mV on the grounded extraction (``make read-split-coupled``, extracted).
+- A single column with mismatched cells and the macro's read timing split 98.4 mV at least over 30 samples, under three times the offset, and its mean minus three sigma was below zero (``make read-split-weak-cell``, schematic cells on the extracted bitline wire). The column reads about 7% below the macro without mismatch.
+
+The read of a three-sigma weak cell at fs 1.0 V 70 C is therefore not shown, and this stands as an open item in signoff/pending.
 
 Power
 -----

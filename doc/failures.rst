@@ -124,3 +124,6 @@ Write cycle still longer than the period at 0.9 V
   - The second change with a second IDLE NOR2 and a 4 um pull-down in the replica's driver. 104 bits still read wrong, and the write's edge 50 ns later was still lost.
 
   Of the 74.5 ns, the edge to the replica took 23.1 ns, the replica to CLEAR 10.3 ns, CLEAR to the replica's fall 17.2 ns and the replica's fall to the precharge 23.9 ns, with 11.9 ns in the rise of IDLE. CLEAR fell 66.8 ns after the edge, as the end chain recovered stage by stage. Shorter pull-ups have used the standby budget and leave about 20 ns to find, so the next attempt has to take stages out of the cycle's return: CLEAR released without the end chain's recovery, a lighter load on IDLE and a faster fall of the replica wordline.
+
+A mismatched cell splits far less than the pattern runs show at fs
+  The least split at SAE over every read of the pattern runs is 285.6 mV at fs 1.0 V 70 C, which the datasheet set against the amplifier's 34.6 mV offset as eight times. Those cells have no mismatch. In a column with 30 mismatched cells and the macro's read timing at that corner the least split was 98.4 mV, and the mean minus three sigma below zero, because the read current of a cell there spreads from 4.5 to 18.8 uA over the samples (8.8 uA without mismatch). SAE is timed from the replica wordline and not from a cell's current, so a weak cell gets no more time. We dropped the claim. A fix, such as a later SAE at the slow-nfet corners or a stronger read stack, is not yet chosen, and the item stands open in signoff/pending.
