@@ -199,6 +199,18 @@ The macro benches simulate the extraction with each capacitor between two signal
 | Least WWLEN pulse | 17.686 ns | 17.75 ns | +0.4% |
 | ngspice CPU time | 428 s | 293 s | -32% |
 
+The checkerboard never puts a floating bitline beside a falling one, which is the one case where grounding a coupling reads optimistic. A word of all zeros and one of all ones do, since every BL (or every BLB) falls together and each column's floating complement sits 2.32 fF from the next column's falling line. We read both once on each netlist at fs 1.0 V 70 C, where the split is least, with `make read-split-coupled` outside CI.
+
+| Figure, fs 1.0 V 70 C, solid words | Coupled | Grounded | Change |
+|---|---|---|---|
+| Bit errors | 0 | 0 | |
+| Read access time | 6.157 ns | 6.101 ns | -0.9% |
+| Least split at SAE, 0000 in row 5 | 307.1 mV | 329.3 mV | +7.2% |
+| Least split at SAE, FFFF in row 10 | 283.4 mV | 298.0 mV | +5.2% |
+| ngspice CPU time | 95.1 s | 81.5 s | -14% |
+
+So for solid words the grounded netlist reads the least split about 5% high, more than the 2% that the checkerboard comparison above holds. Taking 5% off the least split of the pattern runs (285.6 mV at fs) gives about 271 mV, which we worked out and did not simulate, still far above the offset limit. The split of a mismatched cell is the larger gap (datasheet, Figures of the specification).
+
 ## Using it
 
 We need these tools on the path, as the machine provides them: `signoff` (the project's sign-off command), ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and GNU make, with OpenROAD-flow-scripts under `FLOW_HOME` and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). Only `SIGNOFF PASS` from `signoff run` is signed off. Until every open item is closed the verdict of the macro is `SIGNOFF OPEN`, and signoff/pending lists each item with its reason.
