@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem exits 1 with no netlist where HOME has no .xschem, so it gets a folder of its own
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists generated layout extracted pictures curves test pattern pattern-all-rows clean
+.PHONY: all netlists generated layout extracted pictures curves test pattern pattern-all-rows pin-window clean
 all: netlists generated layout extracted
 
 netlists: $(NETLISTS)
@@ -95,6 +95,13 @@ pattern-all-rows: all
 	    --out $(BUILD)/pattern_all_rows/$$corner || true; \
 	done
 	cat $(BUILD)/pattern_all_rows/*/spec/table.md
+
+# INPUTS HELD ONLY THROUGH THEIR STATED WINDOW
+# One whole-macro run, kept out of CI: the short pattern at sf 1.0 V 0 C, the corner of the longest
+# stated setup and hold, with each input at its cycle's value only from its stated setup before
+# each edge to its stated hold after it, and disturbed outside. About 5 CPU-minutes and 4 GB.
+pin-window: all
+	signoff sim signoff/vesta_retain.toml pin_window --corner sf --samples 0 --out $(BUILD)/pin_window
 
 clean:
 	rm -rf $(BUILD)

@@ -156,5 +156,211 @@ def cycle():
     return Sequence("cycle", 8, 50e-9, 50e-9, cycles, periods=periods, input_delay=PATTERN_INPUT_DELAY)
 
 
+# PIN WINDOW
+# The short pattern's cycles with every input at its cycle's value only from its stated setup
+# before the edge to its stated hold after it (scripts/stimulus.py), for one run outside CI.
+def window():
+    base = short()
+    return Sequence("window", 11, base.period, base.first_edge, base.cycles)
+
+
 SEQUENCES = {sequence.variant: sequence
-             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(), cycle())}
+             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(), cycle(),
+                              window())}
+
+
+# PIN TIMING
+# Each moving input crosses half the supply at an offset from the rising clock edge, taken
+# between the two pins' crossings, negative before the edge. The data section moves D with WEN
+# held low and CEN high. The control section follows at 80 ns cycles, since a CEN taken low runs
+# an access, and moves CEN, WEN and A. CEN and WEN move once a cycle, each with its own offsets
+# for its falls and its rises. Bus bits move in pairs in opposite directions, so that each offset
+# has both. Every list climbs to its split, so that the setup shortens a step a cycle, and then
+# falls from its latest offset to the split, so that the hold shortens a step a cycle. Steps are
+# fine only where some point's least setup or hold lies, and the script checks that the step at
+# each figure was fine. Inputs that a section does not move change with the falling clock edge.
+PIN_STEP = 50e-12
+PIN_GROUPS = {"cen": ["cen"], "wen": ["wen"], "a": [f"a{bit}" for bit in range(4)],
+              "d": [f"d{bit}" for bit in range(COLUMNS)]}
+PIN_START = 50e-9  # first edge
+PIN_REFERENCE = -0.25  # share of a period before the edge of the reference and padding moves
+PIN_PARTNERS = (-20e-9, 1e-9)  # WEN moves that set the write flop before each WEN test
+# A flop near its setup can delay an access by 25 ns at sf 1.0 V, and the next edge must find it
+# ended, hence the control section's long cycle.
+PIN_PERIODS = (16e-9, 80e-9)  # data section, control section
+
+
+def span(low, high, step=PIN_STEP):
+    """Offsets from low to high at step, both ends included."""
+    count = round((high - low) / step)
+    return [low + number * step for number in range(count + 1)]
+
+
+def sweep_order(offsets, split):
+    """Offsets below split climbing, then the rest falling, each offset once."""
+    offsets = sorted({round(offset * 1e13) / 1e13 for offset in offsets})
+    return [offset for offset in offsets if offset < split] + \
+           [offset for offset in reversed(offsets) if offset >= split]
+
+
+def alternating(first, second):
+    """One offset a cycle, first and second in turn, the shorter list padded at its end."""
+    length = max(len(first), len(second))
+    first = first + [first[-1]] * (length - len(first))
+    second = second + [second[-1]] * (length - len(second))
+    return [offset for pair in zip(first, second) for offset in pair]
+
+
+def flipping(falls, rises, before, after):
+    """WEN: each fall tested after a rise long before the edge, each rise tested after a fall long
+    after it, so that the write flop always changes state and its delay can be judged."""
+    return [offset for fall in falls for offset in (before, fall)] + \
+           [offset for rise in rises for offset in (rise, after)]
+
+
+def paired(offsets, pins, reference):
+    """Offsets of each pin a cycle, two pins at each offset, after two cycles in which every pin
+    moves at reference, and the last cycle filled with its last offset."""
+    pairs = pins // 2
+    offsets = offsets + [offsets[-1]] * (-len(offsets) % pairs)
+    return [[reference] * pins] * 2 + [[offset for offset in offsets[start:start + pairs] for _ in range(2)]
+                                       for start in range(0, len(offsets), pairs)]
+
+
+def data_word(number):
+    """Parked data of the control section, distinct from each of the seven words before it."""
+    return sum((((number % 8) >> (bit % 3)) & 1) << bit for bit in range(COLUMNS))
+
+
+class PinSection:
+    def __init__(self, period, offsets):
+        """offsets: for each group, one entry a cycle, an offset or for a bus a list of one a pin."""
+        self.period = period
+        self.offsets = offsets
+        self.count = max(len(values) for values in offsets.values())
+
+    def pad(self, count):
+        """Cycles up to count, in which every group moves long before the edge, except that CEN
+        falls long after it, so that padding starts no access, and WEN moves in step with it."""
+        reference = PIN_REFERENCE * self.period
+        for group, values in self.offsets.items():
+            if isinstance(values[0], list):
+                fillers = [[reference] * len(values[0])]
+            else:
+                fillers = {"cen": [-reference, reference],
+                           "wen": [reference, -reference]}.get(group, [reference])
+            for number in range(count - len(values)):
+                values.append(fillers[number % len(fillers)])
+        self.count = count
+
+    def moves(self, number):
+        """Offset of each pin that moves in the section's cycle number."""
+        moves = {}
+        for group, values in self.offsets.items():
+            value = values[number]
+            pins = PIN_GROUPS[group]
+            spread = value if isinstance(value, list) else [value] * len(pins)
+            if len(spread) != len(pins):
+                raise ValueError(f"{group} has {len(spread)} offsets in a cycle for {len(pins)} pins")
+            moves.update(zip(pins, spread))
+        return moves
+
+
+class PinCycle:
+    def __init__(self, edge, period, section, moves):
+        self.edge = edge
+        self.period = period
+        self.section = section
+        self.moves = moves  # pin: offset
+
+
+class PinSweep:
+    def __init__(self, name, variant, data, control, first_edge=PIN_START, idle=2):
+        """data: offsets of D; control: offsets of CEN falls, CEN rises, WEN falls before the edge,
+        WEN rises after it and A."""
+        self.name = name
+        self.variant = variant  # written by the stimulus as v(variant), so the script knows what ran
+        cen_falls, cen_rises, wen_falls, wen_rises, address = control
+        data_period, control_period = PIN_PERIODS
+        self.sections = [
+            PinSection(data_period, {"d": paired(data, COLUMNS, PIN_REFERENCE * data_period)}),
+            PinSection(control_period, {"cen": alternating(cen_falls, cen_rises),
+                                        "wen": flipping(wen_falls, wen_rises, *PIN_PARTNERS),
+                                        "a": paired(address, 4, PIN_REFERENCE * control_period)})]
+        self.first_edge = first_edge
+        self.idle = idle  # cycles at the first section's period before it starts
+        self.own = self.sections[1].count  # control cycles of this plan, before padding
+        self.frame(self.sections[0].count, self.sections[1].count)
+
+    def frame(self, data, control):
+        """Lays out the cycles, padded to these counts; cycles past the own ones come after stop."""
+        self.sections[0].pad(data)
+        self.sections[1].pad(control + control % 2)
+        self.all_cycles = []
+        edge = self.first_edge + self.idle * self.sections[0].period
+        for index, section in enumerate(self.sections):
+            # A later section starts with a cycle of its own period in which nothing moves, so
+            # that its first moves come after the levels it starts from.
+            if index:
+                self.all_cycles.append(PinCycle(edge, section.period, index, {}))
+                edge += section.period
+            for number in range(section.count):
+                self.all_cycles.append(PinCycle(edge, section.period, index, section.moves(number)))
+                edge += section.period
+        self.cycles = self.all_cycles[:self.sections[0].count + 1 + self.own]
+        self.stop = self.cycles[-1].edge + self.cycles[-1].period
+
+    def edges(self):
+        """Every rising edge up to stop, the idle ones first."""
+        period = self.sections[0].period
+        return [self.first_edge + number * period for number in range(self.idle)] + \
+               [cycle.edge for cycle in self.cycles]
+
+
+def _ns(values):
+    return [value * 1e-9 for value in values]
+
+
+# PLANS
+# The low-supply plan serves ss and sf at 1.0 V 0 C, the test-supply plan ss at 1.6 V 0 C and ff
+# at 1.8 V 70 C. Both lie in one frame of cycles, so one stimulus carries both and the supply picks
+# its times; the shorter plan's last cycles fall after its stop and are never run.
+PIN_LOW_SUPPLY = 1.3  # below it the low-supply plan runs
+
+
+# Each fine window reaches about 0.15 ns either side of the least setup or hold that this bench
+# measured at its points when the windows were set. At 1.0 V the CEN and WEN windows of ss and sf
+# lie about 1 ns apart, sf's the later.
+def _low_supply():
+    data = sweep_order(_ns([-4, -3, -2, -1, 0, 0.5, 3.0, 3.5]) + span(0.8e-9, 2.5e-9), 1.9e-9)
+    cen_falls = sweep_order(_ns([-20, -6, -4.6, -1.0, 1.0]) + span(-4.25e-9, -3.85e-9)
+                            + span(-3.4e-9, -2.95e-9), -2e-9)
+    cen_rises = sweep_order(_ns([-20, -6, -3.5, -2.0, 0.4, 1.0]) + span(-0.8e-9, -0.25e-9), -1.5e-9)
+    wen_falls = sweep_order(_ns([-20, -7, -4.4]) + span(-5.1e-9, -4.65e-9) + span(-4.0e-9, -3.55e-9),
+                            0.0)
+    wen_rises = sweep_order(_ns([4.0, 2.4]) + span(1.8e-9, 2.1e-9) + span(2.7e-9, 3.0e-9), 0.0)
+    address = sweep_order(_ns([-20, -5, -3, -1.0, -0.7, 0.6, 1.0]) + span(-1.95e-9, -1.5e-9)
+                          + span(-0.35e-9, 0.05e-9), -0.6e-9)
+    return data, (cen_falls, cen_rises, wen_falls, wen_rises, address)
+
+
+def _test_supply():
+    data = sweep_order(_ns([-4, -3, -2, -1, 1.0, 1.5]) + span(-0.1e-9, 0.4e-9), 0.15e-9)
+    cen_falls = sweep_order(_ns([-20, -3, -1.5, -0.8, 0.3, 1.0]) + span(-0.6e-9, -0.1e-9), 0.0)
+    cen_rises = sweep_order(_ns([-20, -3, -1.5, -0.8, 0.4, 1.0]) + span(-0.3e-9, 0.1e-9), -0.5e-9)
+    wen_falls = sweep_order(_ns([-20, -3, -1.5]) + span(-0.6e-9, -0.15e-9), 0.0)
+    wen_rises = sweep_order(_ns([1.5, 1.0]) + span(-0.05e-9, 0.35e-9), -0.2e-9)
+    address = sweep_order(_ns([-20, -3, -1.5, -0.8, 0.5, 1.0]) + span(-0.45e-9, 0.2e-9), -0.15e-9)
+    return data, (cen_falls, cen_rises, wen_falls, wen_rises, address)
+
+
+def pin_plans():
+    """Both plans laid out in one frame."""
+    plans = [PinSweep("low", 9, *_low_supply()), PinSweep("test", 10, *_test_supply())]
+    counts = [max(plan.sections[index].count for plan in plans) for index in range(2)]
+    for plan in plans:
+        plan.frame(*counts)
+    return {plan.variant: plan for plan in plans}
+
+
+PIN_SWEEPS = pin_plans()
