@@ -12,6 +12,16 @@ set_input_delay -clock clock -min [expr {0.05 * $period}] $inputs
 set_output_delay -clock clock -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clock -min 0.0 [all_outputs]
 
+# MACRO INPUTS
+# The macro takes CEN, WEN, A and D at the rising edge of the clock that runs the self-test. Each
+# needs the worst setup and hold that the macro's rows state (pin timing, signoff/vesta_retain.toml),
+# here WEN's 5.8 ns and 3.4 ns. STRESS is no clocked input and keeps the default above.
+set macro_setup 5.8
+set macro_hold 3.4
+set macro_inputs [get_ports {macro_cen macro_wen macro_address[*] macro_data[*]}]
+set_output_delay -clock clock -max $macro_setup $macro_inputs
+set_output_delay -clock clock -min [expr {-$macro_hold}] $macro_inputs
+
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
