@@ -97,9 +97,9 @@ pattern-all-rows: all
 	cat $(BUILD)/pattern_all_rows/*/spec/table.md
 
 # INPUTS HELD ONLY THROUGH THEIR STATED WINDOW
-# One whole-macro run, kept out of CI: the short pattern at sf 1.0 V 0 C, the corner of the longest
-# stated setup and hold, with each input at its cycle's value only from its stated setup before
-# each edge to its stated hold after it, and disturbed outside. About 5 CPU-minutes and 4 GB.
+# One whole-macro run, kept out of CI: the short pattern at sf 1.0 V 0 C, whose figures set most of
+# the stated setups and holds, with each input at its cycle's value only from its stated setup
+# before each edge to its stated hold after it, and disturbed outside. About 6 CPU-minutes and 4 GB.
 pin-window: all
 	signoff sim signoff/vesta_retain.toml pin_window --corner sf --samples 0 --out $(BUILD)/pin_window
 
