@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/cells/,$(addsuffix .spice,$(CELLS)))
 # xschem exits 1 with no netlist where HOME has no .xschem, so it gets a folder of its own
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists generated layout extracted pictures curves test pattern pattern-all-rows read-split-coupled read-split-weak-cell clean
+.PHONY: all netlists generated layout extracted pictures curves test pattern pattern-all-rows pin-window read-split-coupled read-split-weak-cell clean
 all: netlists generated layout extracted
 
 netlists: $(NETLISTS)
@@ -142,6 +142,13 @@ read-split-coupled: all $(READ_SPLIT)/grounded.toml $(READ_SPLIT)/coupled.toml
 read-split-weak-cell: all $(READ_SPLIT)/grounded.toml
 	status=0; signoff sim $(READ_SPLIT)/grounded.toml weak_column -j 2 --corner fs --at vdd=1.0 --samples 30 \
 	  --out $(READ_SPLIT)/weak_cell || status=$$?; cat $(READ_SPLIT)/weak_cell/spec/table.md; exit $$status
+
+# INPUTS HELD ONLY THROUGH THEIR STATED WINDOW
+# One whole-macro run, kept out of CI: the short pattern at sf 1.0 V 0 C, whose figures set most of
+# the stated setups and holds, with each input at its cycle's value only from its stated setup
+# before each edge to its stated hold after it, and disturbed outside. About 6 CPU-minutes and 4 GB.
+pin-window: all
+	signoff sim signoff/vesta_retain.toml pin_window --corner sf --samples 0 --out $(BUILD)/pin_window
 
 clean:
 	rm -rf $(BUILD)
