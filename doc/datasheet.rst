@@ -100,7 +100,7 @@ Function
      - 1
      - reads word A to Q within the access time
 
-A read or a write always covers a whole row of 16 cells, so no cell is ever half-selected. Standby is CLK low, CEN high and STRESS low. The array rail then follows VDD through the header's pass device, and the data holds with VDD down to 0.8 V (retention row below).
+An unknown CEN or WEN at the edge may write the addressed word, and the model makes that word X (every word, where the address is unknown too). A read or a write always covers a whole row of 16 cells, so no cell is ever half-selected. Standby is CLK low, CEN high and STRESS low. The array rail then follows VDD through the header's pass device, and the data holds with VDD down to 0.8 V (retention row below).
 
 Timing
 ------
@@ -143,7 +143,7 @@ Access time runs from the rising edge of CLK at half supply to the last output c
 
 The extracted figures come from the pattern runs in CI, which write and read rows 0, 5, 10 and 15 and their next rows at each corner and supply. The model figures come from the model bench in CI. The model is fast by 4 to 11% at 1.0 V, most at sf. Its control-path block drives the array's loads lumped, and its sense block has a bench's SAE edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.196 ns and the model gave 3.125 ns.
 
-Cycle time. The datasheet offers a 50 ns cycle (20 MHz) at every corner and supply, at which the pattern and model benches run. The power bench runs at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. The cycle bench writes a word and reads it back at each of a falling list of periods, 50, 46, 44 and on in 2 ns steps to 20 ns, and the least cycle is the shortest period down to which every write had its own WWLEN pulse and every read was right.
+Cycle time. The datasheet offers a 50 ns cycle (20 MHz) at every corner and supply, at which the pattern and model benches run. The power bench runs at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. The cycle bench writes a word and reads it back at each of a falling list of periods, 50, 46, 44 and on in 2 ns steps to 24 ns, and the least cycle is the shortest period down to which every write had its own WWLEN pulse and every read was right.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,77 @@ Cycle time. The datasheet offers a 50 ns cycle (20 MHz) at every corner and supp
 
 The project row holds the least cycle at 40 ns or less at both corners, 20% under the offered cycle. The address and data flops take every rising edge of CLK, also one that comes before the cycle in progress has ended, so a period under the least cycle can move a write to another row. Below 1.0 V the cycle lengthens steeply at the slow-pfet corners, and at 0.9 V the 50 ns cycle does not yet hold (open in signoff/pending, with our two attempts in doc/failures.rst).
 
+Setup and hold. CEN, WEN, A and D must be steady from their setup before the rising edge of CLK to their hold after it, both taken at half supply at the pins. The pin timing bench holds the control, the row decoder with its replica and the sixteen write drivers, with the array's loads lumped from the model bench's charges on the extracted array, and sweeps each input's move across the edge in steps of 50 ps near each boundary. A move counts as taken where the flop holds the right value and its output turns within 10% of its own delay. The measured figures come from the pin timing runs in CI (schematic periphery). Each stated value is the worst of its points with 20% or at least 0.1 ns on top, rounded up to 0.1 ns. A negative figure means that the input may move that long after the edge (setup) or before it (hold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ns
+     - ss 1.0 V 0 C
+     - sf 1.0 V 0 C
+     - ss 1.6 V 0 C
+     - ff 1.8 V 70 C
+     - Stated, 1.0 to 1.8 V
+     - Stated, test supply
+   * - CEN setup
+     - 3.172
+     - 4.023
+     - 0.430
+     - 0.239
+     - 4.9
+     - 0.6
+   * - CEN hold
+     - -0.672
+     - -0.373
+     - -0.128
+     - -0.036
+     - 0.1
+     - 0.1
+   * - WEN setup
+     - 3.722
+     - 4.823
+     - 0.479
+     - 0.288
+     - 5.8
+     - 0.6
+   * - WEN hold
+     - 1.878
+     - 2.778
+     - 0.172
+     - 0.116
+     - 3.4
+     - 0.3
+   * - A setup
+     - 1.672
+     - 1.722
+     - 0.280
+     - 0.083
+     - 2.1
+     - 0.4
+   * - A hold
+     - -0.172
+     - -0.122
+     - -0.029
+     - 0.014
+     - 0.2
+     - 0.2
+   * - D setup
+     - -1.129
+     - -1.178
+     - -0.072
+     - -0.066
+     - 0.1
+     - 0.1
+   * - D hold
+     - 2.279
+     - 1.529
+     - 0.172
+     - 0.166
+     - 2.8
+     - 0.3
+
+The slow-pfet corners set the values at 1.0 V, where the input flops settle slowly. D is taken by CLOCK, which lags CLK through a NAND2 and a driver, so D may still move up to 1.1 ns after CLK at 1.0 V but must hold 2.3 ns. CLOCK pulses only while WEN is low, so WEN must stay low 3.4 ns after the edge of a write for the data flops to take D. The supplies between 1.0 and 1.6 V were not measured. The stated set for the whole range is the worst of both ends, which covers them where each figure moves monotonically with the supply, and we have not checked that. Project rows hold the set for the whole range at ss and sf 1.0 V and the test supply's set at ss 1.6 V and ff 1.8 V. ``make pin-window`` ran the short pattern once at sf 1.0 V 0 C on the extracted array with every input at its cycle's value only through its stated window for the whole range, and disturbed outside it: 0 bit errors, access 19.72 ns. The self-test's flow constrains the macro's inputs with the test supply's set, 0.6 ns of setup and 0.3 ns of hold.
+
 Tester procedure
 ----------------
 
@@ -170,7 +241,7 @@ Stress mode screens weak cells at a rail 150 mV under the test supply.
 
 #. Power VDD at the test supply, 1.6 to 1.8 V, and drive VREF at VDD - 150 mV from a source of 10 kOhm or less (see VREF below).
 #. Hold reset high, set stress_mode (high for stress, low for normal), then release reset.
-#. Raise start. A few clocks later the self-test raises STRESS (in stress mode) and waits 256 clocks, 5.1 us at a 20 ns clock, for the array rail to settle. The stress runs in CI put the drop within 10 mV of its settled value 0.49 to 0.89 us after STRESS rises, at every corner at 1.6 and 1.8 V.
+#. Raise start. A few clocks later the self-test raises STRESS (in stress mode) and waits 256 clocks, 5.1 us at a 20 ns clock, for the array rail to settle. The macro samples the first access at the 258th rising edge after the one that raised STRESS. The stress runs in CI put the drop within 10 mV of its settled value 0.49 to 0.89 us after STRESS rises, at every corner at 1.6 and 1.8 V.
 #. The test writes and reads March C- over five word backgrounds and their inverses: 800 accesses, one every five clocks, 4,000 clocks in all. A read that returns X counts as a failure.
 #. done rises at the end and STRESS falls with it. Read pass or fail, and on a failure fail_address and fail_background, which hold the first failing read.
 
@@ -178,7 +249,7 @@ VREF feeds a divider of res_high_po that matches the divider on the array rail, 
 
 Stress mode is specified at the test supply only. At 1.0 V the header's OTA has too little headroom at some corners: the model bench's header run at sf 1.0 V gave a drop of 10.9 mV, so the rail stays near VDD there.
 
-The background index tells the kind of fault apart. A failure first seen with background 1 (5555) or later, and not with 0000, points at two bits of one word that interact, such as a short between neighbouring columns.
+The background index tells the kind of fault apart. A failure first seen with background 1 (5555) or later, and not with 0000, points at two bits of one word that interact, such as a short between neighbouring columns. Each of the backgrounds 5555, 3333, 0F0F and 00FF is the first to find a short between bit 0 and bit 1, 2, 4 or 8 in that order, which the self-test bench checks.
 
 Figures of the specification
 ----------------------------
