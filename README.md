@@ -170,6 +170,14 @@ We made the benches cheaper without dropping a row. Each change was compared onc
 | pattern, ss 1.0 V, extracted array | largest step 1 ns to 5 ns, inputs moved at the falling clock edge | access 16.021 ns, split 665.5 mV, least WWLEN pulse 17.484 ns, 297 CPU-s | 16.021 ns, 666 mV, 17.566 ns, 284 CPU-s | 2% |
 | pattern, ff 1.8 V and tt 1.2 V (16 rows), extracted array | the same | access 0.903 and 3.044 ns, 380 and 909 CPU-s | 0.903 and 3.044 ns, 312 and 749 CPU-s | 2% |
 | stress_loop mismatch samples, tt 1.8 V | operating point alone, from a settled transient, no loop gain | 28 to 30 CPU-s a sample | 12.2 CPU-s a sample | 0.2 mV on the drop |
+| margins, fs 1.0 V at 0 and 70 C, 30 samples | sweeps in 2 mV steps instead of 1 mV | SVNM 587.11 mV, write margin 173.05 mV, SINM -2.455 uA (3 sigma), 132 CPU-s for 90 runs | 587.10 mV, 172.94 mV, -2.455 uA, 77 CPU-s | 1 mV |
+| stress, tt 1.8 V | inputs moved once a cycle with the falling clock edge, largest step 25 ns to 100 ns | drop 147.2 to 160.4 mV, settling 0.586 us, 0 errors, 2,037 time points, 196 CPU-s | 147.2 to 160.3 mV, 0.603 us, 0 errors, 1,660 points, 167 CPU-s | 1 mV, settling 5% |
+| standby, ff 1.8 V | inputs moved once a cycle with the falling clock edge | 0.804 uA (CI) | 0.8006 to 0.8039 uA, 94 CPU-s | 2% |
+| retention, tt | the same | 0 errors, 214 CPU-s (CI) | 0 errors, 204 CPU-s | no error |
+| cycle, sf 1.0 V 0 C | periods stop at 24 ns instead of 20 ns | least cycle 34 ns (CI) | 34 ns | the same period |
+| model, tt 1.2 V, load deck | largest step 0.1 ns to 0.25 ns | charges of the six loads, 37 CPU-s | each within 0.6%, split agreement 0.65% to 0.83%, 24 CPU-s | 1% |
+
+We also tried looser tolerances on the pattern bench at ss 1.0 V 0 C, against a reference run at trtol=1 with a 1 ns largest step (access 17.095 ns, least split 644.5 mV, least WWLEN pulse 15.04 ns). The bench as it stands read 17.25 ns, 660.9 mV and 15.35 ns. chgtol 3e-14 and 1e-13, trtol 5 and reltol 2e-3 cut the time points by up to half, but took the least WWLEN pulse to 17.18, 18.58, 16.49 and 17.49 ns, 10 to 24% from the reference, on a row that must not read long. None was kept.
 
 The power bench took Gear's method for its correctness, not its speed. With a 10 ns step the trapezoidal rule left the supply current ringing by about 79 uA from one point to the next (doc/failures.rst). The loop bench on the extracted array needs KLU in any case, since the default solver took 127 CPU-s a run there.
 
