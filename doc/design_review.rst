@@ -182,3 +182,69 @@ The macro met every row when its periphery netlists, benches, scripts, model, se
      - minor
      - The bench drives the column's own write driver and precharge with WE falling with WWLEN, the row's own NAND2 and driver, and the extracted wire on both wordlines.
      - write_pulse rows at every corner with 30 samples, and the ss 1.0 V 70 C crossing in doc/crossings.rst
+
+Checks review
+-------------
+
+The macro met every row, and this reading asked whether each check would see a failure. It planted slips in the self-test and the model and traced which rows and cells the benches never looked at. Figures below are from single ``signoff sim`` runs outside CI unless the test column names the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Four one-line slips in the self-test passed its bench with no failure: 3333 typed as 5555, 0F0F as 0000, 00FF as 0FFF, and elements 1 to 4 all run downwards. The bench had one coupling fault in one direction, its one short was found by 5555 alone, and every other case failed in background 0000.
+     - serious
+     - The bench's faulty memory carries 20 faults, each first found at its own address and background: stuck-at 0 and 1, both transition faults, the four idempotent coupling faults with the aggressor below and above the victim, an inversion coupling fault, a decoder fault, an X read, and a short for each background (bits 0 and 1, 0 and 2, 0 and 4, 0 and 8, and the old 4 and 5). Every fault runs in normal and stress mode beside a clean memory.
+     - bist_bench, 609 checks. The four slips, each run once on a copy, failed 8, 8, 8 and 20 checks, and the planted descending elements 30. Planted fault background_3333 in CI.
+   * - The stress wait was checked as a range, so a self-test that waited 255 clocks passed.
+     - minor
+     - The first access in stress mode must be sampled exactly 258 clocks after STRESS rises: the edge that raises STRESS, the 256 clocks of the wait, the edge that drives CEN low and the edge at which the macro samples it.
+     - bist_bench; a wait of 255 clocks on a copy failed 21 checks
+   * - The antenna check after detailed routing was never read.
+     - minor
+     - flow.py reads the last check after the last route and its counts in the log, which must agree, and prints the nets still violating after repair.
+     - project row bist_antenna_violations, tests/test_flow.py
+   * - The model's split at SAE ran 17% above the extracted macro's at tt 1.2 V (849 against 728 mV), and its sense time sat at a 400 mV clamp, so halving the cell current left the access agreement at 1.74%. At fs 1.0 V 70 C its split was 361 mV where the pattern runs' least was 285.6 mV.
+     - serious
+     - The cell's current starts where a cell driven by the path run's own wordline has taken the same charge, the read current is the extracted cell's, the bitline load is taken over its read swing to VDD / 2, and BLB falls by the charge that the other half takes. The sense time follows the split through six amplifier runs from 40 mV to VDD, with no clamp.
+     - project row model_split_agreement at tt 1.2 V and fs 1.0 V 70 C, tests/test_model.py
+   * - A rail held at 0.5 V in stress mode kept its data in the model, because the model checked retention only at a pin event while the rail decayed between events. A write with CEN unknown left the memory as it was.
+     - serious
+     - The model keeps the rail's least value since the last check and tests it at every clock edge and every STRESS, VREF or VDD event. A write whose CEN or WEN is unknown spoils the addressed word, or every word if the address is unknown too.
+     - five checks in the model bench (model_check_failures 0 in CI); each fix reverted on a copy failed its checks
+   * - The short pattern sequence never read rows 2, 3, 4, 7, 8, 9, 12, 13 and 14, and the pattern bench saved no cell node, so a write or decode disturb of those rows would pass.
+     - serious
+     - The preload check also writes every real cell's nodes at the last timepoint, and pattern.py compares them with the preload and the writes, as the stress bench does. Its bit errors are the wrong reads and the wrong cells together. The retention bench does the same.
+     - pattern_errors and function_typical at every corner and supply, retention_0v8, tests/test_pattern.py
+   * - The preload check read each node at t = 0, which uic makes equal to its .ic, so it could not see a cell lost before the first access.
+     - minor
+     - The check also reads every preloaded cell just before the first clock edge and requires half the supply between its two nodes in the preload's direction. The drawn array's own standby bench, which has no clock, reads them at its end.
+     - every whole-macro bench and array_standby, tests/test_preload.py
+   * - No bench stated or checked the setup and hold of CEN, WEN, A and D, while the self-test changes CEN one clock edge after the macro samples it low.
+     - serious
+     - A pin timing bench holds the control, the row decoder with its replica and the sixteen write drivers with the array's lumped loads, and sweeps each input's move across the clock edge, one run a point, at ss and sf 1.0 V 0 C, ss 1.6 V 0 C and ff 1.8 V 70 C. The datasheet states one set of values for the whole supply range and a tighter one at the test supply, each with 20% or at least 0.1 ns of margin, and the self-test's flow constrains its outputs to the macro with the test supply's set.
+     - 24 project rows on pin_timing, tests/test_pin_timing.py; ``make pin-window`` at sf 1.0 V with every input held only through its stated window, 0 bit errors; the flow's hold and setup slack
+   * - CI took 166 CPU-minutes against the 150 that let it land within 120 minutes on two cores, with the column row and the header still to be drawn.
+     - serious
+     - The margins sweeps step 2 mV, the stress, retention and standby inputs move once a cycle with the falling clock edge, the stress bench steps up to 100 ns through its settled wait, the cycle bench stops at 24 ns and the model's load deck steps up to 0.25 ns, each compared once with the bench it replaced (README, Run time). Looser tolerances on the pattern bench moved the least WWLEN pulse by 10 to 24% and were not kept.
+     - open in signoff/pending as ci_cpu_budget with the CI run's CPU time
+   * - Grounding the extraction's couplings reads optimistic only where a floating bitline sits beside a falling one, which the checkerboard never makes.
+     - minor
+     - A word of all zeros and one of all ones were read on the coupled and on the grounded extraction at fs 1.0 V 70 C. The least split was 283.4 mV coupled against 298.0 mV grounded, 5.2% apart, and the README records it beside the checkerboard comparison.
+     - ``make read-split-coupled``, once, outside CI
+   * - The datasheet called the extracted figures corner figures, while the extraction is nominal at every corner.
+     - minor
+     - The datasheet says that a corner's cap setting selects the kit's models and not the wiring.
+     - datasheet
+   * - The datasheet's "every read has at least eight times the offset" set a split of matched cells against a mismatched offset. A column of 30 mismatched cells with the macro's read timing at fs 1.0 V 70 C split 98.4 mV at least, and its mean minus three sigma was below zero.
+     - serious
+     - The claim is gone, and the datasheet gives the weak cell's split. A fix is not chosen, and the read of a three-sigma weak cell at fs stands open.
+     - ``make read-split-weak-cell``, once, outside CI; open in signoff/pending as weak_cell_read_fs
+   * - The datasheet said that the model turns data X below 0.8 V of rail, which it did only at a pin event. The reset test's comment counted 34 output bits where there are 33.
+     - minor
+     - The model now does what the datasheet says (above), and the comment counts 33.
+     - model bench check stress_rail_retention, bist_reset
