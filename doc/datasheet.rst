@@ -3,7 +3,7 @@ VESTA-RETAIN datasheet
 
 VESTA-RETAIN is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on rail of a PMIC on SKY130. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells. A March C- self-test runs the macro from two tester pins.
 
-Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. The extraction is nominal at every corner. A corner's cap setting selects the kit's device models, not the wiring, so the wire capacitance is the same at every corner. CI means the `signoff run` of `.ci/run` on a clean clone of commit 7be6e16.
+Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. The extraction is nominal at every corner. A corner's cap setting selects the kit's device models, not the wiring, so the wire capacitance is the same at every corner. CI means the `signoff run` of `.ci/run` on a clean clone of commit b694690.
 
 Pins
 ----
@@ -118,7 +118,7 @@ Access time runs from the rising edge of CLK at half supply to the last output c
    * - tt 25 C
      - 8.36 ns
      - 1.07 ns
-     - 7.76 ns
+     - 7.75 ns
      - 7.59 ns
    * - ss 0 C
      - 17.25 ns
@@ -133,15 +133,15 @@ Access time runs from the rising edge of CLK at half supply to the last output c
    * - sf 0 C
      - 19.91 ns
      - 1.06 ns
-     - 17.63 ns
+     - 17.60 ns
      - 15.81 ns
    * - fs 70 C
      - 6.34 ns
      - 1.14 ns
-     - 6.09 ns
+     - 6.10 ns
      - 6.64 ns
 
-The extracted figures come from the pattern runs in CI, which write and read rows 0, 5, 10 and 15 and their next rows at each corner and supply. The model figures come from the model bench in CI. The model is fast by 4 to 11% at 1.0 V, most at sf. Its control-path block drives the array's loads lumped, and its sense block has a bench's SAE edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.196 ns and the model gave 3.125 ns.
+The extracted figures come from the pattern runs in CI, which write and read rows 0, 5, 10 and 15 and their next rows at each corner and supply. The model figures come from the model bench in CI. The model is fast by 4 to 12% at 1.0 V, most at sf. Its control-path block drives the array's loads lumped, and its sense block has a bench's SAE edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.196 ns and the model gave 3.115 ns.
 
 Cycle time. The datasheet offers a 50 ns cycle (20 MHz) at every corner and supply, at which the pattern and model benches run. The power bench runs at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. The cycle bench writes a word and reads it back at each of a falling list of periods, 50, 46, 44 and on in 2 ns steps to 24 ns, and the least cycle is the shortest period down to which every write had its own WWLEN pulse and every read was right.
 
@@ -265,7 +265,7 @@ Figures of the specification
      - 0
      - 0
      - extracted, CI
-   * - Bit errors, pattern at every corner at 1.0 and 1.8 V, rows 0, 5, 10, 15 and their next rows
+   * - Bit errors, pattern at every corner at 1.0 and 1.8 V, rows 0, 5, 10, 15 and their next rows read, and every cell checked at the end
      - 0
      - 0 in all ten runs
      - extracted, CI
@@ -287,11 +287,11 @@ Figures of the specification
      - extracted, CI
    * - Read SVNM, mean minus 3 sigma, 1.0 V, worst corner
      - at least 60 mV
-     - 439.6 mV at sf 70 C
+     - 439.9 mV at sf 70 C
      - schematic, CI, 30 samples
    * - Write margin, mean minus 3 sigma, 1.0 V, worst corner
      - at least 100 mV
-     - 173.1 mV at fs 0 C
+     - 172.9 mV at fs 0 C
      - schematic, CI, 30 samples
    * - Read SINM, mean minus 3 sigma, 1.0 V
      - measured
@@ -299,11 +299,11 @@ Figures of the specification
      - schematic, CI, 30 samples
    * - Array rail below VDD in stress mode, every corner at 1.6 and 1.8 V, through every access
      - 110 to 190 mV, and our aim of 125 to 175 mV
-     - 145.7 to 161.1 mV
+     - 146.0 to 161.1 mV
      - extracted, CI
    * - Stress settling, drop within 10 mV of its settled value after STRESS rises
      - at most 5.12 us
-     - 0.49 to 0.89 us
+     - 0.50 to 0.91 us
      - extracted, CI
    * - Stored data through stress entry, hold and exit
      - 0 errors
@@ -335,19 +335,23 @@ Figures of the specification
      - extracted, CI
    * - Bit errors with the 50 ns cycle at 0.9 V, ss and sf 0 C
      - 0
-     - 128 at sf, 112 at ss (open)
+     - 144 at sf and at ss, reads and cells together (open)
      - extracted, CI
    * - Model access against the extracted macro, tt 1.2 V
      - at most 15%
-     - 2.23%, model 3.125 ns, macro 3.196 ns
+     - 2.53%, model 3.115 ns, macro 3.196 ns
+     - model and extracted, CI
+   * - Model split at SAE against the extracted macro, tt 1.2 V and fs 1.0 V 70 C
+     - at most 15%
+     - 0.83% at tt (721.8 against 727.8 mV), 1.18% at fs (301.6 against 305.2 mV)
      - model and extracted, CI
    * - Model read access, every corner at 1.0 V
      - at most 30 ns
-     - 17.63 ns at sf
+     - 17.60 ns at sf
      - model, CI
-   * - Self-test bench failures, normal and stress mode, five faults and none
+   * - Self-test bench failures, normal and stress mode, twenty faults and none
      - 0
-     - 0 of 145 checks
+     - 0 of 609 checks
      - logic in Icarus, CI
    * - Unknown self-test outputs after reset
      - 0
@@ -359,12 +363,20 @@ Figures of the specification
      - OpenROAD flow, CI
    * - Self-test worst setup slack, ss_n40C_1v60 and ff_n40C_1v95, 5% derate, 20 ns clock
      - at least 0 ns
-     - 13.03 ns at ss_n40C_1v60
+     - 13.29 ns at ss_n40C_1v60
      - OpenROAD flow and OpenSTA, CI
    * - Self-test worst hold slack, same corners
      - at least 0 ns
      - 0.208 ns at ff_n40C_1v95
      - OpenROAD flow and OpenSTA, CI
+   * - Self-test nets with antenna violations after repair
+     - 0
+     - 0
+     - OpenROAD flow, CI
+   * - Setup and hold of CEN, WEN, A and D against the stated sets (Timing)
+     - the stated sets
+     - met at ss and sf 1.0 V, ss 1.6 V and ff 1.8 V
+     - schematic periphery with the extracted array's loads lumped, CI
    * - Sense amplifier offset, mean plus 3 sigma, 1.0 V, untrimmed
      - at most 40 mV
      - 34.6 mV at sf 70 C
@@ -485,12 +497,13 @@ Model
 model/vesta_retain.sv has the macro's pins, with VDD and VREF as real inputs. Its read access is the sum of block figures that scripts/model.py measures at the corner in use:
 
 * clock to wordline, wordline to replica wordline and replica wordline to SAE, from the control and decoder driving the array's loads;
-* the loads of the bitline, wordlines, replica wordline, PCHB and array rail, from charge steps on the extracted array;
-* the cell's read current with the bitline at VDD and at VDD / 2, and with the array rail lowered by 150 mV;
-* the sense amplifier's SAE-to-Q time at a 50 mV and a 400 mV split, which sets its regeneration time constant;
+* the loads of the bitline (stepped from VDD to VDD / 2, its read swing), wordlines, replica wordline, PCHB and array rail, from charge steps on the extracted array, and the read current of the extracted cell of row 7 and column 7;
+* the time after the wordline's half-supply point from which a cell driven by that wordline has taken its full current's charge, and the charge that the cell's other half takes from BLB by SAE;
+* the schematic cell's read current with the bitline at VDD and at VDD / 2, and with the array rail lowered by 150 mV, scaled to the extracted cell's;
+* the sense amplifier's SAE-to-Q time at splits of 40, 80, 160 and 320 mV, VDD / 2 and VDD, between which the model interpolates in the logarithm of the split;
 * the header's regulation error and settling time in stress mode.
 
-The model discharges the bitline with the cell's current over the time from the wordline to SAE, the current falling as the bitline falls. A split under the 40 mV offset limit reads X. STRESS moves the array rail towards VREF with the measured settling, which lowers the read current and with it the split. Out of stress mode the rail is VDD. Data below 0.8 V of rail becomes X, since retention was shown only down to 0.8 V.
+The model discharges BL with the cell's current from the current's start to SAE, the current falling as the bitline falls, and lowers BLB by the other half's charge. A split under the 40 mV offset limit reads X. STRESS moves the array rail towards VREF with the measured settling, which lowers the read current and with it the split. Out of stress mode the rail is VDD. The model keeps the rail's least value since its last check and checks it at every clock edge and at every STRESS, VREF or VDD event, so data that saw less than 0.8 V of rail becomes X, since retention was shown only down to 0.8 V. A write with CEN or WEN unknown makes the addressed word X, or every word where the address is unknown too. The model bench checks both cases (a rail held at 0.5 V in stress mode and a write with CEN unknown) at every corner in CI.
 
 The block figures and the model's results from the model bench in CI, one run for each column:
 
@@ -506,81 +519,130 @@ The block figures and the model's results from the model bench in CI, one run fo
      - fs 1.0 V
    * - Clock to wordline (ns)
      - 1.56
-     - 3.99
-     - 8.58
+     - 4.00
+     - 8.57
      - 2.21
-     - 9.98
-     - 2.83
+     - 9.97
+     - 2.84
    * - Wordline to replica wordline (ns)
-     - -0.062
-     - -0.200
-     - -0.488
-     - -0.096
-     - -0.598
+     - -0.063
+     - -0.203
+     - -0.485
+     - -0.097
+     - -0.613
      - -0.093
    * - Replica wordline to SAE (ns)
-     - 0.855
+     - 0.854
      - 2.29
-     - 4.90
+     - 4.91
      - 1.28
      - 5.68
      - 1.75
-   * - Cell read current, bitline at VDD (uA)
+   * - Cell current starts after the wordline's half-supply point (ns)
+     - 0.122
+     - 0.440
+     - 1.28
+     - 0.167
+     - 1.52
+     - 0.220
+   * - Read current, schematic cell, bitline at VDD (uA)
      - 44.9
      - 17.1
      - 9.22
      - 27.3
      - 30.0
      - 8.81
-   * - Cell read current, bitline at VDD / 2 (uA)
-     - 39.1
-     - 14.5
-     - 7.51
-     - 23.0
-     - 26.2
-     - 7.23
-   * - Cell read current, rail 150 mV low (uA)
-     - 37.1
-     - 8.96
-     - 4.36
-     - 15.9
-     - 17.8
-     - 4.44
-   * - Bitline load (fF)
+   * - Read current, extracted cell, bitline at VDD (uA)
+     - 42.1
+     - 16.4
+     - 8.93
+     - 26.0
+     - 28.7
+     - 8.55
+   * - Read current, bitline at VDD / 2 (uA)
+     - 36.7
+     - 13.9
+     - 7.27
+     - 21.8
+     - 25.0
+     - 7.03
+   * - Read current, rail 150 mV low (uA)
+     - 34.8
+     - 8.59
+     - 4.23
+     - 15.1
+     - 17.0
+     - 4.31
+   * - Charge the other half takes from BLB (fC)
+     - 0.446
+     - 0.311
+     - 0.290
+     - 0.275
+     - 0.323
+     - 0.293
+   * - Bitline load, VDD to VDD / 2 (fF)
+     - 34.5
      - 35.3
-     - 35.9
-     - 37.0
-     - 34.6
-     - 34.1
-     - 37.6
+     - 36.5
+     - 34.0
+     - 33.4
+     - 37.4
    * - Wordline load (fF)
-     - 37.9
-     - 37.7
-     - 37.7
-     - 37.9
-     - 37.7
+     - 38.1
+     - 38.0
      - 37.8
+     - 38.2
+     - 38.0
+     - 38.0
    * - Array rail load (fF)
-     - 1811
-     - 1766
-     - 1679
-     - 1772
-     - 1398
-     - 1798
-   * - SAE to Q, 400 mV split (ns)
-     - 0.773
+     - 1806
+     - 1762
+     - 1680
+     - 1767
+     - 1397
+     - 1794
+   * - SAE to Q, 40 mV split (ns)
+     - 1.007
+     - 2.12
+     - 3.21
+     - 1.55
+     - 3.03
+     - 2.01
+   * - SAE to Q, 80 mV split (ns)
+     - 0.871
+     - 1.81
+     - 2.86
+     - 1.31
+     - 2.71
+     - 1.74
+   * - SAE to Q, 160 mV split (ns)
+     - 0.801
+     - 1.73
+     - 2.80
+     - 1.20
+     - 2.61
+     - 1.66
+   * - SAE to Q, 320 mV split (ns)
+     - 0.786
+     - 1.69
+     - 2.74
+     - 1.18
+     - 2.61
+     - 1.61
+   * - SAE to Q, VDD / 2 split (ns)
+     - 0.766
      - 1.67
      - 2.71
      - 1.16
      - 2.57
      - 1.59
-   * - Latch time constant (ns)
-     - 0.089
-     - 0.154
-     - 0.165
-     - 0.139
-     - 0.155
-     - 0.149
+   * - SAE to Q, VDD split (ns)
+     - 0.760
+     - 1.66
+     - 2.70
+     - 1.15
+     - 2.57
+     - 1.58
    * - Stress drop, header block (mV)
      - 148
      - 145
@@ -596,25 +658,25 @@ The block figures and the model's results from the model bench in CI, one run fo
      - 662
      - 1691
    * - Model split at SAE (mV)
-     - 849
-     - 770
-     - 796
-     - 743
-     - 1000
-     - 361
+     - 722
+     - 650
+     - 641
+     - 656
+     - 984
+     - 302
    * - Model split at SAE, stress mode (mV)
-     - 749
-     - 500
-     - 502
-     - 512
-     - 999
-     - 195
+     - 618
+     - 383
+     - 354
+     - 424
+     - 983
+     - 159
    * - Model access (ns)
-     - 3.13
-     - 7.76
+     - 3.12
+     - 7.75
      - 15.7
      - 4.56
      - 17.6
-     - 6.09
+     - 6.10
 
-At tt 1.2 V the same command read the extracted macro: access 3.196 ns and split 728 mV at SAE, against the model's 3.125 ns and 849 mV, an access error of 2.23%. The model's split runs 17% high there. It takes the cell's full current from the wordline's half-supply point, and we have not checked how much of the difference that explains. Above about 400 mV the latch's time no longer falls, so the access does not see it. At fs 1.0 V the model's split is 361 mV, while the least split over every read and column of the pattern runs there is 285.6 mV (CI). The model holds one cell without mismatch and one column, so its X for a small split is a coarse screen, not a yield figure. In stress mode at 1.0 V the lower rail takes the model's split down to 195 mV at fs, still about five times the offset limit. The replica path has the same gates as a row but no decode to wait for, so the replica wordline now rises 0.06 to 0.6 ns before the addressed one, and SAE is timed from it. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.
+At tt 1.2 V the same command read the extracted macro: access 3.196 ns and split 727.8 mV at SAE on column 7, against the model's 3.115 ns and 721.8 mV, an access error of 2.53% and a split error of 0.83%. At fs 1.0 V 70 C, where the split is least, the macro read 6.259 ns and 305.2 mV against the model's 6.099 ns and 301.6 mV, errors of 2.56% and 1.18%. The project row model_split_agreement holds the split error at 15% or less at both points. Above about 160 mV the latch's time hardly falls, so the access barely sees the split, and the split row is what holds the model's bitline half to the transistors. The model holds one cell without mismatch and one column, so its X for a small split is a coarse screen, not a yield figure (a weak cell's split is under Figures of the specification). In stress mode at 1.0 V the lower rail takes the model's split down to 159 mV at fs, still about four times the offset limit. The replica path has the same gates as a row but no decode to wait for, so the replica wordline rises 0.06 to 0.6 ns before the addressed one, and SAE is timed from it. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.
