@@ -4,21 +4,21 @@ VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bit
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit 7be6e16, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/vesta_retain.toml. The one row that failed there is our own 0.9 V pattern row, which stands in signoff/pending (Open items, below). The commits after 7be6e16 change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit b694690, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/vesta_retain.toml. The one row that failed there is our own 0.9 V pattern row, which stands in signoff/pending (Open items, below). The commits after b694690 change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, bit errors, typical | 0 | 0 | tt 1.2 V, all 16 rows | extracted |
-| Pattern bit errors, every corner at 1.0 and 1.8 V | 0 | 0 | rows 0, 5, 10, 15 and their next rows | extracted |
+| Pattern bit errors, every corner at 1.0 and 1.8 V | 0 | 0 | rows 0, 5, 10, 15 and their next rows read, every cell checked at the end | extracted |
 | Read access time, 1.0 V slow 0 C | at most 30 ns | 17.25 ns | ss 1.0 V | extracted |
 | Read access time, every corner at 1.0 V | at most 30 ns | 19.91 ns | sf 1.0 V 0 C | extracted |
 | Least bitline split at SAE | at least 40 mV | 285.6 mV | fs 1.0 V 70 C | extracted |
-| Read SVNM, mean minus 3 sigma, 1.0 V | at least 60 mV | 439.6 mV | sf 70 C, 30 samples | schematic |
-| Write margin, mean minus 3 sigma, 1.0 V | at least 100 mV | 173.1 mV | fs 0 C, 30 samples | schematic |
-| Array rail drop in stress mode, through every access | 110 to 190 mV | 145.7 to 161.1 mV | every corner at 1.6 and 1.8 V | extracted |
-| The same, against our aim | 125 to 175 mV | 145.7 to 161.1 mV | every corner at 1.6 and 1.8 V | extracted |
+| Read SVNM, mean minus 3 sigma, 1.0 V | at least 60 mV | 439.9 mV | sf 70 C, 30 samples | schematic |
+| Write margin, mean minus 3 sigma, 1.0 V | at least 100 mV | 172.9 mV | fs 0 C, 30 samples | schematic |
+| Array rail drop in stress mode, through every access | 110 to 190 mV | 146.0 to 161.1 mV | every corner at 1.6 and 1.8 V | extracted |
+| The same, against our aim | 125 to 175 mV | 146.0 to 161.1 mV | every corner at 1.6 and 1.8 V | extracted |
 | Stored data through stress entry, hold and exit | 0 errors | 0 | every corner at 1.6 and 1.8 V | extracted |
-| Stress settling, drop within 10 mV of its settled value | at most 5.12 us | 0.886 us | fs 1.6 V | extracted |
+| Stress settling, drop within 10 mV of its settled value | at most 5.12 us | 0.907 us | fs 1.6 V | extracted |
 | Stress regulator phase margin | at least 45 deg | 67.4 deg | sf 1.8 V | schematic, extracted array as load |
 | Stress drop under mismatch, array as load | 110 to 190 mV | 136.2 to 161.2 mV | tt 1.8 V, 30 samples | schematic, extracted array as load |
 | The same, against our aim | 125 to 175 mV | 136.2 to 161.2 mV | tt 1.8 V, 30 samples | schematic, extracted array as load |
@@ -27,14 +27,18 @@ Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
 | Power, alternating reads and writes at 10 MHz | at most 40 uW | 33.6 uW | tt 1.2 V | extracted |
 | The same, against our 15% margin | at most 34 uW | 33.6 uW | tt 1.2 V | extracted |
 | Least cycle, slow-pfet corners | at most 40 ns | 34 ns | sf 1.0 V 0 C (ss 32 ns) | extracted |
-| Pattern bit errors with the 50 ns cycle at 0.9 V | 0 | 128, open | sf 0.9 V 0 C (ss 112) | extracted |
-| Model access against the transistors | at most 15% | 2.23% | tt 1.2 V, model 3.125 ns, macro 3.196 ns | model and extracted |
+| Pattern bit errors with the 50 ns cycle at 0.9 V | 0 | 144, open | ss and sf 0.9 V 0 C, reads and cells together | extracted |
+| Model access against the transistors | at most 15% | 2.53% | tt 1.2 V, model 3.115 ns, macro 3.196 ns | model and extracted |
+| Model split at SAE against the transistors | at most 15% | 1.18% | fs 1.0 V 70 C, model 301.6 mV, macro 305.2 mV (tt 1.2 V 0.83%) | model and extracted |
 | Model access, every corner at 1.0 V | at most 30 ns | 17.6 ns | sf 1.0 V | model |
-| Self-test bench failures, normal and stress mode | 0 | 0 of 145 checks | five faulty memories and a clean one | logic, Icarus |
+| Self-test bench failures, normal and stress mode | 0 | 0 of 609 checks | twenty faulty memories and a clean one | logic, Icarus |
 | Unknown self-test outputs after reset | 0 | 0 | | logic, Icarus |
 | Self-test route violations | 0 | 0 | sky130_fd_sc_hd | OpenROAD flow |
-| Self-test setup slack, 20 ns clock, 5% derate | at least 0 ns | 13.03 ns | ss_n40C_1v60 | OpenROAD flow |
+| Self-test setup slack, 20 ns clock, 5% derate | at least 0 ns | 13.29 ns | ss_n40C_1v60 | OpenROAD flow |
 | Self-test hold slack, 5% derate | at least 0 ns | 0.208 ns | ff_n40C_1v95 | OpenROAD flow |
+| Self-test nets with antenna violations after repair | 0 | 0 | sky130_fd_sc_hd | OpenROAD flow |
+| Setup and hold of CEN, WEN, A and D, 1.0 V | the stated set for 1.0 to 1.8 V | met, least margin 0.32 ns (A hold at sf, -0.122 against 0.2 ns) | ss and sf 1.0 V 0 C | schematic, array loads lumped |
+| The same at the test supply | the stated set for the self-test | met, least margin 0.12 ns (A setup at ss 1.6 V, 0.280 against 0.4 ns) | ss 1.6 V 0 C, ff 1.8 V 70 C | schematic, array loads lumped |
 | Read SVNM, mean minus 3 sigma, 0.9 V (stretch) | at least 30 mV | 380.4 mV | sf, 30 samples | schematic |
 | Retention with the rail at 0.8 V (stretch) | 0 errors | 0 | tt | extracted |
 | Read SINM, mean minus 3 sigma, 1.0 V | measured | -2.19 uA | tt 0 C, 30 samples | schematic |
@@ -64,19 +68,21 @@ Every planted fault was caught in the same run.
 | Fault | Caught by | Figure |
 |---|---|---|
 | Row driver's pull-up drawn 1.8 um long | access_time | 49.5 ns at ss 1.0 V, reads that never complete counting until the sample point |
-| The same, against the model | model_access_corners | 578.8 ns at sf 1.0 V, 35.5 ns at best over the five corners |
+| The same, against the model | model_access_corners | 580.1 ns at sf 1.0 V, 35.6 ns at best over the five corners |
 | OTA inputs swapped in the header | stress_phase_margin | -109.9 to -113.0 deg over the ten loop runs |
 | Missing bitline contact in the array script | LVS | no match |
-| March C- descending elements run upwards | bist_bench | 6 failed checks, all in the coupling case |
+| March C- descending elements run upwards | bist_bench | 30 failed checks, in the decoder case and four of the coupling cases |
+| March C- third background typed as 5555 | bist_bench | 8 failed checks, all in the short of bits 0 and 2 |
 
 ## Open items
 
-The macro as a whole is still a schematic periphery around a drawn array. signoff/pending, which CI prints, holds three items.
+The macro as a whole is still a schematic periphery around a drawn array. signoff/pending, which CI prints, holds four items.
 
 | Item | State |
 |---|---|
-| pattern_errors_0v9 | With the 50 ns cycle at 0.9 V a write cycle still outlasts the period at ss and sf 0 C. Two attempts are recorded in doc/failures.rst, and the best single run read 104 bits wrong at sf 0.9 V. |
+| pattern_errors_0v9 | With the 50 ns cycle at 0.9 V a write cycle still outlasts the period at ss and sf 0 C. Two attempts are recorded in doc/failures.rst. The best single run read 104 bits wrong at sf 0.9 V, before the pattern bench also counted the cells; in CI 144 reads and cells were wrong at each corner. |
 | pattern_all_rows_corners | The release run below predates the new header and control and has not been run on them. |
+| weak_cell_read_fs | A column of 30 mismatched cells with the macro's read timing at fs 1.0 V 70 C split 98.4 mV at least, and its mean minus three sigma was below zero (doc/failures.rst). No fix has been tried yet. |
 | ci_cpu_budget | CI's CPU time against its budget (Run time, below). |
 
 ## Block diagram
@@ -130,28 +136,29 @@ signoff sim exits 1 in each corner of this run, because it judges the write-puls
 
 ## Run time
 
-A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run`. For a deck it takes the time that ngspice prints at its end, which ngspice calls elapsed time and which for a one-thread run is close to its CPU time. The command benches (model, bist and flow) print the CPU time of the tools that they ran. The figures are from the CI run on commit 7be6e16.
+A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run`. For a deck it takes the time that ngspice prints at its end, which ngspice calls elapsed time and which for a one-thread run is close to its CPU time. The command benches (model, bist and flow) print the CPU time of the tools that they ran. The figures are from the CI run on commit b694690.
 
 | Configuration | Bench | Runs | CPU minutes | Seconds a run |
 |---|---|---|---|---|
 | array | array_standby | 1 | 0.3 | 16.3 |
-| vesta_retain | bist | 1 | 0.1 | 4.2 |
-| vesta_retain | cycle | 2 | 9.9 | 298.0 |
-| vesta_retain | flow | 1 | 2.1 | 128.4 |
-| vesta_retain | margins | 450 | 10.7 | 1.4 |
-| vesta_retain | model | 6 | 5.6 | 55.7 |
-| vesta_retain | pattern | 13 | 62.5 | 288.6 |
-| vesta_retain | power | 1 | 3.8 | 226.0 |
-| vesta_retain | retention | 1 | 3.6 | 214.1 |
+| vesta_retain | bist | 1 | 0.3 | 20.8 |
+| vesta_retain | cycle | 2 | 9.2 | 275.4 |
+| vesta_retain | flow | 1 | 2.1 | 126.7 |
+| vesta_retain | margins | 450 | 6.3 | 0.8 |
+| vesta_retain | model | 7 | 6.2 | 52.9 |
+| vesta_retain | pattern | 13 | 64.0 | 295.2 |
+| vesta_retain | pin_timing | 4 | 8.1 | 120.8 |
+| vesta_retain | power | 1 | 3.9 | 236.2 |
+| vesta_retain | retention | 1 | 3.3 | 197.7 |
 | vesta_retain | sa_offset | 300 | 5.1 | 1.0 |
-| vesta_retain | standby | 1 | 1.5 | 90.7 |
-| vesta_retain | stress | 10 | 27.0 | 162.3 |
-| vesta_retain | stress_loop | 70 | 16.6 | 14.2 |
-| vesta_retain | write_pulse | 300 | 2.1 | 0.4 |
-| vesta_retain | faults | 17 | 10.8 | 38.2 |
-| all | | 1174 | 161.8 | |
+| vesta_retain | standby | 1 | 1.4 | 86.8 |
+| vesta_retain | stress | 10 | 24.5 | 147.1 |
+| vesta_retain | stress_loop | 70 | 16.7 | 14.3 |
+| vesta_retain | write_pulse | 300 | 2.2 | 0.4 |
+| vesta_retain | faults | 18 | 11.3 | 37.6 |
+| all | | 1180 | 164.9 | |
 
-The sign-off of commit 7be6e16 took 9,525 s of user and 434 s of system time for signoff/vesta_retain.toml, 166 CPU-minutes, and 38.4 min of wall time with five simulations at once, and 34 s of CPU and 28 s of wall time for signoff/array.toml. The sign-off of commit 7b45bcf took 200 CPU-minutes and 42.9 min, and earlier runs 171 to 216 CPU-minutes. The same work varies by about a fifth from run to run on this machine. The new runs of this revision (the two cycle runs, the two 0.9 V pattern runs and the longer stress sequence) cost about 27 CPU-minutes, and two cheaper benches paid for them.
+The sign-off of commit b694690 took 9,750 s of user and 448 s of system time for signoff/vesta_retain.toml, 170 CPU-minutes, and 37.6 min of wall time with five simulations at once, and 38 s of CPU and 31 s of wall time for signoff/array.toml. The whole of `.ci/run`, with the build and the tests, took 172 CPU-minutes and 39.4 min. The sign-off of commit 7be6e16 took 166 CPU-minutes, and earlier runs 171 to 216. The same work varies by about a fifth from run to run on this machine. The new runs of this revision (the four pin timing runs, the model's read of the macro at fs and the longer self-test bench with its second planted fault) cost about 10 CPU-minutes, and the cheaper margins, stress, cycle and model benches paid for most of them.
 
 We made the benches cheaper without dropping a row. Each change was compared once with the bench it replaced, at one corner, in single runs outside CI.
 
@@ -181,7 +188,7 @@ We also tried looser tolerances on the pattern bench at ss 1.0 V 0 C, against a 
 
 The power bench took Gear's method for its correctness, not its speed. With a 10 ns step the trapezoidal rule left the supply current ringing by about 79 uA from one point to the next (doc/failures.rst). The loop bench on the extracted array needs KLU in any case, since the default solver took 127 CPU-s a run there.
 
-The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At about 170 CPU-minutes with the build and tests it should take about 90 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget.
+The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 172 CPU-minutes with the build and tests it should take about 90 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget, with this fifth attempt recorded. The pattern bench's 64 CPU-minutes are now more than a third of the whole, and its runs spend most of their time in the accesses themselves (about 115 time points a cycle at ss 1.0 V and 140 at 1.8 V), which only a looser tolerance would shorten, and the tolerances we tried moved the WWLEN pulse too far.
 
 ## Array layout
 
