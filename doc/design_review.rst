@@ -211,7 +211,7 @@ The macro met every row, and this reading asked whether each check would see a f
    * - The model's split at SAE ran 17% above the extracted macro's at tt 1.2 V (849 against 728 mV), and its sense time sat at a 400 mV clamp, so halving the cell current left the access agreement at 1.74%. At fs 1.0 V 70 C its split was 361 mV where the pattern runs' least was 285.6 mV.
      - serious
      - The cell's current starts where a cell driven by the path run's own wordline has taken the same charge, the read current is the extracted cell's, the bitline load is taken over its read swing to VDD / 2, and BLB falls by the charge that the other half takes. The sense time follows the split through six amplifier runs from 40 mV to VDD, with no clamp.
-     - project row model_split_agreement at tt 1.2 V and fs 1.0 V 70 C, tests/test_model.py
+     - project row model_split_agreement, 0.83% at tt 1.2 V and 1.18% at fs 1.0 V 70 C in CI, tests/test_model.py
    * - A rail held at 0.5 V in stress mode kept its data in the model, because the model checked retention only at a pin event while the rail decayed between events. A write with CEN unknown left the memory as it was.
      - serious
      - The model keeps the rail's least value since the last check and tests it at every clock edge and every STRESS, VREF or VDD event. A write whose CEN or WEN is unknown spoils the addressed word, or every word if the address is unknown too.
@@ -227,11 +227,11 @@ The macro met every row, and this reading asked whether each check would see a f
    * - No bench stated or checked the setup and hold of CEN, WEN, A and D, while the self-test changes CEN one clock edge after the macro samples it low.
      - serious
      - A pin timing bench holds the control, the row decoder with its replica and the sixteen write drivers with the array's lumped loads, and sweeps each input's move across the clock edge, one run a point, at ss and sf 1.0 V 0 C, ss 1.6 V 0 C and ff 1.8 V 70 C. The datasheet states one set of values for the whole supply range and a tighter one at the test supply, each with 20% or at least 0.1 ns of margin, and the self-test's flow constrains its outputs to the macro with the test supply's set.
-     - 24 project rows on pin_timing, tests/test_pin_timing.py; ``make pin-window`` at sf 1.0 V with every input held only through its stated window, 0 bit errors; the flow's hold and setup slack
+     - 24 project rows on pin_timing, all met in CI, tests/test_pin_timing.py; ``make pin-window`` at sf 1.0 V with every input held only through its stated window, 0 bit errors; the flow's hold slack of 0.208 ns with the test supply's set
    * - CI took 166 CPU-minutes against the 150 that let it land within 120 minutes on two cores, with the column row and the header still to be drawn.
      - serious
      - The margins sweeps step 2 mV, the stress, retention and standby inputs move once a cycle with the falling clock edge, the stress bench steps up to 100 ns through its settled wait, the cycle bench stops at 24 ns and the model's load deck steps up to 0.25 ns, each compared once with the bench it replaced (README, Run time). Looser tolerances on the pattern bench moved the least WWLEN pulse by 10 to 24% and were not kept.
-     - open in signoff/pending as ci_cpu_budget with the CI run's CPU time
+     - the CI run of b694690 took 170 CPU-minutes for the sign-off and 172 in all, so ci_cpu_budget stays open in signoff/pending with this fifth attempt
    * - Grounding the extraction's couplings reads optimistic only where a floating bitline sits beside a falling one, which the checkerboard never makes.
      - minor
      - A word of all zeros and one of all ones were read on the coupled and on the grounded extraction at fs 1.0 V 70 C. The least split was 283.4 mV coupled against 298.0 mV grounded, 5.2% apart, and the README records it beside the checkerboard comparison.

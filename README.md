@@ -237,7 +237,7 @@ On a fresh machine these two commands do all the set-up:
 | `make pattern` | builds the netlists and the array's layout and extraction, says what it runs, writes and reads the checkerboard and its inverse in all 16 rows at tt 1.2 V 25 C (one run of about 20 CPU-minutes and 4 GB), and ends with the table of its figures |
 | `make test` | installs numpy and pytest if missing and runs the tests of the measurement scripts |
 
-`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, and prints each corner's table. It must pass before a release. `make pictures` draws doc/array.png and doc/bitcell.png again from the GDS, and `make curves` runs the margins, pattern and stress benches once each and draws the datasheet's curves (about 10 minutes). `signoff sim signoff/vesta_retain.toml model --corner tt` runs the model bench alone at tt 1.2 V and 1.0 V, with the read on the extracted macro, in about 3 CPU-minutes.
+`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, and prints each corner's table. It must pass before a release. Three more runs stay out of CI and were run once each: `make pin-window` writes and reads the short pattern at sf 1.0 V 0 C with every input held only through its stated setup and hold, `make read-split-coupled` reads solid words on the coupled and the grounded extraction at fs 1.0 V 70 C, and `make read-split-weak-cell` reads a column of mismatched cells there (its rows miss, which the datasheet records). `make pictures` draws doc/array.png and doc/bitcell.png again from the GDS, and `make curves` runs the margins, pattern and stress benches once each and draws the datasheet's curves (about 10 minutes). `signoff sim signoff/vesta_retain.toml model --corner tt` runs the model bench alone at tt 1.2 V and 1.0 V, with the read on the extracted macro, in about 3 CPU-minutes.
 
 `.ci/run` builds everything, runs the tests, then `signoff run` on each configuration in signoff/, and prints the run-time table.
 
