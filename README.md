@@ -2,6 +2,27 @@
 
 VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bits, that keeps a PMIC's trim, sequencing and fault-log words on the always-on rail. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell with separate read and write wordlines, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells at the 1.6 to 1.8 V test supply. The datasheet, doc/datasheet.rst, gives the pins, the timing at each corner, the tester procedure, every figure with its source and run, the area and the main curves.
 
+## Block diagram
+
+```
+                 VDD         STRESS  VREF
+                  |             |     |
+             +----+-------------+-----+----+
+             | header: PMOS pass, 5T OTA,  |
+             | dividers, Miller cap        |
+             +-------------+---------------+
+                           | VDDA (array rail)
+ A[3:0]  +--------+  WL[15:0], WWL[15:0]  +--------------------------+
+ ------->| rowdec |======================>| array: 16 x 16 ST-10T    |
+         +--------+        RWL            | edge dummies, precharge  |
+             ^ WLEN, WWLEN                +------------+-------------+
+             |                                         | BL[15:0], BLB[15:0]
+ CLK  +------+--+   PCHB, WE, SAE          +-----------+----------+
+ ---->|  ctrl   |------------------------->| wdrv x16  |  sa x16  |---> Q[15:0]
+ CEN  | flops   |                          +-----------+----------+
+ WEN  +---------+                               ^ D[15:0]
+```
+
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit b694690, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/vesta_retain.toml. The one row that failed there is our own 0.9 V pattern row, which stands in signoff/pending (Open items, below). The commits after b694690 change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
@@ -84,27 +105,6 @@ The macro as a whole is still a schematic periphery around a drawn array. signof
 | pattern_all_rows_corners | The release run below predates the new header and control and has not been run on them. |
 | weak_cell_read_fs | A column of 30 mismatched cells with the macro's read timing at fs 1.0 V 70 C split 98.4 mV at least, and its mean minus three sigma was below zero (doc/failures.rst). No fix has been tried yet. |
 | ci_cpu_budget | CI's CPU time against its budget (Run time, below). |
-
-## Block diagram
-
-```
-                 VDD         STRESS  VREF
-                  |             |     |
-             +----+-------------+-----+----+
-             | header: PMOS pass, 5T OTA,  |
-             | dividers, Miller cap        |
-             +-------------+---------------+
-                           | VDDA (array rail)
- A[3:0]  +--------+  WL[15:0], WWL[15:0]  +--------------------------+
- ------->| rowdec |======================>| array: 16 x 16 ST-10T    |
-         +--------+        RWL            | edge dummies, precharge  |
-             ^ WLEN, WWLEN                +------------+-------------+
-             |                                         | BL[15:0], BLB[15:0]
- CLK  +------+--+   PCHB, WE, SAE          +-----------+----------+
- ---->|  ctrl   |------------------------->| wdrv x16  |  sa x16  |---> Q[15:0]
- CEN  | flops   |                          +-----------+----------+
- WEN  +---------+                               ^ D[15:0]
-```
 
 ## Pins
 
