@@ -1,4 +1,4 @@
-.subckt ctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS
+.subckt ctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN RWLGO WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS
 
 * COLUMN CLOCK
 * CLOCK clocks the sixteen data flops in the write drivers. The flops below take the pin itself,
@@ -20,65 +20,59 @@ xaddress2 A2 CLK ADDR2 VDD VSS dff
 xaddress3 A3 CLK ADDR3 VDD VSS dff
 
 * PRECHARGE RELEASE
-* PCHB stays high until the replica wordline, and with it WL and WWL, is low again.
-xpchdelay1 RWL RWLP1 VDD VSS inv
+* PCHB stays high until the replica wordline, and with it WL and WWL, is low again. Two NOR2s
+* raise IDLE, whose rise carries the drivers' gates and starts the precharge.
+xpchdelay1 RWL RWLP1 VDD VSS invreturn
 xpchdelay2 RWLP1 RWLP2 VDD VSS inv
-xpchdelay3 RWLP2 RWLP3 VDD VSS inv
-xpchdelay4 RWLP3 RWLP4 VDD VSS inv
-xbusy ACT RWLP4 IDLE VDD VSS nor2
+xbusy0 ACT RWLP2 IDLE VDD VSS nor2
+xbusy1 ACT RWLP2 IDLE VDD VSS nor2
 xprecharge0 IDLE PCHB VDD VSS driver
 xprecharge1 IDLE PCHB VDD VSS driver
 
 * WRITE ENABLE
-* WE follows ACT by four gates, while the data flops in the write drivers settle two gates after
-* CLOCK. WWLEN waits two gates more for WEON, so the bitlines carry the new data before it rises.
-xwedelay1 ACT ACTD1 VDD VSS predriver
-xwedelay2 ACTD1 ACTD2 VDD VSS predriver
-xwegate WRITE ACTD2 WEB VDD VSS nand2
+* WE rises two gates after ACT. A data flop that settles after it turns the bitlines round well
+* before WWL, which is three pfet rises behind WE.
+xwegate WRITE ACT WEB VDD VSS nand2
 xwedriver0 WEB WE VDD VSS driver
 
 * WORDLINE ENABLE
-* WLEN takes PCHB itself rather than a delay, so the wordlines rise as soon as the precharge
-* is off at every corner. In a write GO also waits for WE on its line, so the write drivers
-* hold the bitlines before any wordline rises.
-xwesense WE WEINV VDD VSS inv
-xgo0 WRITE WEINV GO VDD VSS nand2
-xgo1 WRITE WEINV GO VDD VSS nand2
-xweon WEINV WEON VDD VSS predriver
-* WLEN and WWLEN reach only the four low predecode gates and the replica's gate, so a
-* predriver serves each.
-xwlgate PCHB GO ACT WLENB VDD VSS nand3
+* WL rises once the precharge is off, also in a write, where it only reads until WWL rises.
+* WWL waits for WE itself, so the write drivers hold the bitlines before it rises.
+xwlgate PCHB ACT DONEB WLENB VDD VSS nand3
 xwldriver WLENB WLEN VDD VSS predriver
-xwwlgate PCHB WEON ACTD2 WWLENB VDD VSS nand3
+xwwlgate PCHB WE DONEB WWLENB VDD VSS nand3
 xwwldriver WWLENB WWLEN VDD VSS predriver
+
+* REPLICA ENABLE
+* The replica takes WLEN and RWLGO as a row takes WLEN and its low predecode line. RWLGO is
+* high in a read and follows WWLEN in a write, so the write's end is timed from the write wordline.
+xreplicago WRITE WWLENB RWLGO VDD VSS nand2
 
 * SENSE ENABLE
 * Timed from the replica wordline, so a slow row driver also delays SAE. The gate waits for
-* RWL near the rail, and the MOS load on SAEB1 makes its fall follow the nfet corner as the
-* cells' read current does. Every later stage is tapered for a sharp SAE.
+* RWL near the rail, and the MOS load with the drivers' gates on SAEB1 makes its fall follow
+* the nfet corner as the cells' read current does. The drivers take SAEB1 itself, so that no
+* pfet rise but SAE's own lies between the replica and the sense amplifiers.
 xsaegate RWL READ SAEB1 VDD VSS nand2
 xsaedelay SAEB1 VSS moscap
-xsaebuffer SAEB1 SAEP VDD VSS predriver
-xsaepredriver0 SAEP SAEB VDD VSS predriver
-xsaepredriver1 SAEP SAEB VDD VSS predriver
-xsaedriver0 SAEB SAE VDD VSS driver
-xsaedriver1 SAEB SAE VDD VSS driver
+xsaedriver0 SAEB1 SAE VDD VSS driver
+xsaedriver1 SAEB1 SAE VDD VSS driver
+* SAEON is low from SAE's rise until ACT is reset, and not until SAE is low, since SAEB1 rises
+* slowly under the drivers' gates.
+xsaesense SAE ACT SAEON VDD VSS nand2
 
 * CYCLE END
-* CLEAR resets ACT, which drops WLEN and the replica, which in turn releases CLEAR. The chain
-* sets the write wordline pulse, so it must not get shorter. A read ends as soon as SAE fires,
-* which shortens the read cycle. SAE stays high until the replica is low.
-* The chain runs in writes only. Its first stage is timed by an nfet stack into two MOS loads,
-* which the slow-pfet corners barely stretch, so the write pulse keeps its 4 ns at ff 1.0 V
-* without the pfet stages lengthening it at sf and ss.
-xenddelay1 RWL WRITE RWLE1 VDD VSS nand2
+* A read ends when SAE fires and a write after the end chain. DONEB drops the enables at once,
+* while CLEAR resets ACT, which the next edge needs low. In a read CLEAR falls once ACT is low,
+* in a write once the replica is low and the chain has recovered.
+* The chain's first stage is timed by a narrow, long nfet stack into MOS loads, which the
+* slow-pfet corners barely stretch, so the write pulse keeps its 4 ns at ff 1.0 V without
+* the pfet stages lengthening it at sf and ss.
+xenddelay1 RWL WRITE RWLE1 VDD VSS nand2weak
 xenddelayload0 RWLE1 VSS moscap
 xenddelayload1 RWLE1 VSS moscap
 xenddelay2 RWLE1 RWLE2 VDD VSS inv
-xenddelay3 RWLE2 RWLE3 VDD VSS inv
-xenddelay4 RWLE3 RWLE4 VDD VSS inv
-xenddelay5 RWLE4 RWLE5 VDD VSS inv
-xenddelay6 RWLE5 RWLE6 VDD VSS inv
-xenddelay7 RWLE6 RWLE7 VDD VSS inv
-xendgate RWLE7 SAEB CLEAR VDD VSS nand2
+xenddelay3 RWLE2 RWLE3 VDD VSS invreturn
+xendgate RWLE3 SAEON CLEAR VDD VSS nand2
+xdone CLEAR DONEB VDD VSS predriverreturn
 .ends ctrl
