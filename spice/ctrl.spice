@@ -23,7 +23,7 @@ xaddress3 A3 CLK ADDR3 VDD VSS dff
 * PCHB stays high until the replica wordline, and with it WL and WWL, is low again. Two NOR2s
 * raise IDLE, whose rise carries the drivers' gates and starts the precharge.
 xpchdelay1 RWL RWLP1 VDD VSS invreturn
-xpchdelay2 RWLP1 RWLP2 VDD VSS inv
+xpchdelay2 RWLP1 RWLP2 VDD VSS predriver
 xbusy0 ACT RWLP2 IDLE VDD VSS nor2
 xbusy1 ACT RWLP2 IDLE VDD VSS nor2
 xprecharge0 IDLE PCHB VDD VSS driver
