@@ -11,8 +11,8 @@ VESTA-RETAIN pin timing, the least setup and hold of CEN, WEN, A and D
 * sense amplifiers, 81 fF at ss 1.0 V to 113 fF at ff 1.8 V, taken as 100 fF. The bitlines have no
 * precharge here, which no flop sees.
 .subckt pins CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 VDD VSS
-xctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN RWLGO WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS ctrl
-xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WLEN WWLEN RWLGO WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL VDD VSS rowdec
+xctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS ctrl
+xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WLEN WWLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL VDD VSS rowdec
 xwrite0 CLOCK D0 WE BL0 BLB0 VDD VSS wdrv
 xwrite1 CLOCK D1 WE BL1 BLB1 VDD VSS wdrv
 xwrite2 CLOCK D2 WE BL2 BLB2 VDD VSS wdrv

@@ -70,8 +70,8 @@ def path_deck(header, netlist, loads):
                       ["ctrl.spice", "rowdec.spice"])
     lines += ["", "* READ PATH ON LUMPED ARRAY LOADS",
               f".subckt readpath CLK CEN WEN A0 A1 A2 A3 {words.upper()} {outputs.upper()} VDD VSS",
-              "xctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN RWLGO WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS ctrl",
-              "xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WLEN WWLEN RWLGO " + bus("WL", 16) + " " + bus("WWL", 16)
+              "xctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS ctrl",
+              "xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WLEN WWLEN " + bus("WL", 16) + " " + bus("WWL", 16)
               + " RWL VDD VSS rowdec",
               f"cpchb PCHB VSS {loads['pchb']:.4e}", f"creplica RWL VSS {loads['rwl']:.4e}"]
     for row in range(16):

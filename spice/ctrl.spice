@@ -1,4 +1,4 @@
-.subckt ctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN RWLGO WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS
+.subckt ctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS
 
 * COLUMN CLOCK
 * CLOCK clocks the sixteen data flops in the write drivers. The flops below take the pin itself,
@@ -36,17 +36,17 @@ xwegate WRITE ACT WEB VDD VSS nand2
 xwedriver0 WEB WE VDD VSS driver
 
 * WORDLINE ENABLE
-* WL rises once the precharge is off, also in a write, where it only reads until WWL rises.
-* WWL waits for WE itself, so the write drivers hold the bitlines before it rises.
-xwlgate PCHB ACT DONEB WLENB VDD VSS nand3
+* In a read GO follows ACT, in a write it waits for WE, so that WL, and with it the replica, rises
+* with WWL. A WL that rose first let each cell draw its read current from the bitline that its
+* write driver holds high, 1.45 uW at tt 1.2 V. WWL waits for WE itself, so the write drivers
+* hold the bitlines before it rises.
+xreadactive ACT READ ACTREADB VDD VSS nand2
+xwesense WE WEINV VDD VSS inv
+xgo ACTREADB WEINV GO VDD VSS nand2
+xwlgate PCHB GO DONEB WLENB VDD VSS nand3
 xwldriver WLENB WLEN VDD VSS predriver
 xwwlgate PCHB WE DONEB WWLENB VDD VSS nand3
 xwwldriver WWLENB WWLEN VDD VSS predriver
-
-* REPLICA ENABLE
-* The replica takes WLEN and RWLGO as a row takes WLEN and its low predecode line. RWLGO is
-* high in a read and follows WWLEN in a write, so the write's end is timed from the write wordline.
-xreplicago WRITE WWLENB RWLGO VDD VSS nand2
 
 * SENSE ENABLE
 * Timed from the replica wordline, so a slow row driver also delays SAE. The gate waits for
@@ -57,13 +57,14 @@ xsaegate RWL READ SAEB1 VDD VSS nand2
 xsaedelay SAEB1 VSS moscap
 xsaedriver0 SAEB1 SAE VDD VSS driver
 xsaedriver1 SAEB1 SAE VDD VSS driver
-* SAEON is low from SAE's rise until ACT is reset, and not until SAE is low, since SAEB1 rises
-* slowly under the drivers' gates.
-xsaesense SAE ACT SAEON VDD VSS nand2
+* SAEON is low from SAE's rise until GO falls after ACT's reset, and not until SAE is low, since
+* SAEB1 rises slowly under the drivers' gates. GO rather than ACT makes sure that WLEN cannot rise
+* again as DONEB returns.
+xsaesense SAE GO SAEON VDD VSS nand2
 
 * CYCLE END
 * A read ends when SAE fires and a write after the end chain. DONEB drops the enables at once,
-* while CLEAR resets ACT, which the next edge needs low. In a read CLEAR falls once ACT is low,
+* while CLEAR resets ACT, which the next edge needs low. In a read CLEAR falls once GO is low,
 * in a write once the replica is low and the chain has recovered.
 * The chain's first stage is timed by a narrow, long nfet stack into MOS loads, which the
 * slow-pfet corners barely stretch, so the write pulse keeps its 4 ns at ff 1.0 V without

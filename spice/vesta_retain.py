@@ -18,9 +18,9 @@ def body(supply):
     wordlines = " ".join(f"WL{r}" for r in ROWS) + " " + " ".join(f"WWL{r}" for r in ROWS)
     lines = ["* ARRAY RAIL", f"xheader {supply['header']} VDDA STRESS VREF VSS header", "",
              "* CONTROL AND DECODE",
-             "xctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN RWLGO WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 "
+             "xctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 "
              f"{supply['control']} VSS ctrl",
-             f"xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WLEN WWLEN RWLGO {wordlines} RWL {supply['decoder']} VSS rowdec", "",
+             f"xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WLEN WWLEN {wordlines} RWL {supply['decoder']} VSS rowdec", "",
              "* ARRAY", f"xarray {bitlines} {wordlines} RWL PCHB VDDA {supply['precharge']} VSS array", "",
              "* COLUMNS"]
     for c in COLUMNS:
