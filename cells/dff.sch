@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 620 220 0 0 {name=l45 lab=MF}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l46 lab=VDD}
 C {devices/lab_pin.sym} 620 280 0 0 {name=l47 lab=M1}
 C {devices/lab_pin.sym} 580 250 0 0 {name=l48 lab=CKB}
-T {SLAVE SET AND RESET, open while CLK is high} 800 -340 0 0 0.3 0.3 {}
-T {stacks 1 wide, near minimum pull-ups} 800 400 0 0 0.25 0.25 {}
+T {SLAVE SET AND RESET, open while CLK and E are high} 800 -340 0 0 0.3 0.3 {}
+T {stacks of three 1.5 wide, near minimum pull-ups} 800 400 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPSC L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l50 lab=VDD}
@@ -81,13 +81,13 @@ C {devices/lab_pin.sym} 1020 -230 0 0 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l55 lab=SETB}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l56 lab=MF}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -50 0 0 {name=MNSC L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -50 0 0 {name=MNSC L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -80 0 0 {name=l57 lab=SETB}
 C {devices/lab_pin.sym} 820 -50 0 0 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 820 -20 0 0 {name=l59 lab=SETS}
 C {devices/lab_pin.sym} 780 -50 0 0 {name=l60 lab=CLK}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=MNSM L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -80 0 0 {name=l61 lab=SETS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -50 0 0 {name=MNSM L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -80 0 0 {name=l61 lab=SETE}
 C {devices/lab_pin.sym} 1020 -50 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1020 -20 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 980 -50 0 0 {name=l64 lab=MF}
@@ -101,13 +101,13 @@ C {devices/lab_pin.sym} 1020 70 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l71 lab=RSTB}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l72 lab=M2}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNRC L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=MNRC L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 220 0 0 {name=l73 lab=RSTB}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l75 lab=RSTS}
 C {devices/lab_pin.sym} 780 250 0 0 {name=l76 lab=CLK}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MNRM L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 220 0 0 {name=l77 lab=RSTS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MNRM L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 220 0 0 {name=l77 lab=RSTE}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l80 lab=M2}
@@ -155,8 +155,34 @@ C {devices/lab_pin.sym} 1420 220 0 0 {name=l109 lab=BN}
 C {devices/lab_pin.sym} 1420 250 0 0 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 1420 280 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1380 250 0 0 {name=l112 lab=Q}
+T {ENABLE, E holds the slave through an edge that the cycle flop does not take} 800 520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 650 0 0 {name=MNSE L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 620 0 0 {name=l300 lab=SETS}
+C {devices/lab_pin.sym} 820 650 0 0 {name=l301 lab=VSS}
+C {devices/lab_pin.sym} 820 680 0 0 {name=l302 lab=SETE}
+C {devices/lab_pin.sym} 780 650 0 0 {name=l303 lab=E}
+T {middle of the set stack, E settles before CLK} 845 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 650 0 0 {name=MPSE L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 620 0 0 {name=l304 lab=VDD}
+C {devices/lab_pin.sym} 1020 650 0 0 {name=l305 lab=VDD}
+C {devices/lab_pin.sym} 1020 680 0 0 {name=l306 lab=SETB}
+C {devices/lab_pin.sym} 980 650 0 0 {name=l307 lab=E}
+T {minimum, on in standby} 1045 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MNRE L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l308 lab=RSTS}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l309 lab=VSS}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l310 lab=RSTE}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l311 lab=E}
+T {middle of the reset stack} 845 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPRE L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l312 lab=VDD}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l313 lab=VDD}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l314 lab=RSTB}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l315 lab=E}
+T {minimum, on in standby} 1045 845 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -200 -180 0 0 {name=p2 lab=CLK}
-C {devices/opin.sym} -200 -160 0 0 {name=p3 lab=Q}
-C {devices/iopin.sym} -200 -140 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} -200 -120 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=E}
+C {devices/opin.sym} -200 -140 0 0 {name=p4 lab=Q}
+C {devices/iopin.sym} -200 -120 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} -200 -100 0 0 {name=p6 lab=VSS}

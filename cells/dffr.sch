@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 1020 -230 0 0 {name=l61 lab=RB}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l64 lab=R}
-T {SLAVE SET, CLK and the sampled D} 1200 -340 0 0 0.3 0.3 {}
-T {set stack 2 wide, it starts the access} 1200 400 0 0 0.25 0.25 {}
+T {SLAVE SET, CLK, E and the sampled D} 1200 -340 0 0 0.3 0.3 {}
+T {set stack of three 3 wide, as fast as two 2 wide, it starts the access} 1200 400 0 0 0.25 0.25 {}
 T {pull-ups 2 wide, they end the set pulse at reset, on in standby} 1200 430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPSC L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l65 lab=VDD}
@@ -105,13 +105,13 @@ C {devices/lab_pin.sym} 1420 -230 0 0 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l71 lab=SETB}
 C {devices/lab_pin.sym} 1380 -200 0 0 {name=l72 lab=MF}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -50 0 0 {name=MNSC L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -50 0 0 {name=MNSC L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -80 0 0 {name=l73 lab=SETB}
 C {devices/lab_pin.sym} 1220 -50 0 0 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 1220 -20 0 0 {name=l75 lab=SETS}
 C {devices/lab_pin.sym} 1180 -50 0 0 {name=l76 lab=CLK}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -50 0 0 {name=MNSM L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -80 0 0 {name=l77 lab=SETS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -50 0 0 {name=MNSM L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -80 0 0 {name=l77 lab=SETE}
 C {devices/lab_pin.sym} 1420 -50 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 1420 -20 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1380 -50 0 0 {name=l80 lab=MF}
@@ -158,9 +158,23 @@ C {devices/lab_pin.sym} 1820 220 0 0 {name=l109 lab=LN}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 1820 280 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1780 250 0 0 {name=l112 lab=RB}
+T {ENABLE, no set without E, which the clock gate latch holds through the high phase} 1200 520 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 650 0 0 {name=MNSE L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 620 0 0 {name=l300 lab=SETS}
+C {devices/lab_pin.sym} 1220 650 0 0 {name=l301 lab=VSS}
+C {devices/lab_pin.sym} 1220 680 0 0 {name=l302 lab=SETE}
+C {devices/lab_pin.sym} 1180 650 0 0 {name=l303 lab=E}
+T {middle of the set stack, E settles before CLK} 1245 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 650 0 0 {name=MPSE L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 620 0 0 {name=l304 lab=VDD}
+C {devices/lab_pin.sym} 1420 650 0 0 {name=l305 lab=VDD}
+C {devices/lab_pin.sym} 1420 680 0 0 {name=l306 lab=SETB}
+C {devices/lab_pin.sym} 1380 650 0 0 {name=l307 lab=E}
+T {as the other set pull-ups, on in standby} 1445 695 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -200 -180 0 0 {name=p2 lab=CLK}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=R}
-C {devices/opin.sym} -200 -140 0 0 {name=p4 lab=Q}
-C {devices/iopin.sym} -200 -120 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -200 -100 0 0 {name=p6 lab=VSS}
+C {devices/ipin.sym} -200 -140 0 0 {name=p4 lab=E}
+C {devices/opin.sym} -200 -120 0 0 {name=p5 lab=Q}
+C {devices/iopin.sym} -200 -100 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -200 -80 0 0 {name=p7 lab=VSS}

@@ -1,23 +1,33 @@
 .subckt ctrl CLK CEN WEN A0 A1 A2 A3 RWL PCHB WLEN WWLEN WE SAE CLOCK ADDR0 ADDR1 ADDR2 ADDR3 VDD VSS
 
 * COLUMN CLOCK
-* CLOCK clocks the sixteen data flops in the write drivers. The flops below take the pin itself,
-* so ACT rises two gates after the edge. CLOCK pulses only while WEN is low, which saves the data
-* flops' clock power in reads. A WEN that falls in a high phase gives an extra CLOCK edge there,
-* which the next write's edge overwrites, and WE stays low in the cycle that it falls in.
+* CLOCK clocks the sixteen data flops in the write drivers. It pulses only for an accepted write,
+* so the data flops hold their word through every read and every edge that no cycle takes.
 xchipenable CEN CENB VDD VSS inv
 xwriteenable WEN WENB VDD VSS inv
-xclockin CLK WENB CLKB VDD VSS nand2
+xclockin CLK ENABLE WRITING CLKB VDD VSS nand3
 xclockout CLKB CLOCK VDD VSS driver
 
+* CLOCK GATE
+* READY is high while no cycle runs. The two latches are open while CLK is low and hold through
+* the high phase, so READY rising at the end of a long cycle, or a WEN that falls late, waits for
+* the next edge and never gives a late or an extra edge.
+xready ACT CLEAR READY VDD VSS nor2
+xenable READY CENB CLK ENABLE VDD VSS latch
+xwriting WENB CENB CLK WRITING VDD VSS latch
+
 * INPUT FLOPS
-xactive CENB CLK CLEAR ACT VDD VSS dffr
-xwrite WENB CLK WRITE VDD VSS dff
+* Each flop's slave takes an edge only while ENABLE holds, so an edge that the cycle flop does not
+* take changes no flop. Gating the slaves rather than the clock leaves the flops on CLK itself, so
+* the access and the setups and holds of the pins keep their clock path. CEN is in ENABLE, so the
+* cycle flop's D is tied high.
+xactive VDD CLK CLEAR ENABLE ACT VDD VSS dffr
+xwrite WENB CLK ENABLE WRITE VDD VSS dff
 xread WRITE READ VDD VSS inv
-xaddress0 A0 CLK ADDR0 VDD VSS dff
-xaddress1 A1 CLK ADDR1 VDD VSS dff
-xaddress2 A2 CLK ADDR2 VDD VSS dff
-xaddress3 A3 CLK ADDR3 VDD VSS dff
+xaddress0 A0 CLK ENABLE ADDR0 VDD VSS dff
+xaddress1 A1 CLK ENABLE ADDR1 VDD VSS dff
+xaddress2 A2 CLK ENABLE ADDR2 VDD VSS dff
+xaddress3 A3 CLK ENABLE ADDR3 VDD VSS dff
 
 * PRECHARGE RELEASE
 * PCHB stays high until the replica wordline, and with it WL and WWL, is low again.
