@@ -1,4 +1,4 @@
-VESTA-RETAIN least cycle, one write and read at each of a falling list of periods
+VESTA-RETAIN least cycle over a falling list of periods, and overrun at a period under it
 .include $ROOT/spice/vesta_retain.spice
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/rowdec.spice
@@ -11,7 +11,9 @@ VESTA-RETAIN least cycle, one write and read at each of a falling list of period
 * fine around the clock edges, and the truncation error keeps them fine through the access.
 
 * SEQUENCE
-* Fifteen rows are each written and read back once, at periods from 50 ns down to 20 ns.
+* Thirteen rows are each written and read back once, at periods that fall to a few steps under the
+* least cycle stated at the supply. An overrun segment at a shorter period then writes all sixteen
+* rows and reads each between the writes. Each supply has its own plan (scripts/sequence.py).
 .include $ROOT/benches/stimulus_cycle.inc
 .include $ROOT/spice/preload_checker.inc
 
@@ -45,12 +47,13 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 
 .control
-save v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.wwlen)
+save v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.wwlen) v(xmacro.xctrl.act)
 tran 0.1n $&tstop 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.txt v(vdd) v(clk) v(variant) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 wrdata wwlen.txt v(xmacro.wwlen)
+wrdata act.txt v(xmacro.xctrl.act)
 rusage totalcputime
 .endc
 

@@ -142,25 +142,64 @@ def model():
     return Sequence("model", 7, 50e-9, 50e-9, cycles)
 
 
-# LEAST CYCLE
+# LEAST CYCLE AND OVERRUN
 # Each period gets one write and the read of that word, and the periods fall, so a failure at a
 # short period comes after every longer one has run. The rows pair with their complements so that
 # the address turns over most of its bits, and each written word is the inverse of the preload, so
 # a lost write reads back wrong in every bit. Row parity alternates, so every read turns every output.
-# The list stops at 24 ns, well under the least cycle of every corner so far (32 ns at ss 1.0 V 0 C).
-CYCLE_PERIODS = [50e-9, 46e-9, 44e-9, 42e-9, 40e-9, 38e-9, 36e-9, 34e-9,
-                 32e-9, 30e-9, 28e-9, 26e-9, 24e-9]
+# Each supply has its own list, which reaches a few steps below the least cycle stated there.
 CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12]
+# After the list, an overrun segment at a period under the least cycle writes all sixteen rows, each
+# with the inverse of what it holds, and reads each row between the writes. Edges come while cycles
+# still run, and the cells at the end must hold the preload with every accepted write and no other.
+OVERRUN_ROWS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
+# supply, variant, falling periods, overrun period
+CYCLE_PLANS = [
+    (1.0, 8, [50, 46, 44, 42, 40, 38, 36, 34, 32, 30, 28, 26, 24], 20),
+    (0.95, 12, [60, 55, 50, 47, 44, 42, 40, 38, 36, 34, 32, 30, 28], 25),
+    (0.9, 13, [80, 72, 66, 62, 58, 55, 52, 50, 48, 46, 44, 42, 40], 30),
+]
+CYCLE_SUPPLIES = [supply for supply, _, _, _ in CYCLE_PLANS]
+ACCESS_PERIOD = 50e-9  # the reads at this period, or at the longest where a list lacks it, give the access
 
 
-def cycle():
+class CycleSequence(Sequence):
+    def __init__(self, supply, variant, periods, overrun, cycles, overrun_start):
+        super().__init__(f"cycle_{round(supply * 100)}", variant, periods[0], periods[0], cycles, periods=periods,
+                         input_delay=PATTERN_INPUT_DELAY)
+        self.supply = supply
+        self.overrun = overrun
+        self.overrun_start = overrun_start  # index of the first cycle of the overrun segment
+        self.overrun_end = overrun_start + 2 * ROWS  # index of the first idle cycle after it
+
+    def access_period(self):
+        listed = {self.period_of(index) for index in range(2, self.overrun_start)}
+        return ACCESS_PERIOD if any(abs(period - ACCESS_PERIOD) < 1e-12 for period in listed) else max(listed)
+
+
+def cycle(supply, variant, falling, overrun):
+    falling = [period * 1e-9 for period in falling]
+    overrun = overrun * 1e-9
     cycles = [("idle",), ("idle",)]
-    periods = [50e-9, 50e-9]
-    for number, (row, period) in enumerate(zip(CYCLE_ROWS, CYCLE_PERIODS)):
+    periods = [falling[0], falling[0]]
+    memory = [checker_word(row) for row in range(ROWS)]
+    for number, (row, period) in enumerate(zip(CYCLE_ROWS, falling)):
         following = CYCLE_ROWS[(number + 1) % len(CYCLE_ROWS)]
         cycles += [("write", row, inverse_word(row), following), ("read", row, following)]
         periods += [period, period]
-    return Sequence("cycle", 8, 50e-9, 50e-9, cycles, periods=periods, input_delay=PATTERN_INPUT_DELAY)
+        memory[row] = inverse_word(row)
+    start = len(cycles)
+    for number, row in enumerate(OVERRUN_ROWS):
+        other = OVERRUN_ROWS[(number + ROWS // 2) % ROWS]
+        cycles += [("write", row, memory[row] ^ 0xFFFF, other), ("read", other, row)]
+        periods += [overrun, overrun]
+    # Two idle cycles, each as long as the longest period, let the last access end before the cells are read.
+    cycles += [("idle",), ("idle",)]
+    periods += [falling[0], falling[0]]
+    return CycleSequence(supply, variant, periods, overrun, cycles, start)
+
+
+CYCLES = {variant: cycle(supply, variant, falling, overrun) for supply, variant, falling, overrun in CYCLE_PLANS}
 
 
 # SOLID WORDS
@@ -184,8 +223,8 @@ def window():
 
 
 SEQUENCES = {sequence.variant: sequence
-             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(), cycle(),
-                              solid(), window())}
+             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(),
+                              *CYCLES.values(), solid(), window())}
 
 
 # PIN TIMING

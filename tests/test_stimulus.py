@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import stimulus  # noqa: E402
-from sequence import SEQUENCES  # noqa: E402
+from sequence import CYCLES, SEQUENCES  # noqa: E402
 
 
 def pins(variant):
@@ -53,3 +54,64 @@ def test_cycle_periods_shorten_in_the_stimulus():
     assert high[2] == pytest.approx(sequence.period_of(2) / 2)
     assert high[-1] == pytest.approx(sequence.period_of(len(sequence.cycles) - 1) / 2)
     assert high[-1] < high[2]
+
+
+# CYCLE PLANS BY SUPPLY
+TERNARY = re.compile(r"(vdd < [\d.]+) \? (\([^?:]*\)|[\d.]+) : (\([^?:]*\)|[\d.]+)")
+
+
+def evaluate(expression, values):
+    """An ngspice brace expression of the stimulus, ternaries and sums, in Python."""
+    while TERNARY.search(expression):
+        expression = TERNARY.sub(r"(\2 if \1 else \3)", expression)
+    return eval(expression, {}, dict(values))
+
+
+def plan_weights(text, supply):
+    weights = {}
+    for line in text.splitlines():
+        match = re.match(r"\.param (plan\d)=\{(.*)\}$", line)
+        if match:
+            weights[match.group(1)] = evaluate(match.group(2), {"vdd": supply})
+    return weights
+
+
+def cycle_times(text, weights):
+    """Times of each pin's PWL in the cycle stimulus, with the supply's pick made."""
+    times = {}
+    for line in text.splitlines():
+        if not line.startswith("vpin_"):
+            continue
+        body = line[line.index("pwl(") + 4:line.rindex(")")]
+        tokens = re.findall(r"\{[^}]*\}|\S+", body)
+        times[line.split()[0][len("vpin_"):]] = [
+            evaluate(token[1:-1], weights) if token.startswith("{") else float(token.rstrip("n")) * 1e-9
+            for token in tokens[0::2]]
+    return times
+
+
+@pytest.mark.parametrize("supply, variant", [(1.8, 8), (1.0, 8), (0.98, 8), (0.96, 12), (0.95, 12), (0.93, 12),
+                                             (0.92, 13), (0.9, 13), (0.85, 13)])
+def test_cycle_plan_picked_by_supply(supply, variant):
+    text = stimulus.cycle_include(list(CYCLES.values()))
+    weights = plan_weights(text, supply)
+    assert sorted(weights.values()) == [0, 0, 1]
+    chosen = list(CYCLES)[[number for number, name in enumerate(sorted(weights)) if weights[name]][0]]
+    assert chosen == variant
+    variant_line = next(line for line in text.splitlines() if line.startswith("vvariant"))
+    assert evaluate(variant_line.split(None, 3)[3][1:-1], weights) == variant
+
+
+@pytest.mark.parametrize("supply, variant", [(1.0, 8), (0.95, 12), (0.9, 13)])
+def test_cycle_stimulus_keeps_each_plan_to_the_picosecond(supply, variant):
+    text = stimulus.cycle_include(list(CYCLES.values()))
+    times = cycle_times(text, plan_weights(text, supply))
+    for pin in stimulus.stimulus(CYCLES[variant]):
+        planned = [time for time, _ in pin.points]
+        assert len(times[pin.name]) == len(planned)
+        assert max(abs(a - b) for a, b in zip(times[pin.name], planned)) < 0.5e-12
+
+
+def test_committed_cycle_stimulus_is_current():
+    committed = (Path(__file__).resolve().parent.parent / "benches" / "stimulus_cycle.inc").read_text()
+    assert committed == stimulus.cycle_include(list(CYCLES.values()))
