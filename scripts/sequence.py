@@ -229,14 +229,16 @@ SEQUENCES = {sequence.variant: sequence
 
 # PIN TIMING
 # Each moving input crosses half the supply at an offset from the rising clock edge, taken
-# between the two pins' crossings, negative before the edge. The data section moves D with WEN
-# held low and CEN high. The control section follows at 80 ns cycles, since a CEN taken low runs
-# an access, and moves CEN, WEN and A. CEN and WEN move once a cycle, each with its own offsets
-# for its falls and its rises. Bus bits move in pairs in opposite directions, so that each offset
-# has both. Every list climbs to its split, so that the setup shortens a step a cycle, and then
-# falls from its latest offset to the split, so that the hold shortens a step a cycle. Steps are
-# fine only where some point's least setup or hold lies, and the script checks that the step at
-# each figure was fine. Inputs that a section does not move change with the falling clock edge.
+# between the two pins' crossings, negative before the edge. An input flop takes an edge only with
+# the cycle flop, so every cycle that tests D, WEN or A is an access. The data section writes every
+# cycle and moves D. The enable section follows at 80 ns cycles and moves CEN alone, once a cycle,
+# with its own offsets for its falls and its rises, and WEN high, so a cycle that CEN starts is a
+# read. The control section then moves WEN and A with CEN low, so every cycle is a read or a write.
+# Bus bits move in pairs in opposite directions, so that each offset has both. Every list climbs to
+# its split, so that the setup shortens a step a cycle, and then falls from its latest offset to the
+# split, so that the hold shortens a step a cycle. Steps are fine only where some point's least
+# setup or hold lies, and the script checks that the step at each figure was fine. Inputs that a
+# section does not move change with the falling clock edge.
 PIN_STEP = 50e-12
 PIN_GROUPS = {"cen": ["cen"], "wen": ["wen"], "a": [f"a{bit}" for bit in range(4)],
               "d": [f"d{bit}" for bit in range(COLUMNS)]}
@@ -244,8 +246,9 @@ PIN_START = 50e-9  # first edge
 PIN_REFERENCE = -0.25  # share of a period before the edge of the reference and padding moves
 PIN_PARTNERS = (-20e-9, 1e-9)  # WEN moves that set the write flop before each WEN test
 # A flop near its setup can delay an access by 25 ns at sf 1.0 V, and the next edge must find it
-# ended, hence the control section's long cycle.
-PIN_PERIODS = (16e-9, 80e-9)  # data section, control section
+# ended, hence the long cycle of the enable and control sections. The data section writes every
+# cycle, so its period stays above the least cycle at 1.0 V.
+PIN_PERIODS = (40e-9, 80e-9)  # data section, enable and control sections
 
 
 def span(low, high, step=PIN_STEP):
@@ -342,18 +345,18 @@ class PinSweep:
         data_period, control_period = PIN_PERIODS
         self.sections = [
             PinSection(data_period, {"d": paired(data, COLUMNS, PIN_REFERENCE * data_period)}),
-            PinSection(control_period, {"cen": alternating(cen_falls, cen_rises),
-                                        "wen": flipping(wen_falls, wen_rises, *PIN_PARTNERS),
+            PinSection(control_period, {"cen": alternating(cen_falls, cen_rises)}),
+            PinSection(control_period, {"wen": flipping(wen_falls, wen_rises, *PIN_PARTNERS),
                                         "a": paired(address, 4, PIN_REFERENCE * control_period)})]
         self.first_edge = first_edge
         self.idle = idle  # cycles at the first section's period before it starts
-        self.own = self.sections[1].count  # control cycles of this plan, before padding
-        self.frame(self.sections[0].count, self.sections[1].count)
+        self.own = self.sections[-1].count  # control cycles of this plan, before padding
+        self.frame(*[section.count for section in self.sections])
 
-    def frame(self, data, control):
+    def frame(self, *counts):
         """Lays out the cycles, padded to these counts; cycles past the own ones come after stop."""
-        self.sections[0].pad(data)
-        self.sections[1].pad(control + control % 2)
+        for section, count in zip(self.sections, counts):
+            section.pad(count + count % 2 if section is self.sections[-1] else count)
         self.all_cycles = []
         edge = self.first_edge + self.idle * self.sections[0].period
         for index, section in enumerate(self.sections):
@@ -365,7 +368,7 @@ class PinSweep:
             for number in range(section.count):
                 self.all_cycles.append(PinCycle(edge, section.period, index, section.moves(number)))
                 edge += section.period
-        self.cycles = self.all_cycles[:self.sections[0].count + 1 + self.own]
+        self.cycles = self.all_cycles[:len(self.all_cycles) - self.sections[-1].count + self.own]
         self.stop = self.cycles[-1].edge + self.cycles[-1].period
 
     def edges(self):
@@ -415,7 +418,7 @@ def _test_supply():
 def pin_plans():
     """Both plans laid out in one frame."""
     plans = [PinSweep("low", 9, *_low_supply()), PinSweep("test", 10, *_test_supply())]
-    counts = [max(plan.sections[index].count for plan in plans) for index in range(2)]
+    counts = [max(plan.sections[index].count for plan in plans) for index in range(3)]
     for plan in plans:
         plan.frame(*counts)
     return {plan.variant: plan for plan in plans}

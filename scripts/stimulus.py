@@ -223,10 +223,11 @@ def window_include(sequence, window):
 def pin_levels(section):
     """Levels before a section: its moving pins at their first value, the others parked.
 
-    CEN and WEN start apart and move together, so that a cycle that CEN starts is a read.
+    CEN is low wherever it does not move, so every cycle there is an access, and the data section
+    writes. Where CEN moves WEN is high, so that a cycle that CEN starts is a read.
     """
     moving = set(section.offsets)
-    levels = {"cen": 1, "wen": 0}
+    levels = {"cen": 1 if "cen" in moving else 0, "wen": 1 if "cen" in moving else 0}
     levels.update({f"a{bit}": bit % 2 if "a" in moving else 0 for bit in range(4)})
     levels.update({f"d{bit}": bit % 2 if "d" in moving else 0 for bit in range(COLUMNS)})
     return levels

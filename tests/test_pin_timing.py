@@ -377,17 +377,28 @@ def test_moves_cross_at_their_offsets():
             assert min(abs(np.array([time for time, _ in pins[name]]) - (cycle.edge + offset))) < 1e-15
 
 
-def test_cen_and_wen_move_apart_and_bus_pairs_oppose():
+def test_every_tested_input_but_cen_meets_an_access_and_bus_pairs_oppose():
     sweep = small_sweep()
     pins = {pin.name: pin.points for pin in stimulus.pin_stimulus(sweep)}
-    control = [cycle for cycle in sweep.cycles if "cen" in cycle.moves]
 
-    def level_after(name, time):
+    def level_at(name, time):
         return [level for t, level in pins[name] if t <= time][-1]
+    enable = [cycle for cycle in sweep.cycles if "cen" in cycle.moves]
+    control = [cycle for cycle in sweep.cycles if "a0" in cycle.moves]
+    data = [cycle for cycle in sweep.cycles if "d0" in cycle.moves]
+    assert enable and control and data
+    # CEN moves alone with WEN high, so each cycle that it starts is a read.
+    for cycle in enable:
+        assert set(cycle.moves) == {"cen"}
+        assert level_at("wen", cycle.edge) == 1
+    # CEN is low at every edge that tests A, WEN or D, and the data section writes.
+    for cycle in control + data:
+        assert level_at("cen", cycle.edge) == 0
+    for cycle in data:
+        assert level_at("wen", cycle.edge) == 0
     for cycle in control[:6]:
         moment = cycle.edge + max(cycle.moves.values()) + 1e-9
-        assert level_after("cen", moment) != level_after("wen", moment)
-        assert level_after("a0", moment) != level_after("a1", moment)
+        assert level_at("a0", moment) != level_at("a1", moment)
 
 
 def test_setup_shortens_then_hold_shortens():
@@ -402,7 +413,7 @@ def test_wen_tests_follow_moves_that_flip_the_write_flop():
 
 def test_padding_starts_no_access():
     sweep = small_sweep()
-    sweep.frame(sweep.sections[0].count, sweep.sections[1].count + 6)
+    sweep.frame(sweep.sections[0].count, sweep.sections[1].count + 6, sweep.sections[2].count)
     padded = [cycle.moves["cen"] for cycle in sweep.all_cycles if "cen" in cycle.moves][-6:]
     # CEN falls after each edge and rises before the next, so it is high at every padded edge.
     assert padded == pytest.approx([20e-9, -20e-9] * 3)
