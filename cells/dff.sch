@@ -156,24 +156,24 @@ C {devices/lab_pin.sym} 1420 250 0 0 {name=l110 lab=VSS}
 C {devices/lab_pin.sym} 1420 280 0 0 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 1380 250 0 0 {name=l112 lab=Q}
 T {ENABLE, E holds the slave through an edge that the cycle flop does not take} 800 520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 650 0 0 {name=MNSE L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 650 0 0 {name=MNSE L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 620 0 0 {name=l300 lab=SETS}
 C {devices/lab_pin.sym} 820 650 0 0 {name=l301 lab=VSS}
 C {devices/lab_pin.sym} 820 680 0 0 {name=l302 lab=SETE}
 C {devices/lab_pin.sym} 780 650 0 0 {name=l303 lab=E}
-T {middle of the set stack, E settles before CLK} 845 695 0 0 0.2 0.2 {}
+T {middle of the set stack, E settles before CLK, 1 wide for a light ENABLE} 845 695 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 650 0 0 {name=MPSE L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 620 0 0 {name=l304 lab=VDD}
 C {devices/lab_pin.sym} 1020 650 0 0 {name=l305 lab=VDD}
 C {devices/lab_pin.sym} 1020 680 0 0 {name=l306 lab=SETB}
 C {devices/lab_pin.sym} 980 650 0 0 {name=l307 lab=E}
 T {minimum, on in standby} 1045 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MNRE L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MNRE L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 770 0 0 {name=l308 lab=RSTS}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l309 lab=VSS}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l310 lab=RSTE}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l311 lab=E}
-T {middle of the reset stack} 845 845 0 0 0.2 0.2 {}
+T {middle of the reset stack, 1 wide for a light ENABLE} 845 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPRE L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l312 lab=VDD}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l313 lab=VDD}

@@ -165,12 +165,12 @@ C {devices/lab_pin.sym} 1220 650 0 0 {name=l301 lab=VSS}
 C {devices/lab_pin.sym} 1220 680 0 0 {name=l302 lab=SETE}
 C {devices/lab_pin.sym} 1180 650 0 0 {name=l303 lab=E}
 T {middle of the set stack, E settles before CLK} 1245 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 650 0 0 {name=MPSE L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 650 0 0 {name=MPSE L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 620 0 0 {name=l304 lab=VDD}
 C {devices/lab_pin.sym} 1420 650 0 0 {name=l305 lab=VDD}
 C {devices/lab_pin.sym} 1420 680 0 0 {name=l306 lab=SETB}
 C {devices/lab_pin.sym} 1380 650 0 0 {name=l307 lab=E}
-T {as the other set pull-ups, on in standby} 1445 695 0 0 0.2 0.2 {}
+T {holds SETB only while E is low, on in standby} 1445 695 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -200 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -200 -180 0 0 {name=p2 lab=CLK}
 C {devices/ipin.sym} -200 -160 0 0 {name=p3 lab=R}

@@ -46,18 +46,18 @@ C {devices/lab_pin.sym} 620 -200 0 0 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l23 lab=N}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l24 lab=B}
 T {on in standby, a fast disable} 645 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MNA L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -50 0 0 {name=MNA L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -80 0 0 {name=l25 lab=N}
 C {devices/lab_pin.sym} 420 -50 0 0 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 420 -20 0 0 {name=l27 lab=NS}
 C {devices/lab_pin.sym} 380 -50 0 0 {name=l28 lab=A}
-T {stack twice minimum, the enable's fall} 445 -5 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -50 0 0 {name=MNB L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stack 1.5 wide, READY to ENABLE is on the cycle} 445 -5 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -50 0 0 {name=MNB L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -80 0 0 {name=l29 lab=NS}
 C {devices/lab_pin.sym} 620 -50 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 620 -20 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 580 -50 0 0 {name=l32 lab=B}
-T {stack twice minimum} 645 -5 0 0 0.2 0.2 {}
+T {stack 1.5 wide} 645 -5 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MNT L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 lab=N}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l34 lab=VSS}
