@@ -142,25 +142,64 @@ def model():
     return Sequence("model", 7, 50e-9, 50e-9, cycles)
 
 
-# LEAST CYCLE
+# LEAST CYCLE AND OVERRUN
 # Each period gets one write and the read of that word, and the periods fall, so a failure at a
 # short period comes after every longer one has run. The rows pair with their complements so that
 # the address turns over most of its bits, and each written word is the inverse of the preload, so
 # a lost write reads back wrong in every bit. Row parity alternates, so every read turns every output.
-# The list stops at 24 ns, well under the least cycle of every corner so far (32 ns at ss 1.0 V 0 C).
-CYCLE_PERIODS = [50e-9, 46e-9, 44e-9, 42e-9, 40e-9, 38e-9, 36e-9, 34e-9,
-                 32e-9, 30e-9, 28e-9, 26e-9, 24e-9]
+# Each supply has its own list, which reaches a few steps below the least cycle stated there.
 CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12]
+# After the list, an overrun segment at a period under the least cycle writes all sixteen rows, each
+# with the inverse of what it holds, and reads each row between the writes. Edges come while cycles
+# still run, and the cells at the end must hold the preload with every accepted write and no other.
+OVERRUN_ROWS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
+# supply, variant, falling periods, overrun period
+CYCLE_PLANS = [
+    (1.0, 8, [50, 46, 44, 42, 40, 38, 36, 34, 32, 30, 28, 26, 24], 20),
+    (0.95, 12, [60, 55, 50, 47, 44, 42, 40, 38, 36, 34, 32, 30, 28], 25),
+    (0.9, 13, [80, 72, 66, 62, 58, 55, 52, 50, 48, 46, 44, 42, 40], 30),
+]
+CYCLE_SUPPLIES = [supply for supply, _, _, _ in CYCLE_PLANS]
+ACCESS_PERIOD = 50e-9  # the reads at this period, or at the longest where a list lacks it, give the access
 
 
-def cycle():
+class CycleSequence(Sequence):
+    def __init__(self, supply, variant, periods, overrun, cycles, overrun_start):
+        super().__init__(f"cycle_{round(supply * 100)}", variant, periods[0], periods[0], cycles, periods=periods,
+                         input_delay=PATTERN_INPUT_DELAY)
+        self.supply = supply
+        self.overrun = overrun
+        self.overrun_start = overrun_start  # index of the first cycle of the overrun segment
+        self.overrun_end = overrun_start + 2 * ROWS  # index of the first idle cycle after it
+
+    def access_period(self):
+        listed = {self.period_of(index) for index in range(2, self.overrun_start)}
+        return ACCESS_PERIOD if any(abs(period - ACCESS_PERIOD) < 1e-12 for period in listed) else max(listed)
+
+
+def cycle(supply, variant, falling, overrun):
+    falling = [period * 1e-9 for period in falling]
+    overrun = overrun * 1e-9
     cycles = [("idle",), ("idle",)]
-    periods = [50e-9, 50e-9]
-    for number, (row, period) in enumerate(zip(CYCLE_ROWS, CYCLE_PERIODS)):
+    periods = [falling[0], falling[0]]
+    memory = [checker_word(row) for row in range(ROWS)]
+    for number, (row, period) in enumerate(zip(CYCLE_ROWS, falling)):
         following = CYCLE_ROWS[(number + 1) % len(CYCLE_ROWS)]
         cycles += [("write", row, inverse_word(row), following), ("read", row, following)]
         periods += [period, period]
-    return Sequence("cycle", 8, 50e-9, 50e-9, cycles, periods=periods, input_delay=PATTERN_INPUT_DELAY)
+        memory[row] = inverse_word(row)
+    start = len(cycles)
+    for number, row in enumerate(OVERRUN_ROWS):
+        other = OVERRUN_ROWS[(number + ROWS // 2) % ROWS]
+        cycles += [("write", row, memory[row] ^ 0xFFFF, other), ("read", other, row)]
+        periods += [overrun, overrun]
+    # Two idle cycles, each as long as the longest period, let the last access end before the cells are read.
+    cycles += [("idle",), ("idle",)]
+    periods += [falling[0], falling[0]]
+    return CycleSequence(supply, variant, periods, overrun, cycles, start)
+
+
+CYCLES = {variant: cycle(supply, variant, falling, overrun) for supply, variant, falling, overrun in CYCLE_PLANS}
 
 
 # SOLID WORDS
@@ -184,20 +223,22 @@ def window():
 
 
 SEQUENCES = {sequence.variant: sequence
-             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(), cycle(),
-                              solid(), window())}
+             for sequence in (full(), short(), retention(), stress(), power(), standby(), model(),
+                              *CYCLES.values(), solid(), window())}
 
 
 # PIN TIMING
 # Each moving input crosses half the supply at an offset from the rising clock edge, taken
-# between the two pins' crossings, negative before the edge. The data section moves D with WEN
-# held low and CEN high. The control section follows at 80 ns cycles, since a CEN taken low runs
-# an access, and moves CEN, WEN and A. CEN and WEN move once a cycle, each with its own offsets
-# for its falls and its rises. Bus bits move in pairs in opposite directions, so that each offset
-# has both. Every list climbs to its split, so that the setup shortens a step a cycle, and then
-# falls from its latest offset to the split, so that the hold shortens a step a cycle. Steps are
-# fine only where some point's least setup or hold lies, and the script checks that the step at
-# each figure was fine. Inputs that a section does not move change with the falling clock edge.
+# between the two pins' crossings, negative before the edge. An input flop takes an edge only with
+# the cycle flop, so every cycle that tests D, WEN or A is an access. The data section writes every
+# cycle and moves D. The enable section follows at 80 ns cycles and moves CEN alone, once a cycle,
+# with its own offsets for its falls and its rises, and WEN high, so a cycle that CEN starts is a
+# read. The control section then moves WEN and A with CEN low, so every cycle is a read or a write.
+# Bus bits move in pairs in opposite directions, so that each offset has both. Every list climbs to
+# its split, so that the setup shortens a step a cycle, and then falls from its latest offset to the
+# split, so that the hold shortens a step a cycle. Steps are fine only where some point's least
+# setup or hold lies, and the script checks that the step at each figure was fine. Inputs that a
+# section does not move change with the falling clock edge.
 PIN_STEP = 50e-12
 PIN_GROUPS = {"cen": ["cen"], "wen": ["wen"], "a": [f"a{bit}" for bit in range(4)],
               "d": [f"d{bit}" for bit in range(COLUMNS)]}
@@ -205,8 +246,9 @@ PIN_START = 50e-9  # first edge
 PIN_REFERENCE = -0.25  # share of a period before the edge of the reference and padding moves
 PIN_PARTNERS = (-20e-9, 1e-9)  # WEN moves that set the write flop before each WEN test
 # A flop near its setup can delay an access by 25 ns at sf 1.0 V, and the next edge must find it
-# ended, hence the control section's long cycle.
-PIN_PERIODS = (16e-9, 80e-9)  # data section, control section
+# ended, hence the long cycle of the enable and control sections. The data section writes every
+# cycle, so its period stays above the least cycle at 1.0 V.
+PIN_PERIODS = (40e-9, 80e-9)  # data section, enable and control sections
 
 
 def span(low, high, step=PIN_STEP):
@@ -303,18 +345,18 @@ class PinSweep:
         data_period, control_period = PIN_PERIODS
         self.sections = [
             PinSection(data_period, {"d": paired(data, COLUMNS, PIN_REFERENCE * data_period)}),
-            PinSection(control_period, {"cen": alternating(cen_falls, cen_rises),
-                                        "wen": flipping(wen_falls, wen_rises, *PIN_PARTNERS),
+            PinSection(control_period, {"cen": alternating(cen_falls, cen_rises)}),
+            PinSection(control_period, {"wen": flipping(wen_falls, wen_rises, *PIN_PARTNERS),
                                         "a": paired(address, 4, PIN_REFERENCE * control_period)})]
         self.first_edge = first_edge
         self.idle = idle  # cycles at the first section's period before it starts
-        self.own = self.sections[1].count  # control cycles of this plan, before padding
-        self.frame(self.sections[0].count, self.sections[1].count)
+        self.own = self.sections[-1].count  # control cycles of this plan, before padding
+        self.frame(*[section.count for section in self.sections])
 
-    def frame(self, data, control):
+    def frame(self, *counts):
         """Lays out the cycles, padded to these counts; cycles past the own ones come after stop."""
-        self.sections[0].pad(data)
-        self.sections[1].pad(control + control % 2)
+        for section, count in zip(self.sections, counts):
+            section.pad(count + count % 2 if section is self.sections[-1] else count)
         self.all_cycles = []
         edge = self.first_edge + self.idle * self.sections[0].period
         for index, section in enumerate(self.sections):
@@ -326,7 +368,7 @@ class PinSweep:
             for number in range(section.count):
                 self.all_cycles.append(PinCycle(edge, section.period, index, section.moves(number)))
                 edge += section.period
-        self.cycles = self.all_cycles[:self.sections[0].count + 1 + self.own]
+        self.cycles = self.all_cycles[:len(self.all_cycles) - self.sections[-1].count + self.own]
         self.stop = self.cycles[-1].edge + self.cycles[-1].period
 
     def edges(self):
@@ -348,27 +390,28 @@ PIN_LOW_SUPPLY = 1.3  # below it the low-supply plan runs
 
 
 # Each fine window reaches about 0.15 ns either side of the least setup or hold that this bench
-# measured at its points when the windows were set. At 1.0 V the CEN and WEN windows of ss and sf
-# lie about 1 ns apart, sf's the later.
+# measured at its points when the windows were set. At 1.0 V the CEN windows of ss and sf lie about
+# 0.1 ns apart for its falls and 0.3 ns for its rises, sf's the earlier, and the WEN falls of sf lie
+# about 0.8 ns before those of ss.
 def _low_supply():
     data = sweep_order(_ns([-4, -3, -2, -1, 0, 0.5, 3.0, 3.5]) + span(0.8e-9, 2.5e-9), 1.9e-9)
-    cen_falls = sweep_order(_ns([-20, -6, -4.6, -1.0, 1.0]) + span(-4.25e-9, -3.85e-9)
-                            + span(-3.4e-9, -2.95e-9), -2e-9)
-    cen_rises = sweep_order(_ns([-20, -6, -3.5, -2.0, 0.4, 1.0]) + span(-0.8e-9, -0.25e-9), -1.5e-9)
-    wen_falls = sweep_order(_ns([-20, -7, -4.4]) + span(-5.1e-9, -4.65e-9) + span(-4.0e-9, -3.55e-9),
-                            0.0)
-    wen_rises = sweep_order(_ns([4.0, 2.4]) + span(1.8e-9, 2.1e-9) + span(2.7e-9, 3.0e-9), 0.0)
+    cen_falls = sweep_order(_ns([-20, -6, -3.5, -2.5, -1.0, 1.0]) + span(-4.6e-9, -4.05e-9), -2e-9)
+    cen_rises = sweep_order(_ns([-20, -6, -3.5, -2.8, -1.0, 0.4, 1.0]) + span(-2.35e-9, -1.55e-9), -1.5e-9)
+    wen_falls = sweep_order(_ns([-20, -7]) + span(-5.1e-9, -4.35e-9) + span(-3.9e-9, -3.5e-9), 0.0)
+    wen_rises = sweep_order(_ns([4.0, 1.0]) + span(-0.65e-9, -0.05e-9), 0.0)
     address = sweep_order(_ns([-20, -5, -3, -1.0, -0.7, 0.6, 1.0]) + span(-1.95e-9, -1.5e-9)
                           + span(-0.35e-9, 0.05e-9), -0.6e-9)
     return data, (cen_falls, cen_rises, wen_falls, wen_rises, address)
 
 
+# The CEN and WEN windows of the test supply are coarse, 0.1 ns, until this bench has run there
+# with the clock gate's latches.
 def _test_supply():
     data = sweep_order(_ns([-4, -3, -2, -1, 1.0, 1.5]) + span(-0.1e-9, 0.4e-9), 0.15e-9)
-    cen_falls = sweep_order(_ns([-20, -3, -1.5, -0.8, 0.3, 1.0]) + span(-0.6e-9, -0.1e-9), 0.0)
-    cen_rises = sweep_order(_ns([-20, -3, -1.5, -0.8, 0.4, 1.0]) + span(-0.3e-9, 0.1e-9), -0.5e-9)
-    wen_falls = sweep_order(_ns([-20, -3, -1.5]) + span(-0.6e-9, -0.15e-9), 0.0)
-    wen_rises = sweep_order(_ns([1.5, 1.0]) + span(-0.05e-9, 0.35e-9), -0.2e-9)
+    cen_falls = sweep_order(_ns([-20, -3, -2.0, 0.3, 1.0]) + span(-1.5e-9, 0.0, 0.1e-9), 0.0)
+    cen_rises = sweep_order(_ns([-20, -3, -2.0, 0.4, 1.0]) + span(-1.2e-9, 0.2e-9, 0.1e-9), -0.5e-9)
+    wen_falls = sweep_order(_ns([-20, -3, -2.0]) + span(-1.2e-9, -0.1e-9, 0.1e-9), 0.0)
+    wen_rises = sweep_order(_ns([1.5, 1.0]) + span(-0.8e-9, 0.5e-9, 0.1e-9), -0.2e-9)
     address = sweep_order(_ns([-20, -3, -1.5, -0.8, 0.5, 1.0]) + span(-0.45e-9, 0.2e-9), -0.15e-9)
     return data, (cen_falls, cen_rises, wen_falls, wen_rises, address)
 
@@ -376,7 +419,7 @@ def _test_supply():
 def pin_plans():
     """Both plans laid out in one frame."""
     plans = [PinSweep("low", 9, *_low_supply()), PinSweep("test", 10, *_test_supply())]
-    counts = [max(plan.sections[index].count for plan in plans) for index in range(2)]
+    counts = [max(plan.sections[index].count for plan in plans) for index in range(3)]
     for plan in plans:
         plan.frame(*counts)
     return {plan.variant: plan for plan in plans}
