@@ -124,10 +124,18 @@ def stress():
     return Sequence("stress", 4, 50e-9, 5.25e-6, cycles, stress=(50e-9, 5.675e-6), **STEADY_INPUTS)
 
 
+# POWER
+# Writes and reads alternate, and the address turns over three of its four bits a cycle on
+# average, so every address bit moves. Each written row has the other parity from the last one,
+# so each write word is the inverse of the one before and flips every cell of its row. Each read
+# row has the other parity from the last read, so every read turns every output.
+POWER_ROWS = [(0, 15), (5, 10), (6, 9), (3, 12)]  # (written row, read row) a pair of cycles
+
+
 def power():
     cycles = [("idle",)]
-    for row in range(4):
-        cycles += [("write", row, inverse_word(row), row), ("read", row, row)]
+    for written, read in POWER_ROWS:
+        cycles += [("write", written, inverse_word(written), written), ("read", read, read)]
     return Sequence("power", 5, 100e-9, 100e-9, cycles)
 
 

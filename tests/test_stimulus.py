@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import stimulus  # noqa: E402
-from sequence import SEQUENCES  # noqa: E402
+from sequence import SEQUENCES, checker_word  # noqa: E402
 
 
 def pins(variant):
@@ -53,3 +53,45 @@ def test_cycle_periods_shorten_in_the_stimulus():
     assert high[2] == pytest.approx(sequence.period_of(2) / 2)
     assert high[-1] == pytest.approx(sequence.period_of(len(sequence.cycles) - 1) / 2)
     assert high[-1] < high[2]
+
+
+# POWER SEQUENCE
+POWER_WINDOW = (150e-9, 950e-9)  # the supply window of the power bench in signoff/vesta_retain.toml
+
+
+def power_cycles():
+    sequence = SEQUENCES[5]
+    start, stop = POWER_WINDOW
+    return sequence, [cycle for index, cycle in enumerate(sequence.cycles) if start < sequence.edge(index) < stop]
+
+
+def test_power_alternates_writes_and_reads_at_10_mhz():
+    sequence, cycles = power_cycles()
+    assert sequence.period == pytest.approx(100e-9)
+    assert [cycle[0] for cycle in cycles] == ["write", "read"] * 4
+
+
+def test_power_moves_every_address_bit_in_its_window():
+    start, stop = POWER_WINDOW
+    points = pins(5)
+    for bit in range(4):
+        moves = [time for time, _ in points[f"a{bit}"][1::2] if start < time < stop]
+        assert moves, f"a{bit} never moves"
+
+
+def test_power_writes_flip_every_bit_and_every_cell():
+    sequence, cycles = power_cycles()
+    writes = [cycle for cycle in cycles if cycle[0] == "write"]
+    words = [cycle[2] for cycle in writes]
+    assert all(later == earlier ^ 0xFFFF for earlier, later in zip(words, words[1:]))
+    memory = [checker_word(row) for row in range(16)]
+    for cycle in writes:
+        assert cycle[2] == memory[cycle[1]] ^ 0xFFFF
+        memory[cycle[1]] = cycle[2]
+
+
+def test_power_reads_turn_every_output():
+    sequence, _ = power_cycles()
+    words = [word for _, _, word in sequence.expected_reads()]
+    assert len(words) == 4
+    assert all(later == earlier ^ 0xFFFF for earlier, later in zip(words, words[1:]))
