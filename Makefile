@@ -75,11 +75,17 @@ test:
 	python3 -m pytest -q tests
 
 # TYPICAL CHECKERBOARD
+# signoff sim judges every row of the bench at this run's point, also rows stated at 1.0 V, and
+# exits 1 on those. Its exit is kept only where it could not run, and scripts/run_rows.py judges from
+# signoff's table the rows stated at tt 1.2 V, so the target passes when those hold.
 pattern: all
 	@echo "pattern: one whole-macro ngspice run writes and reads the checkerboard and its inverse in all 16 rows"
 	@echo "pattern: at tt 1.2 V 25 C on the extracted array, about 15 CPU-minutes and 4 GB; the figures follow when it ends"
-	signoff sim signoff/vesta_retain.toml pattern --corner tt --at vdd=1.2 --samples 0 --out $(BUILD)/pattern
+	rm -rf $(BUILD)/pattern
+	status=0; signoff sim signoff/vesta_retain.toml pattern --corner tt --at vdd=1.2 --samples 0 --out $(BUILD)/pattern \
+	  || status=$$?; test $$status -le 1
 	@cat $(BUILD)/pattern/spec/table.md
+	python3 scripts/run_rows.py signoff/vesta_retain.toml $(BUILD)/pattern --bench pattern --corner tt --at vdd=1.2
 
 # ALL ROWS AT EVERY CORNER
 # Required before a release and kept out of CI for its time. Each corner's table lands in build/pattern_all_rows.
