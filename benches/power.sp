@@ -3,7 +3,7 @@ VESTA-RETAIN power with alternating writes and reads at 10 MHz
 .include $ROOT/spice/ctrl.spice
 .include $ROOT/spice/rowdec.spice
 .include $ROOT/spice/array.spice
-.option klu bypass=1 trtol=1 num_threads=1 method=gear
+.option klu bypass=1 trtol=3 num_threads=1 method=gear
 
 * SEQUENCE
 .include $ROOT/benches/stimulus_power.inc
