@@ -127,6 +127,8 @@ def judge(config, folder, benches, corner, point):
         if len(lines) != 1:
             raise RowsError(f"row {row['name']}: {len(lines)} lines in the table, expected one")
         line = lines[0]
+        if not line["Where"]:
+            raise RowsError(f"row {row['name']}: {line['Status']}, at no point")
         seen_corner, seen_point = where_point(line["Where"])
         if seen_corner != corner or set(seen_point) != set(point) or \
                 any(abs(seen_point[name] - point[name]) > CLOSE for name in point):

@@ -82,7 +82,7 @@ def test_a_run_that_no_row_is_stated_at_fails():
     assert run(os.path.join(CASES, "rows_pattern_tt"), "--corner", "ss", "--at", "vdd=1.2")[0] == 1
 
 
-@pytest.mark.parametrize("case", ["rows_row_missing", "rows_garbled", "no_such_case"])
+@pytest.mark.parametrize("case", ["rows_row_missing", "rows_garbled", "rows_not_measured", "no_such_case"])
 def test_missing_or_garbled_tables_fail(case):
     assert run(os.path.join(CASES, case), "--corner", "tt", "--at", "vdd=1.2")[0] == 1
 
