@@ -390,15 +390,15 @@ PIN_LOW_SUPPLY = 1.3  # below it the low-supply plan runs
 
 
 # Each fine window reaches about 0.15 ns either side of the least setup or hold that this bench
-# measured at its points when the windows were set. At 1.0 V the CEN windows of ss and sf lie about
-# 0.1 ns apart for its falls and 0.3 ns for its rises, sf's the earlier, and the WEN falls of sf lie
-# about 0.8 ns before those of ss.
+# measured at its points when the windows were set. At 1.0 V the CEN falls of sf lie about 0.5 ns
+# before those of ss, and its WEN falls about 0.8 ns before.
 def _low_supply():
     data = sweep_order(_ns([-4, -3, -2, -1, 0, 0.5, 3.0, 3.5]) + span(0.8e-9, 2.5e-9), 1.9e-9)
-    cen_falls = sweep_order(_ns([-20, -6, -3.5, -2.5, -1.0, 1.0]) + span(-4.6e-9, -4.05e-9), -2e-9)
+    cen_falls = sweep_order(_ns([-20, -6, -2.5, -1.0, 1.0]) + span(-4.55e-9, -4.2e-9) + span(-4.1e-9, -3.5e-9),
+                            -2e-9)
     cen_rises = sweep_order(_ns([-20, -6, -3.5, -2.8, -1.0, 0.4, 1.0]) + span(-2.35e-9, -1.55e-9), -1.5e-9)
-    wen_falls = sweep_order(_ns([-20, -7]) + span(-5.1e-9, -4.35e-9) + span(-3.9e-9, -3.5e-9), 0.0)
-    wen_rises = sweep_order(_ns([4.0, 1.0]) + span(-0.65e-9, -0.05e-9), 0.0)
+    wen_falls = sweep_order(_ns([-20, -7]) + span(-5.1e-9, -4.35e-9) + span(-4.05e-9, -3.65e-9), 0.0)
+    wen_rises = sweep_order(_ns([4.0, 1.0]) + span(-0.9e-9, -0.05e-9), 0.0)
     address = sweep_order(_ns([-20, -5, -3, -1.0, -0.7, 0.6, 1.0]) + span(-1.95e-9, -1.5e-9)
                           + span(-0.35e-9, 0.05e-9), -0.6e-9)
     return data, (cen_falls, cen_rises, wen_falls, wen_rises, address)
