@@ -57,15 +57,19 @@ def least_cycle(periods):
 
 
 def access_time(table, sequence, edges):
-    """Slowest clock-to-output time over the reads of the falling list at the access period.
+    """Slowest clock-to-output time over the reads of the falling list at the access period, or None.
 
-    A wrong bit counts as lasting until the sample point, as in the pattern bench.
+    A wrong bit counts as lasting until the sample point, as in the pattern bench. A read whose
+    outputs already held its word, after an earlier read was lost, moves nothing and gives no time,
+    so the access goes unmeasured and its row fails.
     """
     period = sequence.access_period()
     times = [access for index, _, access in each_read(table, sequence, edges)
              if index < sequence.overrun_start and abs(sequence.period_of(index) - period) < 1e-12]
-    if not times or any(access is None for access in times):
-        raise MeasureError(f"a read at {period * 1e9:g} ns moved no output, so it has no access time")
+    if not times:
+        raise MeasureError(f"the sequence has no read at {period * 1e9:g} ns")
+    if any(access is None for access in times):
+        return None
     return max(times)
 
 
@@ -150,7 +154,11 @@ def main():
         print(f"cycle: the longest period, {periods[0][0] * 1e9:g} ns, failed", file=sys.stderr)
     else:
         print(f"least_cycle_ns = {least * 1e9:.1f}")
-    print(f"access_ns = {access * 1e9:.3f}")
+    if access is None:
+        print(f"cycle: a read at {sequence.access_period() * 1e9:g} ns moved no output, so it gives no access time",
+              file=sys.stderr)
+    else:
+        print(f"access_ns = {access * 1e9:.3f}")
     print(f"cells_changed = {changed}")
     print(f"edges_lost = {lost_edges(sequence, taken)}")
     return 0

@@ -38,7 +38,7 @@ def default_taken(sequence):
 
 
 def write_run(folder, delays=None, wrong=(), missing=(), variant=None, sequence=CYCLE, supply=1.0, taken=None,
-              applied=None, flips=(), act_after_idle=False):
+              applied=None, flips=(), act_after_idle=False, initial=0):
     """pattern.txt, wwlen.txt, act.txt and cells.txt of a cycle run.
 
     Reads and writes of the falling list are named by their period in ns. taken holds the edges the
@@ -55,8 +55,8 @@ def write_run(folder, delays=None, wrong=(), missing=(), variant=None, sequence=
         edge = sequence.edge(index)
         clock = np.maximum(clock, ramp(time, edge - 0.25e-9, 0, supply, 0.5e-9)
                            * (time < edge + sequence.period_of(index) / 2))
-    outputs = np.zeros((COLUMNS, len(time)))
-    previous = 0
+    outputs = np.array([np.full_like(time, ((initial >> bit) & 1) * supply) for bit in range(COLUMNS)])
+    previous = initial
     for index, row, word in sequence.expected_reads():
         period = round(sequence.period_of(index) * 1e9)
         edge = sequence.edge(index)
@@ -234,6 +234,15 @@ def test_wrong_read_at_50_ns_counts_until_the_sample(tmp_path, monkeypatch, caps
     write_run(tmp_path, wrong={50})
     status, values = figures(tmp_path, monkeypatch, capsys)
     assert values["access_ns"] == pytest.approx(49.5, abs=0.05)
+
+
+def test_read_that_moves_nothing_leaves_the_access_unmeasured(tmp_path, monkeypatch, capsys):
+    # The outputs hold the word of the read at 50 ns before it, as after a lost read.
+    first = next(word for index, _, word in CYCLE.expected_reads() if index == index_at(50, "read"))
+    write_run(tmp_path, initial=first)
+    status, values = figures(tmp_path, monkeypatch, capsys)
+    assert status == 0 and "access_ns" not in values
+    assert values["cells_changed"] == 0
 
 
 # OVERRUN
