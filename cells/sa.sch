@@ -17,7 +17,7 @@ T {low trip, ignores the common dip, 4 wide for the slow pfet corner} 1045 -325 
 T {sets LQ straight from OUTL} 1445 -325 0 0 0.2 0.2 {}
 T {beats the keeper at any corner} 1645 -175 0 0 0.2 0.2 {}
 T {weak keeper, 0.5 long} 1445 125 0 0 0.2 0.2 {}
-T {8 wide, drives 10 fF and the pin at sf} 1845 -325 0 0 0.2 0.2 {}
+T {4 wide for the output power, drives 10 fF and the pin at sf} 1845 -325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MRL L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l2 lab=OUTL}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 1620 120 0 0 {name=l89 lab=LQB}
 C {devices/lab_pin.sym} 1620 180 0 0 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1580 150 0 0 {name=l91 lab=LQ}
 C {devices/lab_pin.sym} 1620 150 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPOUT L=0.18 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPOUT L=0.18 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -330 0 0 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=l94 lab=Q}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l95 lab=LQB}

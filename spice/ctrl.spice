@@ -81,8 +81,7 @@ xsaesense SAE GO SAEON VDD VSS nand2
 * slow-pfet corners barely stretch, so the write pulse keeps its 4 ns at ff 1.0 V without
 * the pfet stages lengthening it at sf and ss.
 xenddelay1 RWL WRITE RWLE1 VDD VSS nand2weak
-xenddelayload0 RWLE1 VSS moscap
-xenddelayload1 RWLE1 VSS moscap
+xenddelayload RWLE1 VSS moscap
 xenddelay2 RWLE1 RWLE2 VDD VSS inv
 xenddelay3 RWLE2 RWLE3 VDD VSS invreturn
 xendgate RWLE3 SAEON CLEAR VDD VSS nand2
