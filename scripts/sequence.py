@@ -404,14 +404,12 @@ def _low_supply():
     return data, (cen_falls, cen_rises, wen_falls, wen_rises, address)
 
 
-# The CEN and WEN windows of the test supply are coarse, 0.1 ns, until this bench has run there
-# with the clock gate's latches.
 def _test_supply():
     data = sweep_order(_ns([-4, -3, -2, -1, 1.0, 1.5]) + span(-0.1e-9, 0.4e-9), 0.15e-9)
-    cen_falls = sweep_order(_ns([-20, -3, -2.0, 0.3, 1.0]) + span(-1.5e-9, 0.0, 0.1e-9), 0.0)
-    cen_rises = sweep_order(_ns([-20, -3, -2.0, 0.4, 1.0]) + span(-1.2e-9, 0.2e-9, 0.1e-9), -0.5e-9)
-    wen_falls = sweep_order(_ns([-20, -3, -2.0]) + span(-1.2e-9, -0.1e-9, 0.1e-9), 0.0)
-    wen_rises = sweep_order(_ns([1.5, 1.0]) + span(-0.8e-9, 0.5e-9, 0.1e-9), -0.2e-9)
+    cen_falls = sweep_order(_ns([-20, -3, -1.5, -1.0, 0.3, 1.0]) + span(-0.7e-9, -0.1e-9), 0.0)
+    cen_rises = sweep_order(_ns([-20, -3, -1.5, -1.0, 0.4, 1.0]) + span(-0.5e-9, 0.0), -0.5e-9)
+    wen_falls = sweep_order(_ns([-20, -3, -1.5]) + span(-0.7e-9, -0.15e-9), 0.0)
+    wen_rises = sweep_order(_ns([1.5, 1.0]) + span(-0.4e-9, 0.1e-9), -0.2e-9)
     address = sweep_order(_ns([-20, -3, -1.5, -0.8, 0.5, 1.0]) + span(-0.45e-9, 0.2e-9), -0.15e-9)
     return data, (cen_falls, cen_rises, wen_falls, wen_rises, address)
 
