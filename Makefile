@@ -68,6 +68,7 @@ curves: all
 	signoff sim signoff/vesta_retain.toml margins --corner tt,ss,ff -j 1 --at vdd=1.0 --samples 0 --out $(BUILD)/curves/margins
 	signoff sim signoff/vesta_retain.toml pattern --corner ss --at vdd=1.0 --samples 0 --out $(BUILD)/curves/pattern
 	signoff sim signoff/vesta_retain.toml stress --corner tt --at vdd=1.8 --samples 0 --out $(BUILD)/curves/stress
+	signoff sim signoff/vesta_retain.toml cycle --corner ss,sf -j 1 --at vdd=1.0,0.95,0.9 --samples 0 --out $(BUILD)/curves/cycle
 	$(PYTHON_EXE) doc/plot_curves.py --runs $(BUILD)/curves --out doc
 
 test:

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from ncurve import NCURVES, WRITES, ncurve_margins, supply_of, write_flip  # noqa: E402
+from cycle import least_cycle_of_log  # noqa: E402
 from pattern import MeasureError, clock_edges  # noqa: E402
 from sequence import SEQUENCES, STRESS_WAIT  # noqa: E402
 from stress import rail_drop, read_rails  # noqa: E402
@@ -253,7 +254,35 @@ def plot_stress(runs, out):
     save(figure, out / "stress_rail.png")
 
 
-PLOTS = {"ncurve": plot_ncurve, "write_sweep": plot_write, "read_write_ss": plot_read_write, "stress_rail": plot_stress}
+# LEAST CYCLE AGAINST THE SUPPLY
+CYCLE_CORNERS = ["ss", "sf"]
+CYCLE_SUPPLIES = ["1.0", "0.95", "0.9"]
+def cycle_result(runs, corner, vdd):
+    logs = sorted(runs.glob(f"**/cycle/{corner}_vdd_{vdd}/post.log"))
+    if len(logs) != 1:
+        raise PlotError(f"{len(logs)} cycle logs for {corner} {vdd} V under {runs}")
+    try:
+        return least_cycle_of_log(logs[0].read_text())
+    except MeasureError as error:
+        raise PlotError(f"{logs[0]}: {error}")
+
+
+def plot_cycle(runs, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, colour in zip(CYCLE_CORNERS, ("tab:red", "tab:purple")):
+        points = [(float(vdd),) + cycle_result(runs, corner, vdd) for vdd in CYCLE_SUPPLIES]
+        axes.plot([p[0] for p in points], [p[1] for p in points], "-", color=colour, label=f"{corner} 0 C")
+        for supply, least, bound in points:
+            axes.plot(supply, least, "^" if bound else "o", color=colour)
+    axes.plot([0.9, 0.95, 1.0], [50, 40, 30], "k--", label="project budget")
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("least cycle (ns), a triangle where the longest period failed")
+    axes.legend()
+    axes.grid(True, alpha=0.3)
+    save(figure, out / "least_cycle.png")
+
+
+PLOTS = {"ncurve": plot_ncurve, "write_sweep": plot_write, "read_write_ss": plot_read_write, "stress_rail": plot_stress, "least_cycle": plot_cycle}
 
 
 def main():

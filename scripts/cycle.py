@@ -13,6 +13,21 @@ from sequence import COLUMNS, CYCLES, HALF, ROWS, checker_word
 CYCLE_FLOP = "v(xmacro.xctrl.act)"
 
 
+# RESULT LINES
+LEAST_LINE = "least_cycle_ns = "
+LONGEST_FAILED = ("cycle: the longest period, ", " ns, failed")
+
+
+def least_cycle_of_log(text):
+    """Least cycle in ns from this script's own output, and whether it is only a bound because the
+    longest period failed."""
+    for line in text.splitlines():
+        if line.startswith(LEAST_LINE):
+            return float(line[len(LEAST_LINE):]), False
+        if line.startswith(LONGEST_FAILED[0]) and line.endswith(LONGEST_FAILED[1]):
+            return float(line[len(LONGEST_FAILED[0]):-len(LONGEST_FAILED[1])]), True
+    raise MeasureError("no least cycle and no failed longest period in the log")
+
 def period_results(table, folder, sequence, edges):
     """Each period of the falling list in the order run, with its failures as text."""
     rises, _ = write_enable_pulses(folder, sequence, edges)

@@ -357,3 +357,20 @@ def test_truncated_run_fails(tmp_path, monkeypatch, capsys, name, keep):
 def test_rising_periods_fail():
     with pytest.raises(MeasureError):
         cycle.least_cycle([(40e-9, []), (45e-9, [])])
+
+
+# RESULT LINES
+def test_least_cycle_of_log_reads_the_figure():
+    text = "cycle: at 30 ns the read of row 7 had 16 wrong bits\nleast_cycle_ns = 32.0\ncells_changed = 0\n"
+    assert cycle.least_cycle_of_log(text) == (32.0, False)
+
+
+def test_least_cycle_of_log_takes_a_failed_longest_period_as_a_bound():
+    text = "cycle: the longest period, 80 ns, failed\ncells_changed = 0\n"
+    assert cycle.least_cycle_of_log(text) == (80.0, True)
+
+
+@pytest.mark.parametrize("text", ["", "cycle: garbled\n", "least_cycle_ns = \n"])
+def test_least_cycle_of_log_without_a_figure_fails(text):
+    with pytest.raises((cycle.MeasureError, ValueError)):
+        cycle.least_cycle_of_log(text)
