@@ -148,14 +148,19 @@ def cycle_flop_result(table, start, sample, supply):
     and to the rail.
 
     The access that ACT starts must have ended, ACT and CLEAR low again, before the next edge.
+    A cycle flop that still sits between the rails there, with CLEAR low, never resolved the edge
+    and ran no access, so that capture is bad rather than the run.
     """
     time = table["time"]
     window = (time > start) & (time <= sample)
     active = table[CYCLE_FLOP][window]
     if len(active) == 0:
         raise MeasureError(f"no point between {start * 1e9:.1f} and {sample * 1e9:.1f} ns")
-    if level_at(table, CYCLE_FLOP, sample, supply) != 0 or level_at(table, CLEAR, sample, supply) != 0:
+    ending = level_at(table, CYCLE_FLOP, sample, supply)
+    if ending == 1 or level_at(table, CLEAR, sample, supply) != 0:
         raise MeasureError(f"the access of the edge at {start * 1e9:.1f} ns had not ended by the next edge")
+    if ending is None:
+        return None, None
     if active.max() < SETTLED * supply:
         return 0, None
     rises = crossings(time[window], active, HALF * supply, rising=True)

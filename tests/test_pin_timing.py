@@ -173,12 +173,13 @@ def ramp(time, start, before, after, width=20e-12):
 class Flops:
     """Ideal flops of one sweep, with hooks to spoil a capture."""
 
-    def __init__(self, sweep, late=(), spoiled_writes=(), hover=(), busy=None):
+    def __init__(self, sweep, late=(), spoiled_writes=(), hover=(), busy=None, stuck=()):
         self.sweep = sweep
         self.late = late  # (pin, offset in ps) whose flop output moves 30% late
         self.spoiled_writes = spoiled_writes  # WEN offsets whose write leaves the data flops alone
         self.hover = hover  # (pin, offset in ps) whose flop output stops at 70% for 5 ns on its way
         self.busy = busy  # edge whose access holds CLEAR high past the next edge
+        self.stuck = stuck  # CEN offsets in ps whose cycle flop stays at half the supply to the next edge
 
     def run(self, folder, variant=None, drop=None):
         sweep = self.sweep
@@ -222,6 +223,10 @@ class Flops:
                     middle = start + 0.7 * (value * SUPPLY - start)
                     self.settle(outputs, state, output, time, edge, delay, middle)
                     self.settle(outputs, state, output, time, edge + 5e-9, delay, value * SUPPLY)
+                    continue
+                if name == "cen" and round(offset * 1e12) in self.stuck:
+                    inside = (time > edge) & (time < edge + cycle.period)
+                    outputs[output][inside] = ramp(time[inside], edge + delay, 0, 0.5 * SUPPLY)
                     continue
                 if name == "cen":
                     pulse = ramp(time, edge + delay, 0, value * SUPPLY) - \
@@ -500,3 +505,16 @@ def test_window_stimulus_holds_each_input_through_its_stated_window():
             assert not any(-setup + 1e-13 < move < hold - 1e-13 for move in moves)
             assert all(abs(move + setup) < 1e-13 or abs(move - hold) < 1e-13 for move in moves)
     assert window["wen"] == pytest.approx((5.8e-9, 3.4e-9))
+
+
+def test_cycle_flop_left_between_the_rails_is_a_bad_capture(tmp_path, monkeypatch, capsys, small):
+    # The cycle flop hangs at half the supply where CEN moved 50 ps before its least setup would
+    # need, so the setup of CEN moves out past that move; the run still gives every figure.
+    Flops(small).run(tmp_path)
+    status, clean = run_figures(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    offset = round((-SETUP["cen"] - 50e-12) / 50e-12) * 50
+    Flops(small, stuck={offset}).run(tmp_path)
+    status, values = run_figures(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert values["setup_cen_ns"] == pytest.approx(clean["setup_cen_ns"] + 0.1, abs=2e-3)
