@@ -163,9 +163,9 @@ CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12]
 OVERRUN_ROWS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
 # supply, variant, falling periods, overrun period
 CYCLE_PLANS = [
-    (1.0, 8, [50, 46, 44, 42, 40, 38, 36, 34, 32, 30, 28, 26, 24], 20),
-    (0.95, 12, [60, 55, 50, 47, 44, 42, 40, 38, 36, 34, 32, 30, 28], 25),
-    (0.9, 13, [80, 72, 66, 62, 58, 55, 52, 50, 48, 46, 44, 42, 40], 30),
+    (1.0, 8, [50, 36, 32, 30, 28, 26, 24], 20),
+    (0.95, 12, [70, 55, 50, 45, 38, 36, 34], 25),
+    (0.9, 13, [100, 80, 65, 55, 48, 46, 44], 30),
 ]
 CYCLE_SUPPLIES = [supply for supply, _, _, _ in CYCLE_PLANS]
 ACCESS_PERIOD = 50e-9  # the reads at this period, or at the longest where a list lacks it, give the access

@@ -112,9 +112,9 @@ def figures(folder, monkeypatch, capsys):
 # SEQUENCES
 def test_sequence_periods_fall_and_reads_toggle():
     listed = [item for item in CYCLE.expected_reads() if item[0] < CYCLE.overrun_start]
-    assert [round(CYCLE.period_of(index) * 1e9) for index, _, _ in listed][:3] == [50, 46, 44]
+    assert [round(CYCLE.period_of(index) * 1e9) for index, _, _ in listed][:3] == [50, 36, 32]
     assert all(first ^ second == 0xFFFF for (_, _, first), (_, _, second) in zip(listed, listed[1:]))
-    assert CYCLE.edge(index_at(40, "read")) - CYCLE.edge(index_at(40, "write")) == pytest.approx(40e-9)
+    assert CYCLE.edge(index_at(32, "read")) - CYCLE.edge(index_at(32, "write")) == pytest.approx(32e-9)
 
 
 @pytest.mark.parametrize("variant, least, overrun", [(8, 30, 20), (12, 40, 25), (13, 50, 30)])
@@ -168,7 +168,7 @@ def test_write_without_pulse_ends_the_cycle(tmp_path, monkeypatch, capsys):
     assert values["least_cycle_ns"] == pytest.approx(28.0)
 
 
-@pytest.mark.parametrize("read, write, least", [(36, 24, 38), (24, 36, 38)])
+@pytest.mark.parametrize("read, write, least", [(32, 24, 36), (24, 32, 36)])
 def test_longest_failing_period_wins(tmp_path, monkeypatch, capsys, read, write, least):
     write_run(tmp_path, wrong={read}, missing={write})
     status, values = figures(tmp_path, monkeypatch, capsys)
@@ -224,8 +224,8 @@ def test_access_comes_from_the_read_at_50_ns(tmp_path, monkeypatch, capsys):
 def test_access_at_the_longest_period_where_50_ns_is_missing(monkeypatch):
     sequence = CYCLES[12]
     import sequence as plans
-    monkeypatch.setattr(plans, "ACCESS_PERIOD", 45e-9)
-    assert sequence.access_period() == pytest.approx(60e-9)
+    monkeypatch.setattr(plans, "ACCESS_PERIOD", 47e-9)
+    assert sequence.access_period() == pytest.approx(70e-9)
     monkeypatch.setattr(plans, "ACCESS_PERIOD", 50e-9)
     assert sequence.access_period() == pytest.approx(50e-9)
 
