@@ -89,19 +89,23 @@ pattern: all
 	python3 scripts/run_rows.py signoff/vesta_retain.toml $(BUILD)/pattern --bench pattern --corner tt --at vdd=1.2
 
 # ALL ROWS AT EVERY CORNER
-# Required before a release and kept out of CI for its time. Each corner's table lands in build/pattern_all_rows.
-# JOBS whole-macro runs go at once, each about 4 GB.
+# Required before a release and kept out of CI for its time. Each point, a corner and a supply, is one
+# whole-macro run of about 4 GB, and JOBS of them go at once; each point is judged on the rows stated
+# at it, as make pattern judges its own.
 CORNERS := tt ss ff sf fs
+SUPPLIES := 1.0 1.8
 JOBS ?= 2
-# signoff sim exits 1 in every corner here, because the write-pulse rows, stated at 1.0 V for their
-# own corners, are judged at each corner and supply of this run. The loop goes on, and the tables
-# say which rows each corner met.
+ALL_ROWS := $(BUILD)/pattern_all_rows
 pattern-all-rows: all
-	for corner in $(CORNERS); do \
-	  signoff sim signoff/vesta_retain.toml pattern -D rows=all -j $(JOBS) --corner $$corner --at vdd=1.0,1.8 --samples 0 \
-	    --out $(BUILD)/pattern_all_rows/$$corner || true; \
-	done
-	cat $(BUILD)/pattern_all_rows/*/spec/table.md
+	rm -rf $(ALL_ROWS) && mkdir -p $(ALL_ROWS)
+	for corner in $(CORNERS); do for vdd in $(SUPPLIES); do echo $$corner $$vdd; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim signoff/vesta_retain.toml pattern -D rows=all --corner $$0 --at vdd=$$1 \
+	    --samples 0 --out $(ALL_ROWS)/$$0_$$1 > $(ALL_ROWS)/$$0_$$1.log 2>&1; test $$? -le 1'
+	status=0; for corner in $(CORNERS); do for vdd in $(SUPPLIES); do \
+	  cat $(ALL_ROWS)/$${corner}_$$vdd/spec/table.md; \
+	  python3 scripts/run_rows.py signoff/vesta_retain.toml $(ALL_ROWS)/$${corner}_$$vdd --bench pattern \
+	    --corner $$corner --at vdd=$$vdd || status=1; \
+	done; done; exit $$status
 
 # READ SPLIT, ONE-OFF RUNS
 # Two runs outside CI test the read split at fs 1.0 V 70 C. Each runs from a copy of
