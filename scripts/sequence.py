@@ -153,9 +153,12 @@ CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12]
 # with the inverse of what it holds, and reads each row between the writes. Edges come while cycles
 # still run, and the cells at the end must hold the preload with every accepted write and no other.
 OVERRUN_ROWS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
+# The overrun period puts the next edge early in a write's WWLEN pulse (at sf 1.0 V 0 C it runs from
+# 9.6 to 26.6 ns after the edge), where an input flop that took the edge would move the write to
+# another row for long enough to flip its cells. At 20 ns the old flops moved it too late to show.
 # supply, variant, falling periods, overrun period
 CYCLE_PLANS = [
-    (1.0, 8, [50, 46, 44, 42, 40, 38, 36, 34, 32, 30, 28, 26, 24], 20),
+    (1.0, 8, [50, 46, 44, 42, 40, 38, 36, 34, 32, 30, 28, 26, 24], 12),
     (0.95, 12, [60, 55, 50, 47, 44, 42, 40, 38, 36, 34, 32, 30, 28], 25),
     (0.9, 13, [80, 72, 66, 62, 58, 55, 52, 50, 48, 46, 44, 42, 40], 30),
 ]

@@ -117,7 +117,7 @@ def test_sequence_periods_fall_and_reads_toggle():
     assert CYCLE.edge(index_at(40, "read")) - CYCLE.edge(index_at(40, "write")) == pytest.approx(40e-9)
 
 
-@pytest.mark.parametrize("variant, least, overrun", [(8, 30, 20), (12, 40, 25), (13, 50, 30)])
+@pytest.mark.parametrize("variant, least, overrun", [(8, 30, 12), (12, 40, 25), (13, 50, 30)])
 def test_each_supply_reaches_under_its_row_and_overruns_below(variant, least, overrun):
     sequence = CYCLES[variant]
     listed = sorted({round(sequence.period_of(index) * 1e9) for index in range(2, sequence.overrun_start)})
