@@ -127,3 +127,15 @@ Write cycle still longer than the period at 0.9 V
 
 A mismatched cell splits far less than the pattern runs show at fs
   The least split at SAE over every read of the pattern runs is 285.6 mV at fs 1.0 V 70 C, which the datasheet set against the amplifier's 34.6 mV offset as eight times. Those cells have no mismatch. In a column with 30 mismatched cells and the macro's read timing at that corner the least split was 98.4 mV, and the mean minus three sigma below zero, because the read current of a cell there spreads from 4.5 to 18.8 uA over the samples (8.8 uA without mismatch). SAE is timed from the replica wordline and not from a cell's current, so a weak cell gets no more time. We dropped the claim. A fix, such as a later SAE at the slow-nfet corners or a stronger read stack, is not yet chosen, and the item stands open in signoff/pending.
+
+A wordline that rose before WWL drew read current in every write
+  The first cut of the shorter cycle raised WL in a write as soon as the precharge was off, so that the replica and the write's end no longer waited for WE. With the power bench's old sequence at tt 1.2 V the macro drew 34.74 uW against 33.63 uW, 1.45 uW of it in the columns (single run outside CI). Between WL's rise and the cell's flip each cell of the row drew its read current from the bitline that its write driver held high. GO now holds WL in a write until WE, and the replica, which follows WL, with it, so WL rises with WWL and the write's end is still timed from the write wordline.
+
+A CLOCK edge from a predriver cost 6.8 uW
+  To save the 16 um driver's charge, CLOCK was driven by a predriver. The power at tt 1.2 V rose to 43.2 uW, 18.4 uW of it in the columns, since the slow CLOCK edge held each data flop's clock inverters half on (single run outside CI, every address bit moving). CLOCK keeps its driver.
+
+SAE from one driver and no MOS load split 152 mV at fs
+  SAE driven by one driver straight from the timing gate, with no MOS load, saved about 0.35 uW at tt 1.2 V, but the least split at SAE at fs 1.0 V 70 C fell from 304.5 to 152.1 mV (single pattern runs outside CI), which the weak cells of the open weak_cell_read_fs item cannot afford. SAE keeps two drivers and the MOS load.
+
+The cycle flop stayed between the rails after a setup violation at ss 1.0 V
+  In the pin timing bench at ss 1.0 V 0 C, a CEN rise 1.5 to 2.4 ns before the edge reached the clock gate's latch as CLK rose. ENABLE fell while the cycle flop's slave was setting, and ACT stopped at 0.55 V for the next 80 ns. At 1.0 V at ss 0 C a flop's middle state turns both of its inverters nearly off, so it decays only through weak currents. A second run of the same deck with other nodes saved gave a runt of 0.67 V that fell in 3 ns, and the cycle bench's overrun at ss 1.0 V gave one runt ACT of 0.74 V with a WWLEN of 0.71 V and no cell changed. The pin timing script now counts a cycle flop still between the rails at the next edge, with CLEAR low, as a bad capture of that move rather than a failed run. A violated setup can thus still leave the macro in a half-started cycle at the slow corners, which no row yet covers; a flop that resolves faster is the next step.

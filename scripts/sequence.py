@@ -161,9 +161,12 @@ CYCLE_ROWS = [0, 15, 2, 13, 4, 11, 6, 9, 8, 7, 10, 5, 12]
 # with the inverse of what it holds, and reads each row between the writes. Edges come while cycles
 # still run, and the cells at the end must hold the preload with every accepted write and no other.
 OVERRUN_ROWS = [0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8]
+# The overrun period puts the next edge early in a write's WWLEN pulse, where an input flop that took
+# the edge would move the write to another row for long enough to flip its cells. Flops without the
+# clock gate changed 160 cells at 12 ns and none at 20 ns at sf 1.0 V 0 C, moving the write too late.
 # supply, variant, falling periods, overrun period
 CYCLE_PLANS = [
-    (1.0, 8, [50, 36, 32, 30, 28, 26, 24], 20),
+    (1.0, 8, [50, 36, 32, 30, 28, 26, 24], 12),
     (0.95, 12, [70, 55, 50, 45, 38, 36, 34], 25),
     (0.9, 13, [100, 80, 65, 55, 48, 46, 44], 30),
 ]
