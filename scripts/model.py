@@ -90,7 +90,7 @@ def path_deck(header, netlist, loads):
     lines += [f"cq{column} q{column} 0 10f" for column in range(COLUMNS)]
     # The run goes on for a microsecond after the last edge, so that a wordline far too slow for
     # the cycle still gives a delay rather than no figure.
-    signals = f"v(vdd) v(clk) v(xmacro.wl{ROW}) v(xmacro.rwl) v(xmacro.sae)"
+    signals = f"v(vdd) v(clk) v(xmacro.wl{ROW}) v(xmacro.rwl) v(xmacro.sae) v(xmacro.xctrl.act)"
     lines += [".control", f"save {signals}", f"tran 0.1n {SEQUENCE.stop + PATH_TAIL:.4e} 0 10n uic",
               "set wr_singlescale", "set wr_vecnames", f"wrdata path.txt {signals}",
               "rusage totalcputime", ".endc", ".end"]
@@ -273,6 +273,11 @@ def first_crossing(table, name, level, rising, after):
     return times[0]
 
 
+
+
+CYCLE_FLOP = "v(xmacro.xctrl.act)"
+
+
 def path_figures(table):
     """Clock to wordline, wordline to replica and replica to SAE of the read of row 7, in ns.
 
@@ -290,6 +295,13 @@ def path_figures(table):
             print(f"model: {error}; taken at the end of the run", file=sys.stderr)
             times[name] = table["time"][-1]
     wordline, replica, sense = times.values()
+    # A read whose edge the cycle flop did not take, because a slow cycle still ran, never completes.
+    end = table["time"][-1]
+    following = edges[READ_INDEX + 1] if READ_INDEX + 1 < len(edges) else end
+    window = (table["time"] > edge) & (table["time"] < following)
+    if not len(crossings(table["time"][window], table[CYCLE_FLOP][window], level, rising=True)):
+        print("model: the cycle flop did not take the read's edge; the read never completes", file=sys.stderr)
+        wordline = replica = sense = end
     if not edge < wordline <= sense or not replica <= sense:
         raise MeasureError("the read's wordline, replica and SAE edges are out of order")
     return {"wordline_ns": (wordline - edge) * 1e9, "replica_ns": (replica - wordline) * 1e9,
@@ -572,7 +584,7 @@ def main(arguments=None):
         figures["bitline_ff"] = figures.pop("bl_ff")
         simulate(folder, "path", path_deck(header, netlist, loads))
         path_table = read_table(folder / "path.txt", ["time", "v(vdd)", "v(clk)", f"v(xmacro.wl{ROW})",
-                                                      "v(xmacro.rwl)", "v(xmacro.sae)"])
+                                                      "v(xmacro.rwl)", "v(xmacro.sae)", CYCLE_FLOP])
         path = path_figures(path_table)
         figures.update(path)
         rise, sense_s = wordline_rise(path_table, path)

@@ -43,6 +43,9 @@ def path_table(wordline=1.5e-9, replica=0.2e-9, sense=0.8e-9):
     table["v(xmacro.rwl)"] += pulse(time, earlier + replica, earlier + 10e-9)
     table["v(xmacro.sae)"] = (pulse(time, rise + replica + sense, rise + 12e-9)
                               + pulse(time, earlier + replica + sense, earlier + 12e-9))
+    # The cycle flop takes every edge and clears 20 ns after it.
+    table[model.CYCLE_FLOP] = sum(pulse(time, SEQUENCE.edge(index) + 0.5e-9, SEQUENCE.edge(index) + 20e-9)
+                                  for index in range(len(SEQUENCE.cycles)))
     return table
 
 
@@ -403,3 +406,21 @@ def test_model_read_that_never_senses_is_slow(tmp_path):
 def test_model_access_without_errors_is_its_own():
     values = {"model_access_ns": 7.0, "model_stress_access_ns": 7.5, "model_errors": 0, "model_check_failures": 0}
     assert model.model_access(values) == 7.0
+
+
+
+def test_path_figures_take_a_read_whose_edge_the_cycle_flop_lost_as_one_that_never_completes():
+    # A slow cycle before it still runs, so ACT stays high through the read's edge and the replica
+    # and SAE of that cycle come late; row 7's wordline never moves.
+    table = path_table(1.5e-9, 0.2e-9, 0.8e-9)
+    time = table["time"]
+    edge = SEQUENCE.edge(model.READ_INDEX)
+    earlier = SEQUENCE.edge(model.READ_INDEX - 1)
+    table[model.CYCLE_FLOP] = pulse(time, earlier + 0.5e-9, edge + 30e-9)
+    table[f"v(xmacro.wl{model.ROW})"] = np.zeros_like(time)
+    table["v(xmacro.rwl)"] = pulse(time, edge + 20e-9, edge + 30e-9)
+    table["v(xmacro.sae)"] = pulse(time, edge + 25e-9, edge + 30e-9)
+    figures = model.path_figures(table)
+    end = (time[-1] - edge) * 1e9
+    assert figures["wordline_ns"] == pytest.approx(end, abs=0.01)
+    assert figures["replica_ns"] == 0 and figures["sae_ns"] == 0
