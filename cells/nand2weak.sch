@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {parallel pull-ups 2 wide and 0.15 long, output high in standby} 0 -160 0 0 0.25 0.25 {}
-T {series pull-downs narrow and 0.35 long, with the MOS loads they time the write pulse} 260 60 0 0 0.25 0.25 {}
+T {series pull-downs narrow and 0.35 long, with the MOS load they time the write pulse} 260 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MPA L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l2 lab=VDD}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fan-out of about four, drives a driver or a predecoder line} 0 400 0 0 0.25 0.25 {}
+T {fan-out of about four, for an edge of the return} 0 400 0 0 0.25 0.25 {}
 T {0.15 long, only where the output is high in standby} 0 430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}

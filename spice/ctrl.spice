@@ -77,7 +77,7 @@ xsaesense SAE GO SAEON VDD VSS nand2
 * A read ends when SAE fires and a write after the end chain. DONEB drops the enables at once,
 * while CLEAR resets ACT, which the next edge needs low. In a read CLEAR falls once GO is low,
 * in a write once the replica is low and the chain has recovered.
-* The chain's first stage is timed by a narrow, long nfet stack into MOS loads, which the
+* The chain's first stage is timed by a narrow, long nfet stack into a MOS load, which the
 * slow-pfet corners barely stretch, so the write pulse keeps its 4 ns at ff 1.0 V without
 * the pfet stages lengthening it at sf and ss.
 xenddelay1 RWL WRITE RWLE1 VDD VSS nand2weak
