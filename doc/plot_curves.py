@@ -273,10 +273,12 @@ def plot_cycle(runs, out):
         points = [(float(vdd),) + cycle_result(runs, corner, vdd) for vdd in CYCLE_SUPPLIES]
         axes.plot([p[0] for p in points], [p[1] for p in points], "-", color=colour, label=f"{corner} 0 C")
         for supply, least, bound in points:
-            axes.plot(supply, least, "^" if bound else "o", color=colour)
+            axes.plot(supply, least, "^" if bound else "o", color=colour, markersize=10 if bound else 6,
+                      fillstyle="none" if bound else "full")
     axes.plot([0.9, 0.95, 1.0], [50, 40, 30], "k--", label="project budget")
     axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("least cycle (ns), a triangle where the longest period failed")
+    axes.set_ylabel("least cycle (ns)")
+    axes.set_title("Extracted array, a triangle where even the longest period failed", fontsize=10)
     axes.legend()
     axes.grid(True, alpha=0.3)
     save(figure, out / "least_cycle.png")
