@@ -3,7 +3,7 @@ VESTA-RETAIN datasheet
 
 VESTA-RETAIN is a 256-bit SRAM macro, 16 words of 16 bits, for the always-on rail of a PMIC on SKY130. It reads and writes from 1.0 to 1.8 V and 0 to 70 C. The array uses a Schmitt-trigger 10T bitcell, and a regulated PMOS header lowers the array rail by 150 mV in stress mode so that production test can screen weak cells. A March C- self-test runs the macro from two tester pins.
 
-Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. The extraction is nominal at every corner. A corner's cap setting selects the kit's device models, not the wiring, so the wire capacitance is the same at every corner. CI means the `signoff run` of `.ci/run` on a clean clone of commit b694690.
+Every figure here names the run that made it and says whether it comes from the model, the schematic or the extracted array. "Extracted" means the drawn array's extraction (capacitance only) with the periphery as schematic, which is how every whole-macro bench runs. The extraction is nominal at every corner. A corner's cap setting selects the kit's device models, not the wiring, so the wire capacitance is the same at every corner. CI means the `signoff run` of `.ci/run` on a clean clone of commit a0f9776.
 
 Pins
 ----
@@ -100,7 +100,7 @@ Function
      - 1
      - reads word A to Q within the access time
 
-An unknown CEN or WEN at the edge may write the addressed word, and the model makes that word X (every word, where the address is unknown too). A read or a write always covers a whole row of 16 cells, so no cell is ever half-selected. Standby is CLK low, CEN high and STRESS low. The array rail then follows VDD through the header's pass device, and the data holds with VDD down to 0.8 V (retention row below).
+An edge that comes while a cycle still runs, or before the precharge is back on, is not taken at all: no flop moves, no word is written and Q holds. A latch open while CLK is low decides this, so a cycle that ends just as CLK rises may start the next one late, and at the slow corners a CEN that violates its setup can leave the cycle flop between the rails for a cycle (doc/failures.rst). An unknown CEN or WEN at the edge may write the addressed word, and the model makes that word X (every word, where the address is unknown too). A read or a write always covers a whole row of 16 cells, so no cell is ever half-selected. Standby is CLK low, CEN high and STRESS low. The array rail then follows VDD through the header's pass device, and the data holds with VDD down to 0.8 V (retention row below).
 
 Timing
 ------
@@ -116,52 +116,61 @@ Access time runs from the rising edge of CLK at half supply to the last output c
      - Access, 1.0 V, model
      - Least WWLEN pulse, 1.0 V, extracted
    * - tt 25 C
-     - 8.36 ns
-     - 1.07 ns
-     - 7.75 ns
-     - 7.59 ns
+     - 8.89 ns
+     - 1.16 ns
+     - 7.67 ns
+     - 7.66 ns
    * - ss 0 C
-     - 17.25 ns
-     - 1.21 ns
-     - 15.70 ns
-     - 15.35 ns
+     - 17.52 ns
+     - 1.33 ns
+     - 15.08 ns
+     - 14.35 ns
    * - ff 70 C
-     - 4.78 ns
-     - 0.96 ns
-     - 4.56 ns
-     - 4.45 ns
+     - 5.28 ns
+     - 1.02 ns
+     - 4.62 ns
+     - 4.70 ns
    * - sf 0 C
-     - 19.91 ns
-     - 1.06 ns
-     - 17.60 ns
-     - 15.81 ns
+     - 19.30 ns
+     - 1.13 ns
+     - 16.47 ns
+     - 13.59 ns
    * - fs 70 C
-     - 6.34 ns
-     - 1.14 ns
-     - 6.10 ns
-     - 6.64 ns
+     - 7.34 ns
+     - 1.23 ns
+     - 6.36 ns
+     - 7.09 ns
 
-The extracted figures come from the pattern runs in CI, which write and read rows 0, 5, 10 and 15 and their next rows at each corner and supply. The model figures come from the model bench in CI. The model is fast by 4 to 12% at 1.0 V, most at sf. Its control-path block drives the array's loads lumped, and its sense block has a bench's SAE edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.196 ns and the model gave 3.115 ns.
+The extracted figures come from the pattern runs in CI, which write and read rows 0, 5, 10 and 15 and their next rows at each corner and supply. The model figures come from the model bench in CI. The model is fast by 12 to 15% at 1.0 V, most at sf. Its control-path block drives the array's loads lumped, and its sense block has a bench's sharp SAE edge, while the macro's SAE now comes straight from its timing gate with a slower edge. At tt 1.2 V 25 C, the one point that the specification compares, the model bench read the macro at 3.473 ns and the model gave 3.148 ns, 9.4% fast against the 15% allowed.
 
-Cycle time. The datasheet offers a 50 ns cycle (20 MHz) at every corner and supply, at which the pattern and model benches run. The power bench runs at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. The cycle bench writes a word and reads it back at each of a falling list of periods, 50, 46, 44 and on in 2 ns steps to 24 ns, and the least cycle is the shortest period down to which every write had its own WWLEN pulse and every read was right.
+Cycle time. The datasheet offers a 50 ns cycle (20 MHz) at every corner from 1.0 V up, at which the pattern and model benches run. The power bench runs at 10 MHz, and the self-test accesses the macro once every five clocks, 10 MHz with a 20 ns clock. The cycle bench writes a word and reads it back at each of a falling list of periods, 50, 36, 32, 30, 28, 26 and 24 ns at 1.0 V, 70, 55, 50, 45, 38, 36 and 34 ns at 0.95 V, and 100, 80, 65, 55, 48, 46 and 44 ns at 0.9 V. The least cycle is the shortest period down to which every write had its own WWLEN pulse and every read was right. The figures are from the cycle runs in CI (extracted array).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner, 1.0 V 0 C
-     - Least cycle, extracted
-     - Offered cycle
-     - Margin
-   * - ss
+   * - Supply, 0 C
+     - Least cycle, ss
+     - Least cycle, sf
+     - Project row
+   * - 1.0 V
      - 32 ns
+     - 32 ns
+     - 30 ns
+   * - 0.95 V
+     - 55 ns
+     - 55 ns
+     - 40 ns
+   * - 0.9 V
+     - 100 ns
+     - over 100 ns
      - 50 ns
-     - 36%
-   * - sf
-     - 34 ns
-     - 50 ns
-     - 32%
 
-The project row holds the least cycle at 40 ns or less at both corners, 20% under the offered cycle. The address and data flops take every rising edge of CLK, also one that comes before the cycle in progress has ended, so a period under the least cycle can move a write to another row. Below 1.0 V the cycle lengthens steeply at the slow-pfet corners, and at 0.9 V the 50 ns cycle does not yet hold (open in signoff/pending, with our two attempts in doc/failures.rst).
+.. image:: least_cycle.png
+   :width: 480
+
+None of the three rows is met yet (signoff/pending), and the 50 ns cycle holds at 1.0 V and above only. At 1.0 V the 30 ns read loses its edge, because a write's cycle ends about 29 ns after its edge at sf. Below 1.0 V the 0.18 um pull-ups of the line drivers, the predecode buffers, the row drivers and the replica set the cycle (doc/failures.rst).
+
+An edge that comes while a cycle runs is not taken. The cycle bench ends each run with an overrun segment under the least cycle, 12 ns at 1.0 V, 25 ns at 0.95 V and 30 ns at 0.9 V, that writes all sixteen rows, each with the inverse of what it holds, and reads each. In CI 16 to 24 of the segment's 32 edges were lost at each point, and every cell at the end held the preload with the writes whose edges were taken, at ss and sf at all three supplies. With the flops as they were before the clock gate, the same segment at sf 1.0 V changed 160 cells (run outside CI).
 
 Setup and hold. CEN, WEN, A and D must be steady from their setup before the rising edge of CLK to their hold after it, both taken at half supply at the pins. The pin timing bench holds the control, the row decoder with its replica and the sixteen write drivers, with the array's loads lumped from the model bench's charges on the extracted array, and sweeps each input's move across the edge in steps of 50 ps near each boundary. A move counts as taken where the flop holds the right value and its output turns within 10% of its own delay. The measured figures come from the pin timing runs in CI (schematic periphery). Each stated value is the worst of its points with 20% or at least 0.1 ns on top, rounded up to 0.1 ns. A negative figure means that the input may move that long after the edge (setup) or before it (hold).
 
@@ -176,63 +185,63 @@ Setup and hold. CEN, WEN, A and D must be steady from their setup before the ris
      - Stated, 1.0 to 1.8 V
      - Stated, test supply
    * - CEN setup
-     - 3.172
-     - 4.023
-     - 0.430
-     - 0.239
+     - 4.079
+     - 4.378
+     - 0.538
+     - 0.338
      - 4.9
      - 0.6
    * - CEN hold
-     - -0.672
-     - -0.373
-     - -0.128
-     - -0.036
+     - -1.978
+     - -2.029
+     - -0.234
+     - -0.138
      - 0.1
      - 0.1
    * - WEN setup
-     - 3.722
-     - 4.823
-     - 0.479
-     - 0.288
+     - 3.930
+     - 5.029
+     - 0.489
+     - 0.300
      - 5.8
      - 0.6
    * - WEN hold
-     - 1.878
-     - 2.778
-     - 0.172
-     - 0.116
+     - -0.630
+     - -0.280
+     - -0.139
+     - -0.097
      - 3.4
      - 0.3
    * - A setup
-     - 1.672
-     - 1.722
-     - 0.280
-     - 0.083
+     - 1.829
+     - 1.881
+     - 0.341
+     - 0.094
      - 2.1
      - 0.4
    * - A hold
-     - -0.172
-     - -0.122
-     - -0.029
-     - 0.014
+     - -0.130
+     - -0.130
+     - -0.039
+     - 0.004
      - 0.2
      - 0.2
    * - D setup
-     - -1.129
-     - -1.178
-     - -0.072
-     - -0.066
+     - -1.221
+     - -1.219
+     - -0.112
+     - -0.054
      - 0.1
      - 0.1
    * - D hold
-     - 2.279
-     - 1.529
-     - 0.172
-     - 0.166
+     - 2.371
+     - 1.570
+     - 0.162
+     - 0.155
      - 2.8
      - 0.3
 
-The slow-pfet corners set the values at 1.0 V, where the input flops settle slowly. D is taken by CLOCK, which lags CLK through a NAND2 and a driver, so D may still move up to 1.1 ns after CLK at 1.0 V but must hold 2.3 ns. CLOCK pulses only while WEN is low, so WEN must stay low 3.4 ns after the edge of a write for the data flops to take D. The supplies between 1.0 and 1.6 V were not measured. The stated set for the whole range is the worst of both ends, which covers them where each figure moves monotonically with the supply, and we have not checked that. Project rows hold the set for the whole range at ss and sf 1.0 V and the test supply's set at ss 1.6 V and ff 1.8 V. ``make pin-window`` ran the short pattern once at sf 1.0 V 0 C on the extracted array with every input at its cycle's value only through its stated window for the whole range, and disturbed outside it: 0 bit errors, access 19.72 ns. The self-test's flow constrains the macro's inputs with the test supply's set, 0.6 ns of setup and 0.3 ns of hold.
+The slow-pfet corners set the values at 1.0 V, where the input flops settle slowly. The flops now take an edge only where the clock gate's latch, open while CLK is low, held READY and CEN, so CEN and WEN are set up to that latch, and their holds are negative at every point. D is taken by CLOCK, which lags CLK through the latch's NAND3 and a driver, so D may move up to 1.2 ns after CLK at 1.0 V but must hold 2.4 ns. The supplies between 1.0 and 1.6 V were not measured. The stated set for the whole range is the worst of both ends, which covers them where each figure moves monotonically with the supply, and we have not checked that. Project rows hold the set for the whole range at ss and sf 1.0 V and the test supply's set at ss 1.6 V and ff 1.8 V, all met in CI. ``make pin-window`` ran before the clock gate and has not been run again. The self-test's flow constrains the macro's inputs with the test supply's set, 0.6 ns of setup and 0.3 ns of hold.
 
 Tester procedure
 ----------------
@@ -272,18 +281,18 @@ Figures of the specification
    * - Bit errors, all 16 rows at every corner at 1.0 and 1.8 V
      - 0
      - 0 in all ten runs
-     - extracted, ``make pattern-all-rows`` (release run below)
+     - extracted, ``make pattern-all-rows`` on the circuits of a0f9776, once outside CI (README, Release run)
    * - Read access time, ss 1.0 V 0 C
      - at most 30 ns
-     - 17.25 ns
+     - 17.52 ns
      - extracted, CI
    * - Read access time, every corner at 1.0 V
      - at most 30 ns
-     - 19.91 ns at sf
+     - 19.30 ns at sf
      - extracted, CI
    * - Least bitline split at SAE
      - at least 40 mV
-     - 285.6 mV at fs 1.0 V 70 C
+     - 322.0 mV at fs 1.0 V 70 C
      - extracted, CI
    * - Read SVNM, mean minus 3 sigma, 1.0 V, worst corner
      - at least 60 mV
@@ -299,7 +308,7 @@ Figures of the specification
      - schematic, CI, 30 samples
    * - Array rail below VDD in stress mode, every corner at 1.6 and 1.8 V, through every access
      - 110 to 190 mV, and our aim of 125 to 175 mV
-     - 146.0 to 161.1 mV
+     - 146.0 to 161.5 mV
      - extracted, CI
    * - Stress settling, drop within 10 mV of its settled value after STRESS rises
      - at most 5.12 us
@@ -318,8 +327,8 @@ Figures of the specification
      - 136.2 to 161.2 mV at tt 1.8 V
      - schematic header, extracted array as load, CI, 30 samples
    * - Macro standby current, 1.8 V ff 70 C
-     - at most 2 uA
-     - 0.804 uA
+     - at most 2 uA, and our 1 uA
+     - 0.983 to 0.986 uA
      - extracted, CI
    * - Standby current of the drawn array alone, 1.8 V ff 70 C
      - at most 2 uA
@@ -327,27 +336,35 @@ Figures of the specification
      - extracted, CI (signoff/array.toml)
    * - Power, alternating reads and writes at 10 MHz, tt 1.2 V
      - at most 40 uW, and our 34 uW
-     - 33.63 uW
+     - 36.47 uW, over our 34 uW (open)
      - extracted, CI
-   * - Least cycle, ss and sf 1.0 V 0 C
-     - at most 40 ns
-     - 34 ns at sf, 32 ns at ss
+   * - Least cycle, ss and sf 0 C, at 1.0, 0.95 and 0.9 V
+     - at most 30, 40 and 50 ns
+     - 32, 55 and 100 ns at ss, 32, 55 and over 100 ns at sf (open)
+     - extracted, CI
+   * - Read access at 0.95 V with the 50 ns cycle, ss and sf 0 C
+     - at most 30 ns
+     - 49.5 ns, the reads at 50 ns lost an edge (open)
+     - extracted, CI
+   * - Cells changed outside the accepted writes, edges under the least cycle, ss and sf 0 C at 1.0, 0.95 and 0.9 V
+     - 0
+     - 0 at all six points
      - extracted, CI
    * - Bit errors with the 50 ns cycle at 0.9 V, ss and sf 0 C
      - 0
-     - 144 at sf and at ss, reads and cells together (open)
+     - 136 at ss and 184 at sf, reads and cells together (open)
      - extracted, CI
    * - Model access against the extracted macro, tt 1.2 V
      - at most 15%
-     - 2.53%, model 3.115 ns, macro 3.196 ns
+     - 9.36%, model 3.148 ns, macro 3.473 ns
      - model and extracted, CI
    * - Model split at SAE against the extracted macro, tt 1.2 V and fs 1.0 V 70 C
      - at most 15%
-     - 0.83% at tt (721.8 against 727.8 mV), 1.18% at fs (301.6 against 305.2 mV)
+     - 0.004% at tt (684.5 against 684.5 mV), 0.21% at fs (333.8 against 334.5 mV)
      - model and extracted, CI
    * - Model read access, every corner at 1.0 V
      - at most 30 ns
-     - 17.60 ns at sf
+     - 16.47 ns at sf
      - model, CI
    * - Self-test bench failures, normal and stress mode, twenty faults and none
      - 0
@@ -391,11 +408,11 @@ Figures of the specification
      - schematic, CI, 30 samples
    * - Least WWLEN pulse in the pattern runs, ss and sf, 1.0 V
      - at least 10 ns
-     - 15.35 ns at ss
+     - 13.59 ns at sf
      - extracted, CI
    * - Least WWLEN pulse in the pattern runs, tt, ff and fs, 1.0 V
      - at least 4 ns
-     - 4.45 ns at ff
+     - 4.70 ns at ff
      - extracted, CI
    * - Read SVNM, mean minus 3 sigma, 0.9 V (stretch)
      - at least 30 mV
@@ -406,7 +423,7 @@ Figures of the specification
      - 0
      - extracted, CI
 
-Sense-amplifier offset is untrimmed. Its mean plus three sigma is 34.6 mV under mismatch over all five corners at 0 and 70 C. The least bitline split at SAE in the pattern runs is 285.6 mV at fs 1.0 V 70 C, about eight times the offset, but those cells carry no mismatch and the bitline coupling is grounded. Two runs outside CI at that corner show less:
+Sense-amplifier offset is untrimmed. Its mean plus three sigma is 34.6 mV under mismatch over all five corners at 0 and 70 C. The least bitline split at SAE in the pattern runs is 322.0 mV at fs 1.0 V 70 C, about nine times the offset, but those cells carry no mismatch and the bitline coupling is grounded. Two runs outside CI at that corner, on the control before this revision, when the least split in CI was 285.6 mV, show less:
 
 - A word of all zeros and one of all ones, read on the coupled extraction, put each floating bitline beside a falling one and split 283.4 mV at least, against 298.0 mV on the grounded extraction (``make read-split-coupled``, extracted).
 - A single column with mismatched cells and the macro's read timing split 98.4 mV at least over 30 samples, under three times the offset, and its mean minus three sigma was below zero (``make read-split-weak-cell``, schematic cells on the extracted bitline wire). The column reads about 7% below the macro without mismatch.
@@ -416,7 +433,7 @@ The read of a three-sigma weak cell at fs 1.0 V 70 C is therefore not shown, and
 Power
 -----
 
-The power bench alternates writes and reads at 10 MHz at tt 1.2 V and drives each block from its own supply source, so each block's power comes from the current of its own branch. The product netlist has one VDD, and the bench's twin of it differs only in those ports (tests/test_top.py). The figures are from the power run in CI.
+The power bench alternates writes and reads at 10 MHz at tt 1.2 V and drives each block from its own supply source, so each block's power comes from the current of its own branch. Its accesses pair rows 0 and 15, 5 and 10, 6 and 9, and 3 and 12, so every address bit moves, each written word is the inverse of the last, so each write flips every cell of its row, and each read turns every output. The product netlist has one VDD, and the bench's twin of it differs only in those ports (tests/test_top.py). The figures are from the power run in CI.
 
 .. list-table::
    :header-rows: 1
@@ -424,26 +441,26 @@ The power bench alternates writes and reads at 10 MHz at tt 1.2 V and drives eac
    * - Block
      - Power
      - Share
-   * - Control, its flops, clock and timing chains
-     - 10.28 uW
-     - 31%
+   * - Control, its flops, clock gate and timing chains
+     - 12.03 uW
+     - 33%
    * - Columns, 16 write drivers and 16 sense amplifiers
-     - 11.31 uW
-     - 34%
+     - 11.23 uW
+     - 31%
    * - Precharge, with the bitlines' recharge
-     - 8.03 uW
-     - 24%
+     - 8.02 uW
+     - 22%
    * - Row decoder and row drivers
-     - 3.58 uW
-     - 11%
+     - 4.77 uW
+     - 13%
    * - Header, with the array rail it feeds
      - 0.42 uW
      - 1%
    * - Total
-     - 33.63 uW
+     - 36.47 uW
      - 
 
-The data flops in the write drivers are clocked in writes only, and WLEN and WWLEN reach four predecode gates rather than sixteen row gates, which took the total from 38.5 uW to 33.6 uW. The standby current at ff 1.8 V 70 C rose from 0.147 uA to 0.80 uA, because the flops and NAND gates now have 0.15 um pfets for the slow-pfet corners at low supply.
+The specification's 40 uW holds, and our own 34 uW does not (open in signoff/pending). With rows 0 to 3 alone and no such turning the same circuits would have read less: on the circuits before this revision the bench's old sequence gave 33.63 uW and the present one 35.38 uW (runs outside CI). A read swings its bitline nearly to VSS at tt 1.2 V, since the cell's read current moves the bitline about 1.2 V a nanosecond and the wordline falls some nine gates after SAE, so a read's bitline energy is about a write's. The control draws about 1 uW more than before this revision on this bench, and runs outside CI put most of it in the clock gate and the input flops' enables, since the new timing chains alone drew what the old ones did. The standby current at ff 1.8 V 70 C is 0.98 to 0.99 uA in CI, under our own 1 uA row, up from 0.80 uA with the clock gate's two latches.
 
 Area
 ----
@@ -679,4 +696,4 @@ The block figures and the model's results from the model bench in CI, one run fo
      - 17.6
      - 6.10
 
-At tt 1.2 V the same command read the extracted macro: access 3.196 ns and split 727.8 mV at SAE on column 7, against the model's 3.115 ns and 721.8 mV, an access error of 2.53% and a split error of 0.83%. At fs 1.0 V 70 C, where the split is least, the macro read 6.259 ns and 305.2 mV against the model's 6.099 ns and 301.6 mV, errors of 2.56% and 1.18%. The project row model_split_agreement holds the split error at 15% or less at both points. Above about 160 mV the latch's time hardly falls, so the access barely sees the split, and the split row is what holds the model's bitline half to the transistors. The model holds one cell without mismatch and one column, so its X for a small split is a coarse screen, not a yield figure (a weak cell's split is under Figures of the specification). In stress mode at 1.0 V the lower rail takes the model's split down to 159 mV at fs, still about four times the offset limit. The replica path has the same gates as a row but no decode to wait for, so the replica wordline rises 0.06 to 0.6 ns before the addressed one, and SAE is timed from it. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.
+At tt 1.2 V the same command read the extracted macro in CI: access 3.473 ns and split 684.5 mV at SAE on column 7, against the model's 3.148 ns and 684.5 mV, an access error of 9.36% and a split error of 0.004%. At fs 1.0 V 70 C, where the split is least, the macro read 7.225 ns and 334.5 mV against the model's 6.359 ns and 333.8 mV, errors of 12% and 0.21%. The access error grew from 2.53% when SAE's drivers began to take the timing gate's slow edge directly, which the model's sense block, timed with a bench's sharp SAE edge, does not see. A sense block timed with the macro's own SAE edge would close most of it. The project row model_split_agreement holds the split error at 15% or less at both points. Above about 160 mV the latch's time hardly falls, so the access barely sees the split, and the split row is what holds the model's bitline half to the transistors. The model holds one cell without mismatch and one column, so its X for a small split is a coarse screen, not a yield figure (a weak cell's split is under Figures of the specification). In stress mode at 1.0 V the lower rail takes the model's split down to 159 mV at fs, still about four times the offset limit. The replica path has the same gates as a row but no decode to wait for, so the replica wordline rises 0.06 to 0.6 ns before the addressed one, and SAE is timed from it. At sf 1.0 V the header block does not regulate (above), so the model keeps the rail at VDD there.

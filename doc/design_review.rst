@@ -248,3 +248,69 @@ The macro met every row, and this reading asked whether each check would see a f
      - minor
      - The model now does what the datasheet says (above), and the comment counts 33.
      - model bench check stress_rail_retention, bist_reset
+
+Review of the supply's low end
+------------------------------
+
+The plan for the supply's low end was read before this work, and four findings on a gated ground for the periphery came out of it (33 to 36 below). The work itself answered a review of the landed macro that asked for a shorter cycle at the slow-pfet corners, no word written by a missed edge, and four smaller repairs. Figures are from the CI run of commit a0f9776 unless the test column names a single run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A gated periphery ground drifts up for microseconds after CEN rises, so the cycle flop's ungated reset inverter draws 8 to 60 uA of crowbar current; moved to VSS, nothing holds the cycle flop, and a wake with CLK high can set ACT and write an unknown word.
+     - serious
+     - Not built here: the gated ground belongs to the light-sleep mode, which comes after the drawn blocks. The plan now asks for isolation at every boundary from the footer's own control, the reset held through wake-up and a wake-done delay, and a wake bench that starts with the gated nodes at VDD.
+     - none yet, no gated ground exists
+   * - Short pull-ups cannot reach the line drivers: WE, SAE, PCHB and the replica stay ungated and off in standby, so at 0.15 um they alone would leak about 2 uA.
+     - serious
+     - Every line driver, the replica, the row drivers and the predecode buffers keep 0.18 um pull-ups. 0.15 um pull-ups went only where the output is high in standby (two new cells for the return) or narrow. WWLEN takes WE itself, WE follows ACT by two gates, the replica follows WL, the enables drop by DONEB at once, and the write's end is timed by a narrow, long nfet stack.
+     - stage budget below; standby_half 0.983 to 0.986 uA against 1 uA; least_cycle rows
+   * - The wake-up was budgeted at the easy corner.
+     - medium
+     - Not built here, with the light-sleep mode.
+     - none yet
+   * - The gated standby budget and its bench.
+     - medium
+     - Not built here, with the light-sleep mode; the standby bench still stops before a gated ground would settle.
+     - none yet
+   * - The address and data flops took every rising edge, also one that the cycle flop lost because a cycle still ran, so a write in progress moved to another row part way through. A drooping rail or a fast clock corrupted other words.
+     - serious
+     - A latch open while CLK is low holds READY (no cycle running and the precharge on) and CEN, and its output enables the slave of every input flop, so an edge that the cycle flop does not take changes no flop. CLOCK pulses only for an accepted write. The cycle bench ends with an overrun segment under the least cycle that writes all sixteen rows and reads each, and counts every cell that differs at the end from the preload with the accepted writes.
+     - overrun_cells_changed 0 at ss and sf at 1.0, 0.95 and 0.9 V with 16 to 24 of 32 edges lost; without the gate 160 cells at sf 1.0 V with the 12 ns overrun (single run outside CI)
+   * - The self-timed cycle ran through about twenty pfet rises in series, so the access and the cycle doubled for every 50 mV under 1.0 V at the slow-pfet corners, and the 50 ns cycle failed at 0.9 V.
+     - serious
+     - Third attempt (doc/failures.rst): WE's delay and the WE-on stage gone, enables dropped by DONEB, SAE driven from its timing gate, the write's end timed by an nfet stack, 0.15 um pull-ups on the return stages only.
+     - pattern_errors_0v9 136 bits at ss and 184 at sf; least_cycle 32 ns at ss and sf, least_cycle_0v95 55 ns, least_cycle_0v9 100 ns at ss, over 100 ns at sf; access_time_0v95 49.5 ns, the 50 ns reads lost an edge; all open in signoff/pending
+   * - The README's block diagram had slid below the open items.
+     - minor
+     - The README opens with what the macro is, its block diagram and its results, in that order.
+     - README
+   * - The release run had last run on circuits since changed.
+     - minor
+     - make pattern-all-rows runs its ten points JOBS at once and judges each point on the rows stated at it; it ran on the circuits of the CI commit.
+     - README, Release run: 0 bit errors at every corner at 1.0 and 1.8 V
+   * - make pattern, the README's main command, stopped with Error 1 and no table, because signoff sim judges at tt 1.2 V rows that are stated at 1.0 V.
+     - minor
+     - scripts/run_rows.py judges, from signoff's own table, only the rows stated at the run's point; make pattern prints the table and exits with that judgement.
+     - tests/test_run_rows.py; make pattern exit 0 in a run outside CI
+   * - The power bench wrote and read rows 0 to 3 only, so two address bits never moved.
+     - serious
+     - The bench's accesses cover all four address bits, each written word is the inverse of the last, so each write flips its row, and each read turns every output.
+     - active_power_margin 36.47 uW, open in signoff/pending; active_power 40 uW met
+   * - A write cycle's WL rose before WWL and each cell drew its read current from the held bitline; a CLOCK edge from a predriver and an SAE without its MOS load were tried for power.
+     - minor
+     - GO holds WL until WE in a write; CLOCK and SAE keep their drivers (doc/failures.rst).
+     - power runs outside CI
+   * - A setup violation of CEN at ss 1.0 V left the cycle flop between the rails for 80 ns in the pin timing bench, and the overrun gave a runt ACT of 0.74 V.
+     - serious
+     - Open: the pin timing script counts such a capture as bad rather than failing the run; a flop that resolves faster is not yet built.
+     - pin timing rows all 24 met in CI; doc/failures.rst
+   * - With the clock gate, the slow-wordline fault lost the read's edge behind the slow cycle before it, and the model bench stopped with an error instead of a slow access, so CI on d9bfbaf missed the wordline_pullup_model fault.
+     - serious
+     - The model's path deck saves the cycle flop, and a read whose edge it did not take counts as a read that never completes.
+     - tests/test_model.py; wordline_pullup_model caught in CI on a0f9776, 1,053 ns at ss 1.0 V against 30 ns

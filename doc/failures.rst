@@ -139,3 +139,18 @@ SAE from one driver and no MOS load split 152 mV at fs
 
 The cycle flop stayed between the rails after a setup violation at ss 1.0 V
   In the pin timing bench at ss 1.0 V 0 C, a CEN rise 1.5 to 2.4 ns before the edge reached the clock gate's latch as CLK rose. ENABLE fell while the cycle flop's slave was setting, and ACT stopped at 0.55 V for the next 80 ns. At 1.0 V at ss 0 C a flop's middle state turns both of its inverters nearly off, so it decays only through weak currents. A second run of the same deck with other nodes saved gave a runt of 0.67 V that fell in 3 ns, and the cycle bench's overrun at ss 1.0 V gave one runt ACT of 0.74 V with a WWLEN of 0.71 V and no cell changed. The pin timing script now counts a cycle flop still between the rails at the next edge, with CLEAR low, as a bad capture of that move rather than a failed run. A violated setup can thus still leave the macro in a half-started cycle at the slow corners, which no row yet covers; a flop that resolves faster is the next step.
+
+Write cycles lost below 1.0 V, the third attempt
+  This attempt changed the cycle's structure rather than its sizes. WWLEN takes WE itself instead of a delayed copy, and WE follows ACT by two gates instead of four. The enables drop on DONEB, one gate after CLEAR, instead of waiting for the cycle flop's reset. SAE's drivers take the timing gate's output directly instead of through a predriver and two more stages. The write's end is timed by a narrow, 0.35 um long nfet stack into one MOS load instead of six inverters after it. The stages whose output is high in standby now have 0.15 um pull-ups (cells invreturn and predriverreturn), while every line driver, the replica, the row drivers and the predecode buffers keep 0.18 um.
+
+  In a scratch deck of the control, the decoder and the write drivers with the pin timing bench's lumped loads, a write at sf 0.9 V 0 C turned the precharge back on 101.6 ns after its edge, against 127.5 ns with the control before this revision in the same deck, and READY followed at 106.5 ns. Of its 49.4 ns from the edge to WWL, the WE driver took 8.1 ns, the WWLEN predriver 6.4 ns, the predecode buffer 9.5 ns and the row driver 13.5 ns, and the replica's buffer and driver took 19.9 ns from WLEN. The write's end took 18.2 ns from the replica to CLEAR through the nfet-timed stage, and 33.0 ns from CLEAR to the precharge, 13.5 ns of it in the rise of IDLE and the fall of PCHB.
+
+  The pattern bench at 0.9 V with the 50 ns cycle still failed in CI: 136 bits at ss and 184 at sf 0.9 V 0 C (104 and 152 wrong reads, and 32 cells each from writes whose edges were lost), against 144 at each on b694690. The cycle bench's least cycle at 0 C was 32 ns at ss and sf 1.0 V, 55 ns at both at 0.95 V, and 100 ns at ss 0.9 V, where at sf even the longest period, 100 ns, failed. At 1.0 V the least cycle went from 34 ns (sf) and 32 ns (ss) to 32 ns at both, after the clock gate had put it at 36 ns, so the tightened 30 ns row stands open too. At 30 ns the read's edge is lost because a write's READY comes about 29 ns after its edge at sf 1.0 V, through a WWLEN pulse of about 14 ns and about 10 ns from CLEAR to the precharge. A READY taken from IDLE instead of PCHB saved 0.2 ns, and doubled enable predrivers moved WWL 1 ns earlier but not the write's end; neither was kept.
+
+  The line drivers set the rest: at sf 0.9 V the WE driver, the WWLEN predriver, the predecode buffer and the row driver take 37.5 of the 49.4 ns from the edge to WWL, and the replica's buffer and driver 19.9 ns. Their 0.18 um pull-ups carry 0.75 uA/um there. The next step is the kit's low-threshold pfet on those few pull-ups, once the standby row shows what it leaks, rather than more stages out of series.
+
+The power bench's harder traffic took the power over our 34 uW
+  The power bench now moves every address bit, flips every cell it writes and turns every output it reads. On the circuits before this revision that alone took the power at tt 1.2 V from 33.63 to 35.38 uW (runs outside CI), and in CI on d9bfbaf the macro drew 36.47 uW. A read swings its bitline nearly to VSS at tt 1.2 V: the cell's read current moves the bitline about 1.2 V a nanosecond, and the wordline falls some nine gates after SAE, so SAE at a smaller split would save little until the wordline falls with it. The sense amplifier's output pull-up went from 8 to 4 um, 0.37 uW less. The row stands open in signoff/pending with this first attempt.
+
+The model read a lost edge as a broken run
+  With the slow-wordline fault the replica of the read before row 7's still rose when row 7's edge came, so the clock gate did not take that edge and row 7's wordline never moved. The model bench then stopped with "edges out of order", which signoff does not count as a catch, and CI on d9bfbaf missed the wordline_pullup_model fault. The path deck now saves the cycle flop, and a read whose edge it did not take counts as a read that never completes, as the pattern bench counts one. A single model run at tt 1.0 V with the fault read 1,052 ns against the 30 ns row.

@@ -17,59 +17,65 @@ VESTA-RETAIN is a 256-bit SRAM macro for SKY130, organised as 16 words of 16 bit
          +--------+        RWL            | edge dummies, precharge  |
              ^ WLEN, WWLEN                +------------+-------------+
              |                                         | BL[15:0], BLB[15:0]
- CLK  +------+--+   PCHB, WE, SAE          +-----------+----------+
+ CLK  +------+--+   PCHB, WE, SAE, CLOCK   +-----------+----------+
  ---->|  ctrl   |------------------------->| wdrv x16  |  sa x16  |---> Q[15:0]
- CEN  | flops   |                          +-----------+----------+
- WEN  +---------+                               ^ D[15:0]
+ CEN  | gate,   |                          +-----------+----------+
+ WEN  | flops   |                               ^ D[15:0]
+      +---------+
 ```
 
 ## Results
 
-Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit b694690, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/vesta_retain.toml. The one row that failed there is our own 0.9 V pattern row, which stands in signoff/pending (Open items, below). The commits after b694690 change only documents and the reasons in signoff/pending. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of commit a0f9776, which ended with SIGNOFF PASS for signoff/array.toml and SIGNOFF OPEN for signoff/vesta_retain.toml. The rows that failed there are our own rows of the supply's low end and of power, which stand in signoff/pending (Open items, below). The commits after a0f9776 change only documents. The whole-macro figures are from the extracted array with the schematic periphery. signoff's own table calls them "met on the schematic", because the periphery is still schematic. The bitcell, sense amplifier and loop figures are from schematics, the loop's with the extracted array as its load. Worst is the worst value over the corners and mismatch samples that the row names.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, bit errors, typical | 0 | 0 | tt 1.2 V, all 16 rows | extracted |
 | Pattern bit errors, every corner at 1.0 and 1.8 V | 0 | 0 | rows 0, 5, 10, 15 and their next rows read, every cell checked at the end | extracted |
-| Read access time, 1.0 V slow 0 C | at most 30 ns | 17.25 ns | ss 1.0 V | extracted |
-| Read access time, every corner at 1.0 V | at most 30 ns | 19.91 ns | sf 1.0 V 0 C | extracted |
-| Least bitline split at SAE | at least 40 mV | 285.6 mV | fs 1.0 V 70 C | extracted |
+| Read access time, 1.0 V slow 0 C | at most 30 ns | 17.52 ns | ss 1.0 V | extracted |
+| Read access time, every corner at 1.0 V | at most 30 ns | 19.30 ns | sf 1.0 V 0 C | extracted |
+| Least bitline split at SAE | at least 40 mV | 322.0 mV | fs 1.0 V 70 C | extracted |
 | Read SVNM, mean minus 3 sigma, 1.0 V | at least 60 mV | 439.9 mV | sf 70 C, 30 samples | schematic |
 | Write margin, mean minus 3 sigma, 1.0 V | at least 100 mV | 172.9 mV | fs 0 C, 30 samples | schematic |
-| Array rail drop in stress mode, through every access | 110 to 190 mV | 146.0 to 161.1 mV | every corner at 1.6 and 1.8 V | extracted |
-| The same, against our aim | 125 to 175 mV | 146.0 to 161.1 mV | every corner at 1.6 and 1.8 V | extracted |
+| Array rail drop in stress mode, through every access | 110 to 190 mV | 146.0 to 161.5 mV | every corner at 1.6 and 1.8 V | extracted |
+| The same, against our aim | 125 to 175 mV | 146.0 to 161.5 mV | every corner at 1.6 and 1.8 V | extracted |
 | Stored data through stress entry, hold and exit | 0 errors | 0 | every corner at 1.6 and 1.8 V | extracted |
 | Stress settling, drop within 10 mV of its settled value | at most 5.12 us | 0.907 us | fs 1.6 V | extracted |
 | Stress regulator phase margin | at least 45 deg | 67.4 deg | sf 1.8 V | schematic, extracted array as load |
 | Stress drop under mismatch, array as load | 110 to 190 mV | 136.2 to 161.2 mV | tt 1.8 V, 30 samples | schematic, extracted array as load |
 | The same, against our aim | 125 to 175 mV | 136.2 to 161.2 mV | tt 1.8 V, 30 samples | schematic, extracted array as load |
-| Standby current, 1.8 V fast 70 C | at most 2 uA | 0.804 uA | ff, VREF at 0 V and at VDD - 150 mV | extracted |
+| Standby current, 1.8 V fast 70 C | at most 2 uA | 0.986 uA | ff, VREF at 0 V and at VDD - 150 mV | extracted |
+| The same, against our half of the limit | at most 1 uA | 0.986 uA | ff 1.8 V 70 C | extracted |
 | Standby current of the drawn array alone | at most 2 uA | 0.0165 uA | ff 1.8 V 70 C | extracted |
-| Power, alternating reads and writes at 10 MHz | at most 40 uW | 33.6 uW | tt 1.2 V | extracted |
-| The same, against our 15% margin | at most 34 uW | 33.6 uW | tt 1.2 V | extracted |
-| Least cycle, slow-pfet corners | at most 40 ns | 34 ns | sf 1.0 V 0 C (ss 32 ns) | extracted |
-| Pattern bit errors with the 50 ns cycle at 0.9 V | 0 | 144, open | ss and sf 0.9 V 0 C, reads and cells together | extracted |
-| Model access against the transistors | at most 15% | 2.53% | tt 1.2 V, model 3.115 ns, macro 3.196 ns | model and extracted |
-| Model split at SAE against the transistors | at most 15% | 1.18% | fs 1.0 V 70 C, model 301.6 mV, macro 305.2 mV (tt 1.2 V 0.83%) | model and extracted |
-| Model access, every corner at 1.0 V | at most 30 ns | 17.6 ns | sf 1.0 V | model |
+| Power, alternating reads and writes at 10 MHz | at most 40 uW | 36.47 uW | tt 1.2 V, every address bit moving, every written cell flipping | extracted |
+| The same, against our 15% margin | at most 34 uW | 36.47 uW, open | tt 1.2 V | extracted |
+| Least cycle, slow-pfet corners, 1.0 V | at most 30 ns | 32 ns, open | ss and sf 1.0 V 0 C | extracted |
+| Least cycle, 0.95 V | at most 40 ns | 55 ns, open | ss and sf 0 C | extracted |
+| Least cycle, 0.9 V | at most 50 ns | over 100 ns, open | sf 0 C (ss 100 ns) | extracted |
+| Read access at 0.95 V, 50 ns cycle | at most 30 ns | 49.5 ns, open | ss and sf 0 C, the reads at 50 ns lost an edge | extracted |
+| Cells changed outside the accepted writes, edges under the least cycle | 0 | 0 | ss and sf 0 C at 1.0, 0.95 and 0.9 V | extracted |
+| Pattern bit errors with the 50 ns cycle at 0.9 V | 0 | 184, open | sf 0.9 V 0 C (ss 136), reads and cells together | extracted |
+| Model access against the transistors | at most 15% | 9.36% | tt 1.2 V, model 3.148 ns, macro 3.473 ns | model and extracted |
+| Model split at SAE against the transistors | at most 15% | 0.21% | fs 1.0 V 70 C, model 333.8 mV, macro 334.5 mV (tt 1.2 V 0.004%) | model and extracted |
+| Model access, every corner at 1.0 V | at most 30 ns | 16.5 ns | sf 1.0 V | model |
 | Self-test bench failures, normal and stress mode | 0 | 0 of 609 checks | twenty faulty memories and a clean one | logic, Icarus |
 | Unknown self-test outputs after reset | 0 | 0 | | logic, Icarus |
 | Self-test route violations | 0 | 0 | sky130_fd_sc_hd | OpenROAD flow |
 | Self-test setup slack, 20 ns clock, 5% derate | at least 0 ns | 13.29 ns | ss_n40C_1v60 | OpenROAD flow |
 | Self-test hold slack, 5% derate | at least 0 ns | 0.208 ns | ff_n40C_1v95 | OpenROAD flow |
 | Self-test nets with antenna violations after repair | 0 | 0 | sky130_fd_sc_hd | OpenROAD flow |
-| Setup and hold of CEN, WEN, A and D, 1.0 V | the stated set for 1.0 to 1.8 V | met, least margin 0.32 ns (A hold at sf, -0.122 against 0.2 ns) | ss and sf 1.0 V 0 C | schematic, array loads lumped |
-| The same at the test supply | the stated set for the self-test | met, least margin 0.12 ns (A setup at ss 1.6 V, 0.280 against 0.4 ns) | ss 1.6 V 0 C, ff 1.8 V 70 C | schematic, array loads lumped |
+| Setup and hold of CEN, WEN, A and D, 1.0 V | the stated set for 1.0 to 1.8 V | met, least margin 0.22 ns (A setup at sf, 1.881 against 2.1 ns) | ss and sf 1.0 V 0 C | schematic, array loads lumped |
+| The same at the test supply | the stated set for the self-test | met, least margin 0.06 ns (A setup at ss 1.6 V, 0.341 against 0.4 ns) | ss 1.6 V 0 C, ff 1.8 V 70 C | schematic, array loads lumped |
 | Read SVNM, mean minus 3 sigma, 0.9 V (stretch) | at least 30 mV | 380.4 mV | sf, 30 samples | schematic |
 | Retention with the rail at 0.8 V (stretch) | 0 errors | 0 | tt | extracted |
 | Read SINM, mean minus 3 sigma, 1.0 V | measured | -2.19 uA | tt 0 C, 30 samples | schematic |
 | Sense amplifier offset, mean plus 3 sigma, 1.0 V | at most 40 mV | 34.6 mV | sf 70 C, 30 samples | schematic |
 | Cells not written by a 10 ns WWLEN pulse, ss and sf | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each | schematic |
 | Cells not written by a 4 ns WWLEN pulse, tt, ff and fs | 0 | 0 | 1.0 V, 0 and 70 C, 30 samples each | schematic |
-| Least WWLEN pulse in the pattern runs, ss and sf | at least 10 ns | 15.35 ns | ss 1.0 V | extracted |
-| Least WWLEN pulse in the pattern runs, tt, ff and fs | at least 4 ns | 4.45 ns | ff 1.0 V | extracted |
+| Least WWLEN pulse in the pattern runs, ss and sf | at least 10 ns | 13.59 ns | sf 1.0 V | extracted |
+| Least WWLEN pulse in the pattern runs, tt, ff and fs | at least 4 ns | 4.70 ns | ff 1.0 V | extracted |
 
-signoff/array.toml had no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match of 3,288 devices and 69 ports. The rows marked "our aim", "our 15% margin", the least cycle and the 0.9 V row are the project's own rows, which hold margin inside the specification's limits.
+signoff/array.toml had no DRC error in the kit's KLayout deck or Magic's full rules and an LVS match of 3,288 devices and 69 ports. The rows marked "our aim", "our 15% margin", "our half", the least cycle, the overrun and the 0.9 and 0.95 V rows are the project's own rows, which hold margin inside the specification's limits.
 
 The stress drop is taken from the end of the self-test's wait through every access to STRESS falling. In that interval the bench writes inverse words into two rows and back, so that every cell of a row flips as in March C-, and reads them. VREF is driven through 1 kOhm in the stress and the loop bench alike. Its input resistance is about 1.25 MOhm, so the source takes 1.3 mV of the drop, and the rest is the regulator's (datasheet, Tester procedure).
 
@@ -77,19 +83,19 @@ The power bench drives each block from its own supply source and prints each blo
 
 | Block at tt 1.2 V, 10 MHz | Power |
 |---|---|
-| Control | 10.28 uW |
-| Row decoder and row drivers | 3.58 uW |
-| Columns, 16 write drivers and 16 sense amplifiers | 11.31 uW |
-| Precharge, with the bitlines' recharge | 8.03 uW |
+| Control | 12.03 uW |
+| Row decoder and row drivers | 4.77 uW |
+| Columns, 16 write drivers and 16 sense amplifiers | 11.23 uW |
+| Precharge, with the bitlines' recharge | 8.02 uW |
 | Header, with the array rail it feeds | 0.42 uW |
-| Total | 33.63 uW |
+| Total | 36.47 uW |
 
 Every planted fault was caught in the same run.
 
 | Fault | Caught by | Figure |
 |---|---|---|
 | Row driver's pull-up drawn 1.8 um long | access_time | 49.5 ns at ss 1.0 V, reads that never complete counting until the sample point |
-| The same, against the model | model_access_corners | 580.1 ns at sf 1.0 V, 35.6 ns at best over the five corners |
+| The same, against the model | model_access_corners | 1,053 ns at ss 1.0 V, 36.3 ns at best over the five corners, a read behind a slow cycle counting as one that never completes |
 | OTA inputs swapped in the header | stress_phase_margin | -109.9 to -113.0 deg over the ten loop runs |
 | Missing bitline contact in the array script | LVS | no match |
 | March C- descending elements run upwards | bist_bench | 30 failed checks, in the decoder case and four of the coupling cases |
@@ -97,12 +103,14 @@ Every planted fault was caught in the same run.
 
 ## Open items
 
-The macro as a whole is still a schematic periphery around a drawn array. signoff/pending, which CI prints, holds four items.
+The macro as a whole is still a schematic periphery around a drawn array. signoff/pending, which CI prints, holds eight items.
 
 | Item | State |
 |---|---|
-| pattern_errors_0v9 | With the 50 ns cycle at 0.9 V a write cycle still outlasts the period at ss and sf 0 C. Two attempts are recorded in doc/failures.rst. The best single run read 104 bits wrong at sf 0.9 V, before the pattern bench also counted the cells; in CI 144 reads and cells were wrong at each corner. |
-| pattern_all_rows_corners | The release run below predates the new header and control and has not been run on them. |
+| pattern_errors_0v9 | With the 50 ns cycle at 0.9 V cycles still outlast the period at ss and sf 0 C: 136 and 184 bits wrong in CI. The third attempt, which changed the cycle's structure, is recorded in doc/failures.rst. |
+| least_cycle, least_cycle_0v95, least_cycle_0v9 | 32, 55 and 100 ns or more at ss and sf 0 C against 30, 40 and 50 ns. First attempt. |
+| access_time_0v95 | The cycle bench's reads at 50 ns lose an edge at 0.95 V, so they count as 49.5 ns against 30 ns. First attempt. |
+| active_power_margin | 36.47 uW at tt 1.2 V against our 34 uW, since the power bench now moves every address bit and flips every cell it writes; the specification's 40 uW holds. First attempt. |
 | weak_cell_read_fs | A column of 30 mismatched cells with the macro's read timing at fs 1.0 V 70 C split 98.4 mV at least, and its mean minus three sigma was below zero (doc/failures.rst). No fix has been tried yet. |
 | ci_cpu_budget | CI's CPU time against its budget (Run time, below). |
 
@@ -122,43 +130,41 @@ The macro as a whole is still a schematic periphery around a drawn array. signof
 
 ## Release run
 
-`make pattern-all-rows` wrote and read the checkerboard and its inverse in all sixteen rows at every corner at 1.0 and 1.8 V, on the extracted array, once and outside CI, on the circuits and pattern deck that commit 7b45bcf holds. Every run had zero bit errors. The header and the control have changed since then (Margin review in doc/design_review.rst), and we have not run it again, so it stands in signoff/pending as pattern_all_rows_corners. The table keeps the figures of that run.
+`make pattern-all-rows JOBS=4` wrote and read the checkerboard and its inverse in all sixteen rows at every corner at 1.0 and 1.8 V, on the extracted array, once and outside CI, from commit aff4083, whose circuits and pattern deck are those of a0f9776, the commit that CI ran. Every run had zero bit errors, and each run's own rows were met (the target judges each point on the rows stated at it and exits 0). Its ten runs, four at once, took 40.7 minutes of wall time and 130 CPU-minutes on this 8-core machine.
 
-| Corner | Bit errors, 1.0 and 1.8 V | Access, 1.0 V | Access, 1.8 V | Least split, 1.0 V | Least WWLEN pulse, 1.0 V | CPU s, 1.0 and 1.8 V |
+| Corner | Bit errors, 1.0 and 1.8 V | Access, 1.0 V | Access, 1.8 V | Least split, 1.0 V | Least WWLEN pulse, 1.0 V | Wall s, 1.0 and 1.8 V |
 |---|---|---|---|---|---|---|
-| tt 25 C | 0, 0 | 7.83 ns | 1.017 ns | 642 mV | 8.79 ns | 1021, 1224 |
-| ss 0 C | 0, 0 | 16.02 ns | 1.143 ns | 668 mV | 17.51 ns | 947, 1243 |
-| ff 70 C | 0, 0 | 4.65 ns | 0.904 ns | 602 mV | 4.69 ns | 1036, 1241 |
-| sf 0 C | 0, 0 | 17.95 ns | 0.977 ns | 1004 mV | 17.02 ns | 1083, 1265 |
-| fs 70 C | 0, 0 | 6.50 ns | 1.091 ns | 277 mV | 6.68 ns | 1031, 1194 |
-
-signoff sim exits 1 in each corner of this run, because it judges the write-pulse rows, stated at 1.0 V for their own corners, at every corner and supply here (doc/failures.rst). The bit error, access and split rows were met in every corner.
+| tt 25 C | 0, 0 | 8.90 ns | 1.157 ns | 588 mV | 7.65 ns | 704, 844 |
+| ss 0 C | 0, 0 | 17.53 ns | 1.331 ns | 474 mV | 14.33 ns | 689, 864 |
+| ff 70 C | 0, 0 | 5.28 ns | 1.027 ns | 645 mV | 4.70 ns | 645, 837 |
+| sf 0 C | 0, 0 | 19.37 ns | 1.134 ns | 963 mV | 13.57 ns | 714, 873 |
+| fs 70 C | 0, 0 | 7.32 ns | 1.228 ns | 321 mV | 7.11 ns | 702, 854 |
 
 ## Run time
 
-A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run`. For a deck it takes the time that ngspice prints at its end, which ngspice calls elapsed time and which for a one-thread run is close to its CPU time. The command benches (model, bist and flow) print the CPU time of the tools that they ran. The figures are from the CI run on commit b694690.
+A whole-macro run holds about 4 GB, so `.ci/run` runs as many simulations at once as the cores and 4 GB a run allow (five on this machine, two on a two-core one). The table is printed by scripts/runtimes.py at the end of `.ci/run`. For a deck it takes the time that ngspice prints at its end, which ngspice calls elapsed time and which for a one-thread run is close to its CPU time. The command benches (model, bist and flow) print the CPU time of the tools that they ran. The figures are from the CI run on commit a0f9776.
 
 | Configuration | Bench | Runs | CPU minutes | Seconds a run |
 |---|---|---|---|---|
-| array | array_standby | 1 | 0.3 | 16.3 |
-| vesta_retain | bist | 1 | 0.3 | 20.8 |
-| vesta_retain | cycle | 2 | 9.2 | 275.4 |
-| vesta_retain | flow | 1 | 2.1 | 126.7 |
-| vesta_retain | margins | 450 | 6.3 | 0.8 |
-| vesta_retain | model | 7 | 6.2 | 52.9 |
-| vesta_retain | pattern | 13 | 64.0 | 295.2 |
-| vesta_retain | pin_timing | 4 | 8.1 | 120.8 |
-| vesta_retain | power | 1 | 3.9 | 236.2 |
-| vesta_retain | retention | 1 | 3.3 | 197.7 |
-| vesta_retain | sa_offset | 300 | 5.1 | 1.0 |
-| vesta_retain | standby | 1 | 1.4 | 86.8 |
-| vesta_retain | stress | 10 | 24.5 | 147.1 |
-| vesta_retain | stress_loop | 70 | 16.7 | 14.3 |
-| vesta_retain | write_pulse | 300 | 2.2 | 0.4 |
-| vesta_retain | faults | 18 | 11.3 | 37.6 |
-| all | | 1180 | 164.9 | |
+| array | array_standby | 1 | 0.3 | 16.6 |
+| vesta_retain | bist | 1 | 0.4 | 23.8 |
+| vesta_retain | cycle | 6 | 32.1 | 321.3 |
+| vesta_retain | flow | 1 | 2.5 | 150.3 |
+| vesta_retain | margins | 450 | 7.6 | 1.0 |
+| vesta_retain | model | 7 | 6.7 | 57.8 |
+| vesta_retain | pattern | 13 | 61.3 | 283.0 |
+| vesta_retain | pin_timing | 4 | 25.1 | 376.2 |
+| vesta_retain | power | 1 | 2.9 | 172.7 |
+| vesta_retain | retention | 1 | 3.2 | 191.8 |
+| vesta_retain | sa_offset | 300 | 6.5 | 1.3 |
+| vesta_retain | standby | 1 | 1.2 | 70.3 |
+| vesta_retain | stress | 10 | 24.7 | 148.4 |
+| vesta_retain | stress_loop | 70 | 18.7 | 16.0 |
+| vesta_retain | write_pulse | 300 | 2.4 | 0.5 |
+| vesta_retain | faults | 18 | 11.6 | 38.7 |
+| all | | 1184 | 207.3 | |
 
-The sign-off of commit b694690 took 9,750 s of user and 448 s of system time for signoff/vesta_retain.toml, 170 CPU-minutes, and 37.6 min of wall time with five simulations at once, and 38 s of CPU and 31 s of wall time for signoff/array.toml. The whole of `.ci/run`, with the build and the tests, took 172 CPU-minutes and 39.4 min. The sign-off of commit 7be6e16 took 166 CPU-minutes, and earlier runs 171 to 216. The same work varies by about a fifth from run to run on this machine. The new runs of this revision (the four pin timing runs, the model's read of the macro at fs and the longer self-test bench with its second planted fault) cost about 10 CPU-minutes, and the cheaper margins, stress, cycle and model benches paid for most of them.
+The sign-off of commit a0f9776 took 12,282 s of user and 519 s of system time for signoff/vesta_retain.toml, 213 CPU-minutes, and 47.6 min of wall time with five simulations at once, and 36 s of CPU and 31 s of wall time for signoff/array.toml. The whole of `.ci/run`, with the build and the tests, took 216 CPU-minutes and 49.7 min. The sign-off of commit b694690 took 170 CPU-minutes. This revision added the cycle runs at 0.95 and 0.9 V with their overrun segments (cycle from 9.2 to 32.1 CPU-minutes) and pin timing sweeps that test each input only in accepted accesses, with CEN in its own section (from 8.1 to 25.1 CPU-minutes). The sixth attempt at the budget, seven periods a supply on the cycle bench instead of thirteen (not compared in a run of its own) and the power and standby benches at trtol 3 (below), paid for less than a third of that.
 
 We made the benches cheaper without dropping a row. Each change was compared once with the bench it replaced, at one corner, in single runs outside CI.
 
@@ -183,12 +189,14 @@ We made the benches cheaper without dropping a row. Each change was compared onc
 | retention, tt | the same | 0 errors, 214 CPU-s (CI) | 0 errors, 204 CPU-s | no error |
 | cycle, sf 1.0 V 0 C | periods stop at 24 ns instead of 20 ns | least cycle 34 ns (CI) | 34 ns | the same period |
 | model, tt 1.2 V, load deck | largest step 0.1 ns to 0.25 ns | charges of the six loads, 37 CPU-s | each within 0.6%, split agreement 0.65% to 0.83%, 24 CPU-s | 1% |
+| power, tt 1.2 V, every address bit moving | trtol 1 to 3 | 35.38 uW, 240 CPU-s | 35.12 uW, 162 CPU-s | 1% |
+| standby, ff 1.8 V | trtol 1 to 3 | 0.8006 to 0.8039 uA, 92 CPU-s | 0.8006 to 0.8039 uA, 74 CPU-s | 2% |
 
 We also tried looser tolerances on the pattern bench at ss 1.0 V 0 C, against a reference run at trtol=1 with a 1 ns largest step (access 17.095 ns, least split 644.5 mV, least WWLEN pulse 15.04 ns). The bench as it stands read 17.25 ns, 660.9 mV and 15.35 ns. chgtol 3e-14 and 1e-13, trtol 5 and reltol 2e-3 cut the time points by up to half, but took the least WWLEN pulse to 17.18, 18.58, 16.49 and 17.49 ns, 10 to 24% from the reference, on a row that must not read long. None was kept.
 
 The power bench took Gear's method for its correctness, not its speed. With a 10 ns step the trapezoidal rule left the supply current ringing by about 79 uA from one point to the next (doc/failures.rst). The loop bench on the extracted array needs KLU in any case, since the default solver took 127 CPU-s a run there.
 
-The whole of `.ci/run` still takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 172 CPU-minutes with the build and tests it should take about 90 minutes there, which we have not run. It stands in signoff/pending as ci_cpu_budget, with this fifth attempt recorded. The pattern bench's 64 CPU-minutes are now more than a third of the whole, and its runs spend most of their time in the accesses themselves (about 115 time points a cycle at ss 1.0 V and 140 at 1.8 V), which only a looser tolerance would shorten, and the tolerances we tried moved the WWLEN pulse too far.
+The whole of `.ci/run` takes more than the 150 CPU-minutes that would let it land within 120 minutes on a two-core machine with room to spare. At 216 CPU-minutes with the build and tests it should take about 110 minutes there, close to the limit, which we have not run. It stands in signoff/pending as ci_cpu_budget, with this sixth attempt recorded. Pin timing at trtol 3 moved the CEN and D setups by up to 0.3 ns against the sweep's 50 ps steps, and the retention bench at a 100 ns step ran slower, so neither was kept. The pattern bench's 61 CPU-minutes and the pin timing's 25 are now the places to look.
 
 ## Array layout
 
@@ -234,10 +242,10 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make pattern` | builds the netlists and the array's layout and extraction, says what it runs, writes and reads the checkerboard and its inverse in all 16 rows at tt 1.2 V 25 C (one run of about 20 CPU-minutes and 4 GB), and ends with the table of its figures |
+| `make pattern` | builds the netlists and the array's layout and extraction, says what it runs, writes and reads the checkerboard and its inverse in all 16 rows at tt 1.2 V 25 C (one run of about 15 CPU-minutes and 4 GB), prints signoff's table, and exits 0 where every row stated at tt 1.2 V holds and 1 where one does not |
 | `make test` | installs numpy and pytest if missing and runs the tests of the measurement scripts |
 
-`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, and prints each corner's table. It must pass before a release. Three more runs stay out of CI and were run once each: `make pin-window` writes and reads the short pattern at sf 1.0 V 0 C with every input held only through its stated setup and hold, `make read-split-coupled` reads solid words on the coupled and the grounded extraction at fs 1.0 V 70 C, and `make read-split-weak-cell` reads a column of mismatched cells there (its rows miss, which the datasheet records). `make pictures` draws doc/array.png and doc/bitcell.png again from the GDS, and `make curves` runs the margins, pattern and stress benches once each and draws the datasheet's curves (about 10 minutes). `signoff sim signoff/vesta_retain.toml model --corner tt` runs the model bench alone at tt 1.2 V and 1.0 V, with the read on the extracted macro, in about 3 CPU-minutes.
+`make pattern-all-rows` writes and reads all 16 rows at every corner at 1.0 and 1.8 V, which CI leaves out for its time, prints each point's table and judges each point on the rows stated at it; `JOBS=4` runs four points at once (about 16 GB). It must pass before a release. Three more runs stay out of CI and were run once each: `make pin-window` writes and reads the short pattern at sf 1.0 V 0 C with every input held only through its stated setup and hold, `make read-split-coupled` reads solid words on the coupled and the grounded extraction at fs 1.0 V 70 C, and `make read-split-weak-cell` reads a column of mismatched cells there (its rows miss, which the datasheet records). `make pictures` draws doc/array.png and doc/bitcell.png again from the GDS, and `make curves` runs the margins, pattern, stress and cycle benches and draws the datasheet's curves (about an hour, most of it the six cycle runs). `signoff sim signoff/vesta_retain.toml model --corner tt` runs the model bench alone at tt 1.2 V and 1.0 V, with the read on the extracted macro, in about 3 CPU-minutes.
 
 `.ci/run` builds everything, runs the tests, then `signoff run` on each configuration in signoff/, and prints the run-time table.
 
