@@ -232,7 +232,7 @@ The checkerboard never puts a floating bitline beside a falling one, which is th
 | Least split at SAE, FFFF in row 10 | 283.4 mV | 298.0 mV | +5.2% |
 | ngspice CPU time | 95.1 s | 81.5 s | -14% |
 
-So for solid words the grounded netlist reads the least split about 5% high, more than the 2% that the checkerboard comparison above holds. Taking 5% off the least split of the pattern runs (285.6 mV at fs) gives about 271 mV, which we worked out and did not simulate, still far above the offset limit. The split of a mismatched cell is the larger gap (datasheet, Figures of the specification).
+So for solid words the grounded netlist reads the least split about 5% high, more than the 2% that the checkerboard comparison above holds. Taking 5% off the least split of the pattern runs (285.6 mV at fs on b694690, 322.0 mV on a0f9776) gives about 271 and 306 mV, which we worked out and did not simulate, still far above the offset limit. The split of a mismatched cell is the larger gap (datasheet, Figures of the specification).
 
 ## Using it
 
