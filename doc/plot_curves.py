@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from ncurve import NCURVES, WRITES, ncurve_margins, supply_of, write_flip  # noqa: E402
 from cycle import least_cycle_of_log  # noqa: E402
 from pattern import MeasureError, clock_edges  # noqa: E402
-from sequence import SEQUENCES, STRESS_WAIT  # noqa: E402
+from sequence import CYCLE_SUPPLIES, SEQUENCES, STRESS_WAIT  # noqa: E402
 from stress import rail_drop, read_rails  # noqa: E402
 from wrdata import InputError, read_columns  # noqa: E402
 
@@ -256,7 +256,6 @@ def plot_stress(runs, out):
 
 # LEAST CYCLE AGAINST THE SUPPLY
 CYCLE_CORNERS = ["ss", "sf"]
-CYCLE_SUPPLIES = ["1.0", "0.95", "0.9"]
 def cycle_result(runs, corner, vdd):
     logs = sorted(runs.glob(f"**/cycle/{corner}_vdd_{vdd}/post.log"))
     if len(logs) != 1:
@@ -270,7 +269,8 @@ def cycle_result(runs, corner, vdd):
 def plot_cycle(runs, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, colour in zip(CYCLE_CORNERS, ("tab:red", "tab:purple")):
-        points = [(float(vdd),) + cycle_result(runs, corner, vdd) for vdd in CYCLE_SUPPLIES]
+        # run folders are named ss_vdd_1.0 and ss_vdd_0.95, as str() prints the supply
+        points = [(supply,) + cycle_result(runs, corner, str(supply)) for supply in CYCLE_SUPPLIES]
         axes.plot([p[0] for p in points], [p[1] for p in points], "-", color=colour, label=f"{corner} 0 C")
         for supply, least, bound in points:
             axes.plot(supply, least, "^" if bound else "o", color=colour, markersize=10 if bound else 6,

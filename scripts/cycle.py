@@ -28,6 +28,7 @@ def least_cycle_of_log(text):
             return float(line[len(LONGEST_FAILED[0]):-len(LONGEST_FAILED[1])]), True
     raise MeasureError("no least cycle and no failed longest period in the log")
 
+
 def period_results(table, folder, sequence, edges):
     """Each period of the falling list in the order run, with its failures as text."""
     rises, _ = write_enable_pulses(folder, sequence, edges)

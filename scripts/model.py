@@ -27,6 +27,7 @@ SPLITS = (("40_mv", "0.04"), ("80_mv", "0.08"), ("160_mv", "0.16"), ("320_mv", "
 PATH_TAIL = 1e-6
 SAMPLE_POINT_NS = 49.5  # where the model bench and the pattern bench judge a read, 0.5 ns before the next edge
 STRESS_EDGE = 100e-9
+CYCLE_FLOP = "v(xmacro.xctrl.act)"
 STRESS_STOP = 8e-6
 SETTLED_SHARE = 0.1
 NGSPICE_MINUTES = 20
@@ -271,11 +272,6 @@ def first_crossing(table, name, level, rising, after):
     if not len(times):
         raise MeasureError(f"{name} does not cross {level:.3f} V after {after * 1e9:.1f} ns")
     return times[0]
-
-
-
-
-CYCLE_FLOP = "v(xmacro.xctrl.act)"
 
 
 def path_figures(table):
